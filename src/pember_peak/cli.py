@@ -1,0 +1,51 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import kit, stage
+from .kit import InputError
+
+DEFAULT_SPEC = "specs/cml_la.toml"
+
+
+def build(spec_path: Path, out: Path) -> list[Path]:
+    """Check every input, then write the stage's schematic and layout."""
+    root = kit.kit_root()
+    rules = kit.drc_rules(root)
+    sizes = stage.load_sizes(spec_path)
+    stage.check_sizes(sizes, rules)
+
+    from . import stage_layout
+
+    netlist = stage.spice(sizes, spec_path.as_posix())
+    layout = stage_layout.draw(sizes, root, rules)
+
+    spice_path = out / "cells" / f"{stage.CELL}.spice"
+    gds_path = out / "build" / "gds" / f"{stage.CELL}.gds"
+    spice_path.parent.mkdir(parents=True, exist_ok=True)
+    gds_path.parent.mkdir(parents=True, exist_ok=True)
+    spice_path.write_text(netlist)
+    layout.write(str(gds_path))
+    return [spice_path, gds_path]
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="pember-peak", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    build_parser = commands.add_parser("build", help="write every view of the stage from a specification")
+    build_parser.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
+    build_parser.add_argument("--out", default=".", help="project folder to write cells/ and build/ into")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "build":
+            for path in build(Path(args.spec), Path(args.out)):
+                print(f"wrote {path}")
+    except InputError as exc:
+        print(f"pember-peak: {exc}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,192 @@
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .kit import InputError, rule
+
+PORTS = ("inp", "inn", "outp", "outn", "vtail", "vdd", "vss")
+CELL = "cml_stage"
+
+# the kit's model card is valid for fingers of 0.15 to 10 um
+MODEL_FINGER_MAX_UM = 10.0
+
+_LENGTH = re.compile(r"^\s*([0-9]+(?:\.[0-9]*)?|\.[0-9]+)\s*(u|um|n|nm)\s*$")
+
+
+def parse_length(text, field: str) -> float:
+    """A length such as '4u', '0.13um' or '130n', returned in um."""
+    if not isinstance(text, str):
+        raise InputError(f"{field}: {text!r} is not a length string such as '4u' or '130n'")
+    match = _LENGTH.match(text)
+    if not match:
+        raise InputError(f"{field}: {text!r} is not a length such as '4u' or '130n'")
+    value = float(match.group(1))
+    if match.group(2).startswith("n"):
+        value /= 1000.0
+    return value
+
+
+def parse_count(value, field: str) -> int:
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise InputError(f"{field}: {value!r} is not a whole number of fingers")
+    if value < 1:
+        raise InputError(f"{field}: {value} fingers; at least one is needed")
+    return value
+
+
+def on_grid(value_um: float, grid_um: float) -> bool:
+    steps = value_um / grid_um
+    return abs(steps - round(steps)) < 1e-6
+
+
+def fmt(value_um: float) -> str:
+    return f"{round(value_um, 4):g}u"
+
+
+@dataclass(frozen=True)
+class StageSizes:
+    pair_w: float
+    pair_l: float
+    pair_fingers: int
+    tail_w: float
+    tail_l: float
+    tail_fingers: int
+    load_w: float
+    load_l: float
+
+    @property
+    def pair_finger_w(self) -> float:
+        return self.pair_w / self.pair_fingers
+
+    @property
+    def tail_finger_w(self) -> float:
+        return self.tail_w / self.tail_fingers
+
+    @property
+    def pair_units(self) -> int:
+        return self.pair_fingers // 2
+
+    @property
+    def tail_units(self) -> int:
+        return self.tail_fingers // 2
+
+
+LENGTH_FIELDS = ("pair_w", "pair_l", "tail_w", "tail_l", "load_w", "load_l")
+COUNT_FIELDS = ("pair_fingers", "tail_fingers")
+
+
+def sizes_from_table(table: dict, where: str = "stage") -> StageSizes:
+    if not isinstance(table, dict):
+        raise InputError(f"{where}: expected a table of stage sizes")
+    unknown = sorted(set(table) - set(LENGTH_FIELDS) - set(COUNT_FIELDS))
+    if unknown:
+        raise InputError(f"{where}.{unknown[0]}: unknown size")
+    values = {}
+    for name in LENGTH_FIELDS + COUNT_FIELDS:
+        if name not in table:
+            raise InputError(f"{where}.{name}: missing")
+        if name in LENGTH_FIELDS:
+            values[name] = parse_length(table[name], f"{where}.{name}")
+        else:
+            values[name] = parse_count(table[name], f"{where}.{name}")
+    return StageSizes(**values)
+
+
+def load_sizes(path: Path) -> StageSizes:
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise InputError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as exc:
+        raise InputError(f"{path}: not valid TOML ({exc})") from None
+    if "stage" not in data:
+        raise InputError(f"{path}: has no [stage] table")
+    return sizes_from_table(data["stage"], "stage")
+
+
+def check_sizes(sizes: StageSizes, rules: dict) -> None:
+    """Refuse sizes under a kit rule or off the kit's grid, naming the size."""
+    grid = rule(rules, "grid")
+    gate_min = rule(rules, "Gat_a")
+    active_min = rule(rules, "Act_a")
+    rppd_w_min = rule(rules, "Rppd_a")
+    rppd_l_min = rule(rules, "Rppd_e")
+
+    for name in LENGTH_FIELDS:
+        if getattr(sizes, name) <= 0:
+            raise InputError(f"stage.{name}: must be more than zero")
+
+    if sizes.pair_fingers % 4:
+        raise InputError(
+            f"stage.pair_fingers: {sizes.pair_fingers} per side; the common-centroid pair needs a multiple of 4")
+    if sizes.tail_fingers % 2:
+        raise InputError(f"stage.tail_fingers: {sizes.tail_fingers}; the tail is drawn in two-finger units")
+
+    for device in ("pair", "tail"):
+        length = getattr(sizes, f"{device}_l")
+        finger = getattr(sizes, f"{device}_finger_w")
+        if length < gate_min - 1e-9:
+            raise InputError(f"stage.{device}_l: {fmt(length)} is under the kit's rule Gat.a ({fmt(gate_min)})")
+        if not on_grid(length, grid):
+            raise InputError(f"stage.{device}_l: {fmt(length)} is off the kit's {fmt(grid)} grid")
+        if finger < active_min - 1e-9:
+            raise InputError(
+                f"stage.{device}_w: a finger of {fmt(finger)} is under the kit's rule Act.a ({fmt(active_min)})")
+        if finger > MODEL_FINGER_MAX_UM + 1e-9:
+            raise InputError(
+                f"stage.{device}_w: a finger of {fmt(finger)} is over the model's {fmt(MODEL_FINGER_MAX_UM)}")
+        if not on_grid(finger, grid):
+            raise InputError(f"stage.{device}_w: a finger of {fmt(finger)} is off the kit's {fmt(grid)} grid")
+
+    if sizes.load_w < rppd_w_min - 1e-9:
+        raise InputError(f"stage.load_w: {fmt(sizes.load_w)} is under the kit's rule Rppd.a ({fmt(rppd_w_min)})")
+    if sizes.load_l < rppd_l_min - 1e-9:
+        raise InputError(f"stage.load_l: {fmt(sizes.load_l)} is under the kit's rule Rppd.e ({fmt(rppd_l_min)})")
+    for name in ("load_w", "load_l"):
+        if not on_grid(getattr(sizes, name), grid):
+            raise InputError(f"stage.{name}: {fmt(getattr(sizes, name))} is off the kit's {fmt(grid)} grid")
+
+
+def pair_pattern(units_per_side: int) -> str:
+    """Common-centroid order of the pair's two-finger units, A driven by inp and B by inn."""
+    return "ABBA" * (units_per_side // 2)
+
+
+def devices(sizes: StageSizes):
+    """Every device of the stage as (name, kind, nodes, params), in drawing order."""
+    pair = {"w": fmt(2 * sizes.pair_finger_w), "l": fmt(sizes.pair_l), "ng": 2}
+    tail = {"w": fmt(2 * sizes.tail_finger_w), "l": fmt(sizes.tail_l), "ng": 2}
+    load = {"w": fmt(sizes.load_w), "l": fmt(sizes.load_l)}
+    rows = []
+
+    rows.append(("XDP1", "sg13_lv_nmos", ("vss", "vss", "vss", "vss"), pair))
+    count = {"A": 0, "B": 0}
+    for side in pair_pattern(sizes.pair_units):
+        count[side] += 1
+        if side == "A":
+            rows.append((f"XMA{count[side]}", "sg13_lv_nmos", ("outn", "inp", "tail", "vss"), pair))
+        else:
+            rows.append((f"XMB{count[side]}", "sg13_lv_nmos", ("outp", "inn", "tail", "vss"), pair))
+    rows.append(("XDP2", "sg13_lv_nmos", ("vss", "vss", "vss", "vss"), pair))
+
+    rows.append(("XDT1", "sg13_lv_nmos", ("vss", "vss", "vss", "vss"), tail))
+    for index in range(1, sizes.tail_units + 1):
+        rows.append((f"XMT{index}", "sg13_lv_nmos", ("tail", "vtail", "vss", "vss"), tail))
+    rows.append(("XDT2", "sg13_lv_nmos", ("vss", "vss", "vss", "vss"), tail))
+
+    rows.append(("XRA", "rppd", ("vdd", "outn", "vss"), load))
+    rows.append(("XRB", "rppd", ("vdd", "outp", "vss"), load))
+    return rows
+
+
+def spice(sizes: StageSizes, source: str) -> str:
+    lines = [
+        f"* generated by pember-peak build from {source}; edit the sizes there, not this file",
+        f".subckt {CELL} {' '.join(PORTS)}",
+    ]
+    for name, kind, nodes, params in devices(sizes):
+        text = " ".join(f"{key}={value}" for key, value in params.items())
+        lines.append(f"{name} {' '.join(nodes)} {kind} {text}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
