@@ -1,0 +1,39 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(CURDIR)/$(VENV)/bin
+export PATH := $(BIN):$(PATH)
+export PDK ?= ihp-sg13g2
+export OMP_NUM_THREADS := 1
+
+CONFIG := signoff/cml_la.toml
+
+.PHONY: all venv build signoff test check pending clean
+
+all: signoff
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+venv: $(VENV)/.installed
+
+build: venv
+	$(BIN)/pember-peak build specs/cml_la.toml
+
+signoff: build
+	signoff run $(CONFIG)
+
+test: venv
+	$(BIN)/python -m pytest -q
+
+pending:
+	@echo "signoff/pending, what is not met yet:"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+# the printout of pending comes first, so that signoff's verdict is the last line
+check: test build pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
