@@ -1,0 +1,139 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+sys.path.insert(0, str(ROOT / "src"))
+
+from pember_peak import ngspice  # noqa: E402
+
+ME = "tests/cases/make_cases.py"
+CAPACITANCE = 50e-15
+
+
+def grid(points_per_decade: int = 20) -> np.ndarray:
+    return 10.0 ** np.linspace(7.0, 11.0, 4 * points_per_decade + 1)
+
+
+def write_response(name: str, what: str, frequency, gain) -> None:
+    admittance = 2j * math.pi * frequency * CAPACITANCE
+    lines = [f"# made by {ME}: {what}", "frequency gain gain yin yin"]
+    for f, g, y in zip(frequency, gain, admittance):
+        lines.append(f"{f:.8e} {g.real:.8e} {g.imag:.8e} {y.real:.8e} {y.imag:.8e}")
+    path = HERE / "responses" / f"{name}.txt"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def from_knots(frequency, knots) -> np.ndarray:
+    """A real gain whose dB level runs straight in log frequency between (Hz, dB) knots."""
+    log_f = np.log10(frequency)
+    level = np.interp(log_f, [math.log10(f) for f, _ in knots], [db for _, db in knots])
+    return (10.0 ** (level / 20.0)).astype(complex)
+
+
+def responses() -> None:
+    frequency = grid()
+
+    s = 1j * frequency
+    pole = 7.3e9 / math.sqrt(math.sqrt(2.0) - 1.0)
+    resonance, quality, height = 58.4e9, 4.0, 1.2
+    band = (s / (quality * resonance)) / (1 + s / (quality * resonance) + (s / resonance) ** 2)
+    gain = 10.0 * (1.0 / (1 + s / pole) ** 2 + height * band)
+    write_response("oob_peak", "two poles at 11.34 GHz and a resonance at 58.4 GHz (Q 4, 1.2 times the dc gain); "
+                   "it first crosses -3 dB at 6.756 GHz and is back above from 50.0 to 69.0 GHz", frequency, gain)
+
+    # grid points 1.0000 and 1.1220 GHz straddle the -3 dB level by 1 mdB either way
+    write_response("straddle", "20 dB, -2.999 dB at 1 GHz and -3.001 dB at the next grid point, then falling",
+                   frequency, from_knots(frequency, [(1e7, 20), (1e8, 20), (1e9, 17.001),
+                                                     (frequency[41], 16.999), (1e11, -20)]))
+
+    write_response("dip_past", "20 dB, a dip to -3.01 dB at 1 GHz, back to 20 dB, then -3 dB near 20 GHz",
+                   frequency, from_knots(frequency, [(1e7, 20), (1e8, 20), (1e9, 16.99), (3.16227766e9, 20),
+                                                     (1e10, 20), (1e11, 0)]))
+    write_response("dip_short", "20 dB, a dip to -2.99 dB at 1 GHz, back to 20 dB, then -3 dB near 20 GHz",
+                   frequency, from_knots(frequency, [(1e7, 20), (1e8, 20), (1e9, 17.01), (3.16227766e9, 20),
+                                                     (1e10, 20), (1e11, 0)]))
+
+    lower_first = [(1e7, 10), (1e8, 10), (3.16227766e8, 10.5), (1e9, 10), (3.16227766e9, 10.8), (1e10, 10),
+                   (2e10, 6), (3.16227766e10, 5), (3.98107171e10, 3), (5.01187234e10, 8), (6.30957344e10, 3),
+                   (7.94328235e10, 5), (1e11, -10)]
+    write_response("peaks_lower_first", "10 dB, in-band peaks of +0.5 then +0.8 dB, out-of-band peaks of -5 then -2 dB",
+                   frequency, from_knots(frequency, lower_first))
+    higher_first = [(1e7, 10), (1e8, 10), (3.16227766e8, 10.8), (1e9, 10), (3.16227766e9, 10.5), (1e10, 10),
+                    (2e10, 6), (3.16227766e10, 8), (3.98107171e10, 3), (5.01187234e10, 5), (6.30957344e10, 3),
+                    (7.94328235e10, 4), (1e11, -10)]
+    write_response("peaks_higher_first", "10 dB, in-band peaks of +0.8 then +0.5 dB, out-of-band peaks of -2 then -5 dB",
+                   frequency, from_knots(frequency, higher_first))
+
+    write_response("flat", "10 dB from 10 MHz to 100 GHz, never falling 3 dB",
+                   frequency, from_knots(frequency, [(1e7, 10), (1e11, 9)]))
+
+
+def tied_outputs() -> None:
+    """benches/stage_ac.sp at tt with its outputs tied, run through the project's own ngspice path."""
+    corner = ngspice.load_corners(ROOT / "signoff/cml_la.limits.toml")["tt"]
+    deck = ngspice.bench_deck(ROOT / "benches/stage_ac.sp", corner, [ROOT / "cells/cml_stage.spice"])
+    deck = deck.replace("\n.control\n", "\nvtie outp outn 0\n.control\n", 1)
+    deck = deck.replace("ac dec 200 ", "ac dec 20 ", 1)
+    run = ngspice.run(deck)
+    text = (run.folder / "ac_response.txt").read_text()
+    what = "benches/stage_ac.sp at tt with outp and outn tied by a 0 V source, 20 points per decade"
+    (HERE / "responses" / "tied_outputs.txt").write_text(f"# made by {ME}: {what}\n{text}")
+
+
+def write_transient(name: str, what: str, time, vdiff, vcm, window) -> None:
+    lines = [f"# made by {ME}: {what}", "time vdiff vcm window"]
+    for row in zip(time, vdiff, vcm, window):
+        lines.append(" ".join(f"{value:.8e}" for value in row))
+    path = HERE / "transients" / f"{name}.txt"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def transient(first_mv: tuple, second_mv: tuple):
+    """Two 200 ps steps with a 400 mV differential edge each, ringing late in the step by (diff, cm) mV peak to peak."""
+    time = np.arange(400) * 1e-12
+    step = np.where(time < 200e-12, 0.2, -0.2)
+    since = np.where(time < 200e-12, time, time - 200e-12)
+    vdiff = step * (1 - np.exp(-since / 10e-12))
+    vcm = np.full_like(time, 0.95)
+    window = np.zeros_like(time)
+    # 25 GHz puts the crests exactly on the 1 ps samples, so the peak to peak is exact
+    ringing = np.sin(2 * math.pi * 25e9 * time)
+    for index, (start, (diff_mv, cm_mv)) in enumerate(((150, first_mv), (350, second_mv)), start=1):
+        late = slice(start - 20, start + 50)
+        vdiff[late] += diff_mv * 1e-3 / 2 * ringing[late]
+        vcm[late] += cm_mv * 1e-3 / 2 * ringing[late]
+        window[start:start + 50] = index
+    # a marker sample that linearize interpolated across the jump from 0 to 2
+    window[349] = 1.0
+    return time, vdiff, vcm, window
+
+
+def transients() -> None:
+    write_transient("ring_larger_first", "window 1 rings 0.7 mV differential, window 2 0.3 mV common mode",
+                    *transient((0.7, 0.0), (0.0, 0.3)))
+    write_transient("ring_larger_second", "window 1 rings 0.3 mV differential, window 2 0.7 mV common mode",
+                    *transient((0.3, 0.0), (0.0, 0.7)))
+    write_transient("ring_past_limit", "window 2 rings 1.001 mV common mode, window 1 0.5 mV differential",
+                    *transient((0.5, 0.0), (0.0, 1.001)))
+
+
+def broken() -> None:
+    folder = HERE / "responses"
+    (folder / "header_only.txt").write_text(f"# made by {ME}: a data file with no table\n")
+    rows = (HERE / "responses" / "flat.txt").read_text().splitlines()
+    rows[20] = rows[20][:30] + " nan-ish"
+    rows[0] = f"# made by {ME}: flat.txt with its 19th data row cut and garbled"
+    (folder / "garbled.txt").write_text("\n".join(rows) + "\n")
+
+
+if __name__ == "__main__":
+    responses()
+    tied_outputs()
+    transients()
+    broken()

@@ -1,0 +1,173 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pember_peak import figures
+from pember_peak.figures import FigureError
+
+ROOT = Path(__file__).resolve().parents[1]
+RESPONSES = ROOT / "tests/cases/responses"
+TRANSIENTS = ROOT / "tests/cases/transients"
+
+
+def ac(name: str) -> dict:
+    return figures.ac_figures(figures.read_response(RESPONSES / f"{name}.txt"))
+
+
+def ring(name: str) -> float:
+    return figures.ring_mv(figures.read_transient(TRANSIENTS / f"{name}.txt"))
+
+
+def test_first_crossing_below_out_of_band_peak():
+    result = ac("oob_peak")
+    assert result["bw_ghz"] == pytest.approx(6.756, rel=0.01)
+    assert result["oob_peak_db"] > 0.5
+    assert result["ripple_db"] == 0.0
+
+
+def test_tied_outputs_give_low_gain_and_no_error(capsys):
+    result = ac("tied_outputs")
+    assert result["gain_db"] == pytest.approx(-240.0)
+    assert math.isnan(result["bw_ghz"])
+    assert figures.main(["ac", str(RESPONSES / "tied_outputs.txt")]) == 0
+    assert "gain_db = -240" in capsys.readouterr().out
+
+
+def test_crossing_between_straddling_points():
+    frequency = figures.read_response(RESPONSES / "straddle.txt").frequency
+    assert frequency[40] == pytest.approx(1e9)
+    expected = math.sqrt(frequency[40] * frequency[41]) / 1e9
+    assert ac("straddle")["bw_ghz"] == pytest.approx(expected, rel=1e-5)
+
+
+def test_dip_just_past_3db_is_the_bandwidth():
+    result = ac("dip_past")
+    assert result["bw_ghz"] == pytest.approx(0.1 * 10 ** (3 / 3.01), rel=1e-5)
+    assert result["ripple_db"] == 0.0
+    assert result["oob_peak_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_dip_just_short_of_3db_is_ripple():
+    result = ac("dip_short")
+    assert result["bw_ghz"] == pytest.approx(10 * 10 ** 0.15, rel=1e-5)
+    assert result["ripple_db"] == pytest.approx(2.99, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["peaks_lower_first", "peaks_higher_first"])
+def test_ripple_and_oob_peak_take_the_larger_peak(name):
+    result = ac(name)
+    assert result["ripple_db"] == pytest.approx(0.8, abs=1e-6)
+    assert result["oob_peak_db"] == pytest.approx(-2.0, abs=1e-6)
+    assert 10.0 < result["bw_ghz"] < 20.0
+
+
+def test_cin_from_input_current():
+    assert ac("peaks_lower_first")["cin_ff"] == pytest.approx(50.0, rel=1e-6)
+
+
+def test_gain_floor_keeps_a_zero_response_finite():
+    assert figures.magnitude_db(np.array([0.0, 1e-15, 1.0]))[0] == pytest.approx(-240.0)
+
+
+def test_no_crossing_prints_nan(capsys):
+    assert figures.main(["ac", str(RESPONSES / "flat.txt")]) == 0
+    captured = capsys.readouterr()
+    assert "bw_ghz = nan" in captured.out
+    assert "ripple_db = nan" in captured.out
+    assert "gain_db = 10" in captured.out
+    assert "never falls" in captured.err
+
+
+def test_sweep_must_start_at_10_mhz(tmp_path):
+    lines = (RESPONSES / "flat.txt").read_text().splitlines()
+    path = tmp_path / "late.txt"
+    path.write_text("\n".join(lines[:2] + lines[3:]) + "\n")
+    with pytest.raises(FigureError, match="starts at"):
+        figures.ac_figures(figures.read_response(path))
+
+
+@pytest.mark.parametrize("name", ["ring_larger_first", "ring_larger_second"])
+def test_ring_takes_the_larger_window(name):
+    assert ring(name) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_ring_just_past_1_mv():
+    value = ring("ring_past_limit")
+    assert value > 1.0
+    assert value == pytest.approx(1.001, abs=1e-5)
+
+
+def test_ring_needs_a_window(tmp_path):
+    lines = (TRANSIENTS / "ring_larger_first.txt").read_text().splitlines()
+    rows = [" ".join(line.split()[:3] + ["0"]) for line in lines[2:]]
+    path = tmp_path / "no_window.txt"
+    path.write_text("\n".join([lines[1]] + rows) + "\n")
+    with pytest.raises(FigureError, match="no settling window"):
+        figures.ring_mv(figures.read_transient(path))
+
+
+@pytest.mark.parametrize("kind", ["ac", "tran"])
+def test_missing_file_fails(kind, tmp_path, capsys):
+    assert figures.main([kind, str(tmp_path / "absent.txt")]) != 0
+    assert "no such data file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("kind", ["ac", "tran"])
+def test_empty_file_fails(kind, tmp_path, capsys):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    assert figures.main([kind, str(path)]) != 0
+    assert "empty data file" in capsys.readouterr().err
+
+
+def test_file_without_table_fails(capsys):
+    assert figures.main(["ac", str(RESPONSES / "header_only.txt")]) != 0
+    assert "empty data file" in capsys.readouterr().err
+
+
+def test_garbled_file_fails(capsys):
+    assert figures.main(["ac", str(RESPONSES / "garbled.txt")]) != 0
+    assert "garbled.txt:21" in capsys.readouterr().err
+
+
+def test_wrong_columns_fail(capsys):
+    assert figures.main(["tran", str(RESPONSES / "flat.txt")]) != 0
+    assert "expected 'time vdiff vcm window'" in capsys.readouterr().err
+
+
+def test_unknown_kind_fails(capsys):
+    assert figures.main(["noise"]) == 2
+
+
+def copy_project(tmp_path: Path) -> Path:
+    project = tmp_path / "project"
+    (project / "benches").mkdir(parents=True)
+    shutil.copy(ROOT / "benches/figures.py", project / "benches/figures.py")
+    shutil.copytree(ROOT / "src/pember_peak", project / "src/pember_peak",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    return project
+
+
+def test_post_reads_the_run_folder_from_a_copy(tmp_path):
+    project = copy_project(tmp_path)
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    shutil.copy(RESPONSES / "peaks_lower_first.txt", run_folder / figures.AC_FILE)
+
+    result = subprocess.run(
+        [sys.executable, "benches/figures.py", "ac"], cwd=project, capture_output=True, text=True,
+        env={"SIGNOFF_DIR": str(run_folder), "PATH": "/usr/bin:/bin"}, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert "ripple_db = 0.8" in result.stdout
+
+    (run_folder / figures.AC_FILE).unlink()
+    result = subprocess.run(
+        [sys.executable, "benches/figures.py", "ac"], cwd=project, capture_output=True, text=True,
+        env={"SIGNOFF_DIR": str(run_folder), "PATH": "/usr/bin:/bin"}, timeout=60)
+    assert result.returncode != 0
+    assert "no such data file" in result.stderr
