@@ -1,8 +1,9 @@
 * cml_stage operating point
-.param itail=2.5m
+* one tail unit's reference; the tail runs at a lower Vds than this diode, so it draws under five times it
+.param iunit=0.5m
 vdd vdd 0 {vdd}
 vref vddr 0 {vdd}
-iref vddr ref {itail/5}
+iref vddr ref {iunit}
 xref ref ref 0 0 sg13_lv_nmos w=8u l=0.26u ng=2
 xdut inp inn outp outn ref vdd 0 cml_stage
 vip inp 0 dc 0.8

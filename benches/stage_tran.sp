@@ -1,12 +1,13 @@
 * cml_stage settling behind a ctle-like cml source
-.param itail=2.5m
+* one tail unit's reference; the tail runs at a lower Vds than this diode, so it draws under five times it
+.param iunit=0.5m
 .param rsource=240 lsource=1.8n csource=20f
 .param isource={2*0.325/rsource}
 .param fullscale=0.4
 .param hold=3n settle=1n edge=20p
 vdd vdd 0 {vdd}
 vref vddr 0 {vdd}
-iref vddr ref {itail/5}
+iref vddr ref {iunit}
 xref ref ref 0 0 sg13_lv_nmos w=8u l=0.26u ng=2
 xdut inp inn outp outn ref vdd 0 cml_stage
 cl1 outp 0 {cload}

@@ -171,3 +171,17 @@ def test_post_reads_the_run_folder_from_a_copy(tmp_path):
         env={"SIGNOFF_DIR": str(run_folder), "PATH": "/usr/bin:/bin"}, timeout=60)
     assert result.returncode != 0
     assert "no such data file" in result.stderr
+
+
+def test_group_delay_of_one_pole_against_hand_calculation():
+    # one pole at fp: 3.000 dB down at x = f/fp = sqrt(10^0.3 - 1), and the delay 1/(2 pi fp (1 + x^2))
+    pole = 8e9
+    frequency = np.logspace(7, 11, 801)
+    gain = 2.0 / (1.0 + 1j * frequency / pole)
+    table = figures.Response(frequency=frequency, gain=gain, admittance=1j * frequency * 1e-15)
+    result = figures.ac_figures(table)
+    x_squared = 10 ** 0.3 - 1
+    assert result["bw_ghz"] == pytest.approx(pole * math.sqrt(x_squared) / 1e9, rel=1e-4)
+    delay_dc = 1.0 / (2 * math.pi * pole * (1 + (10e6 / pole) ** 2))
+    delay_edge = 1.0 / (2 * math.pi * pole * (1 + x_squared))
+    assert result["gd_var_ps"] == pytest.approx((delay_dc - delay_edge) * 1e12, rel=0.01)

@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan of ``cml_la`` was reviewed before design work started, and its bias change was reviewed
+again. Each finding is listed below with the fix that the design carries and the test or run that
+covers it. A finding whose test belongs to a part that is not built yet says so, and that part
+stands in ``signoff/pending`` until it is built.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - At ss, wcs, 85 C and 1.14 V the planning point leaves 0.030 V across the tail, so a loop
+       that holds tail current cannot add current.
+     - high
+     - The current-holding loop is dropped. The first stage sizing (48/0.13 um pair, 40/0.26 um
+       tail, 2/1.6 um rppd loads) leaves at least 0.1 V across the tail with the input at the
+       output common mode, in the common p-substrate.
+     - The binding row ``stage_tail_vds`` (``stage_op.tail_vds`` of at least 0.1 V) on the
+       extracted stage at tt, slow and fast under ``signoff run``. The sizing test that rejects a
+       point breaking the headroom sum comes with the optimiser, and the slow-cold crossing run
+       with the crossings study; neither is built yet.
+   * - R2
+     - The bandwidth figure took the highest -3 dB crossing, which lands on the series spiral's
+       resonance.
+     - high
+     - ``bw_ghz`` is the first downward crossing, the sweep ends at 100 GHz, ripple stops at the
+       last maximum below ``bw_ghz``, and ``oob_peak_db`` is printed.
+     - ``tests/test_figures.py`` on a stored response with an out-of-band peak above its first
+       crossing, which expects the first crossing.
+   * - R3
+     - The spirals' own capacitance was budgeted 2.5 to 6 times too low.
+     - high
+     - The 2-pi capacitances are taken from Magic's extraction of the same spiral as plain metal,
+       and the shunt spiral sits on the vdd side of the load.
+     - Not built yet: it comes with the spiral generator and its model.
+   * - R4
+     - The offset budget left out the kit's length mismatch, which does not shrink with area.
+     - high
+     - Offset is budgeted with all four kit terms and the rppd spread, and the first pair is
+       lengthened as well as widened.
+     - Not built yet: the 40-sample offset row, the larger Monte Carlo run and the hand check of
+       one sample come with the chain.
+   * - R5
+     - Fixed tail current makes the gain follow the resistor corner.
+     - medium
+     - The bias holds the load drop under a ceiling set by the headroom (see R13).
+     - Not built yet: it comes with the bias cell and the crossings run.
+   * - R6
+     - Magic drops the IND marker on reading GDS, so the own extraction could not find the
+       spirals.
+     - medium
+     - The spiral bodies are cut from a copy of the GDS with klayout.db before Magic reads it,
+       and the 2-pi elements are written between labelled stubs.
+     - Not built yet: it comes with the own extraction.
+   * - R7
+     - ngspice ``.pz`` returns only half of the poles of a peaked stage.
+     - medium
+     - Z_T(s) is compared with the complex ``.ac`` response point by point, and a ``.pz``
+       iteration-limit warning counts as a failure.
+     - Not built yet: it comes with the Z_T(s) invariant.
+   * - R8
+     - A shorted output voids the gain bench instead of failing its row.
+     - medium
+     - ``gain_db`` is 20 log10 of the magnitude floored at 1e-12.
+     - ``tests/test_figures.py`` on a stored response with its outputs tied, which expects a low
+       gain and no error.
+   * - R9
+     - A fault entry needs a row that passes on the clean design, and ``bw_ratio`` is too close to
+       catch the halved inductors.
+     - medium
+     - The halved-inductor fault names ``spec:bw``, and each fault entry stays in
+       ``signoff/pending`` while its row is open.
+     - Not built yet: the fault entries come with the parts they guard.
+   * - R10
+     - The supply current was measured only at balance.
+     - medium
+     - ``idd_ma`` is the largest current over differential inputs of 0 and plus and minus full
+       scale (0.4 V).
+     - Not built yet for the chain's op bench. The stage's own ``stage_op`` is described under
+       the stage datasheet.
+   * - R11
+     - The spirals alone exceed the core-area stretch row.
+     - low
+     - The row prints unmet in the first release.
+     - Not built yet: the ``core_area`` stretch row needs the chain's layout.
+   * - R12
+     - Two reviewers expected ``signoff`` LVS to read each spiral as a wire.
+     - not reproduced
+     - A one-spiral trial cell passed ``signoff`` LVS with the kit's KLayout deck.
+     - Not built yet: the spiral cell through ``signoff`` LVS is the first test of the spiral work.
+
+Findings of the bias review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R13
+     - Neither bias reaches 18 dB at the sf, bcs, 85 C, 1.14 V crossing within the headroom, and a
+       gain loop there has no operating point.
+     - high
+     - The gain loop has a drop ceiling set by the headroom at the lowest supply, and the chain
+       is sized to meet 18 dB at that ceiling everywhere.
+     - Not built yet: the bias cell's start-up and stability benches and the crossings run.
+   * - R14
+     - The cold crossing's bandwidth loss was put down to a fixed gain-bandwidth product, which
+       the runs do not bear out.
+     - medium
+     - The explanation is withdrawn, and each crossing's bandwidth is a sizing constraint.
+     - Not built yet: the crossings run on the sized chain.
+   * - R15
+     - The sf crossing's ripple of 2.2 dB was neither mended nor listed.
+     - medium
+     - Ripple is held at 0.9 dB at every corner and crossing in the sizing.
+     - Not built yet: the crossings run. The ripple figure itself is tested in
+       ``tests/test_figures.py``.
+   * - R16
+     - The sizing row and the headroom rule disagreed on where headroom is checked.
+     - medium
+     - The constraints are checked at every corner and crossing with the bias's own drop.
+     - Not built yet: the sizing test that rejects a point breaking the constraint at bcs.
