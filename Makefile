@@ -7,7 +7,7 @@ export OMP_NUM_THREADS := 1
 
 CONFIG := signoff/cml_la.toml
 
-.PHONY: all venv build signoff test check pending clean
+.PHONY: all venv build views signoff test check pending clean
 
 all: signoff
 
@@ -18,7 +18,11 @@ $(VENV)/.installed: pyproject.toml
 
 venv: $(VENV)/.installed
 
+# signoff holds the committed views in cells/ to these fresh ones
 build: venv
+	$(BIN)/pember-peak build specs/cml_la.toml --views build/cells
+
+views: venv
 	$(BIN)/pember-peak build specs/cml_la.toml
 
 signoff: build

@@ -8,7 +8,7 @@ from .kit import InputError
 DEFAULT_SPEC = "specs/cml_la.toml"
 
 
-def build(spec_path: Path, out: Path) -> list[Path]:
+def build(spec_path: Path, out: Path, views: Path | None = None) -> list[Path]:
     """Check every input, then write the stage's schematic and layout."""
     root = kit.kit_root()
     rules = kit.drc_rules(root)
@@ -20,7 +20,7 @@ def build(spec_path: Path, out: Path) -> list[Path]:
     netlist = stage.spice(sizes, spec_path.as_posix())
     layout = stage_layout.draw(sizes, root, rules)
 
-    spice_path = out / "cells" / f"{stage.CELL}.spice"
+    spice_path = (views or out / "cells") / f"{stage.CELL}.spice"
     gds_path = out / "build" / "gds" / f"{stage.CELL}.gds"
     spice_path.parent.mkdir(parents=True, exist_ok=True)
     gds_path.parent.mkdir(parents=True, exist_ok=True)
@@ -35,11 +35,13 @@ def main(argv=None) -> int:
     build_parser = commands.add_parser("build", help="write every view of the stage from a specification")
     build_parser.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
     build_parser.add_argument("--out", default=".", help="project folder to write cells/ and build/ into")
+    build_parser.add_argument("--views", help="folder for the SPICE views instead of OUT/cells")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "build":
-            for path in build(Path(args.spec), Path(args.out)):
+            views = Path(args.views) if args.views else None
+            for path in build(Path(args.spec), Path(args.out), views):
                 print(f"wrote {path}")
     except InputError as exc:
         print(f"pember-peak: {exc}", file=sys.stderr)

@@ -16,6 +16,10 @@ Two commands do all set-up on a fresh machine:
 | `make` | the main job: makes the virtual environment, builds the stage's schematic and layout, and runs `signoff run signoff/cml_la.toml` |
 | `make check` | the tests: pytest, the build of every layout and netlist from source, a printout of `signoff/pending`, and `signoff run signoff/cml_la.toml` whole |
 
+`make views` writes the committed SPICE views in `cells/` again after the sizes change. `make`
+and `make check` build into `build/` instead, and signoff holds each committed view to the fresh
+one.
+
 `bash .ci/run` installs what is missing (make, patch and git from Debian, the Python packages into
 `.venv`) and calls `make check`. It fails when signoff fails.
 
