@@ -86,8 +86,8 @@ Findings of the plan review
      - medium
      - ``idd_ma`` is the largest current over differential inputs of 0 and plus and minus full
        scale (0.4 V).
-     - Not built yet for the chain's op bench. The stage's own ``stage_op`` is described under
-       the stage datasheet.
+     - The stage's ``stage_op`` takes the largest current over the three inputs, and its row
+       ``stage_idd`` is run at every corner. The chain's op bench is not built yet.
    * - R11
      - The spirals alone exceed the core-area stretch row.
      - low
@@ -135,3 +135,39 @@ Findings of the bias review
      - medium
      - The constraints are checked at every corner and crossing with the bias's own drop.
      - Not built yet: the sizing test that rejects a point breaking the constraint at bcs.
+
+Cases from the second review
+----------------------------
+
+A second review of the plan, made by reading only, raised three cases at the CTLE interface.
+Each was run on the stage at the three corners after extraction, with ``signoff run
+signoff/cml_la.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Case
+     - What the stage showed
+     - Where it stands
+   * - The input capacitance is not bounded, so offset can grow the first pair until the CTLE
+       cannot drive it.
+     - The case holds. The 48/0.13 um pair presents 119 to 132 fF per side at 1 GHz, mostly
+       Miller and overlap capacitance, against the 50 fF per side that a like CTLE stage is
+       sized to drive.
+     - Open. The bound is the stretch row ``stage_cin`` on the stage, and it becomes a sizing
+       constraint on the chain's first stage with the optimiser. The case is listed in
+       ``signoff/pending``.
+   * - The benches take the input common mode from the chain's own output, which a CTLE with
+       a fixed tail current does not track.
+     - The stage keeps its tail at 0.162 V or more at the slow corner with the input at
+       vdd - 0.38 V, the low end of a CTLE's output range (a 0.325 V drop with 16 % resistor
+       spread).
+     - Met on the stage by the binding rows ``stage_tail_vds_ctle_lo`` and ``_hi``. The chain's
+       benches at both ends come with the chain and are listed in ``signoff/pending``.
+   * - A chain that oscillates in common mode passes every differential row.
+     - The stage driven from a CTLE-like source (240 ohm and 1.8 nH loads) settles to under
+       1 uV peak-to-peak late in each full-scale and common-mode step. The stage's pair sits in
+       the common p-substrate, so no isolated-well junction is left out of its netlist.
+     - Met on the stage by the binding row ``stage_ring``. The chain with its spirals, at every
+       corner and crossing, is listed in ``signoff/pending``.

@@ -1,0 +1,13 @@
+pember-peak
+===========
+
+pember-peak sizes inductively peaked CML gain chains in IHP SG13G2 and writes every view of every
+cell. Its first product is ``cml_la``, a three-stage CML limiting amplifier behind a wireline
+CTLE.
+
+.. toctree::
+   :maxdepth: 2
+
+   datasheet
+   design
+   design_review
