@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of ``cml_la`` was reviewed before design work started, and its bias change was reviewed
-again. Each finding is listed below with the fix that the design carries and the test or run that
+The findings below were raised on the plan of ``cml_la`` before design work started, and on its
+later bias change. Each finding is listed with the fix that the design carries and the test or run that
 covers it. A finding whose test belongs to a part that is not built yet says so, and that part
 stands in ``signoff/pending`` until it is built.
 

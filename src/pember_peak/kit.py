@@ -1,6 +1,7 @@
 import json
 import os
 import sys
+import tomllib
 from functools import lru_cache
 from pathlib import Path
 
@@ -9,6 +10,15 @@ KIT_NAME = "ihp-sg13g2"
 
 class InputError(Exception):
     """A bad input to the tool; the message names the input."""
+
+
+def read_toml(path) -> dict:
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise InputError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as exc:
+        raise InputError(f"{path}: not valid TOML ({exc})") from None
 
 
 def kit_root(kit: str = KIT_NAME, environ=None) -> Path:

@@ -5,12 +5,11 @@ import shutil
 import signal
 import subprocess
 import tempfile
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit
-from .kit import InputError
+from .kit import InputError, read_toml
 
 DEFAULT_TIMEOUT_S = 300.0
 
@@ -49,12 +48,7 @@ class Run:
 
 def load_corners(path: Path) -> dict:
     """The [[corner]] tables of a signoff limits file, by name."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as exc:
-        raise InputError(f"{path}: not valid TOML ({exc})") from None
+    data = read_toml(path)
     corners = {}
     for table in data.get("corner", []):
         try:

@@ -1,9 +1,8 @@
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .kit import InputError, rule
+from .kit import InputError, read_toml, rule
 
 PORTS = ("inp", "inn", "outp", "outn", "vtail", "vdd", "vss")
 CELL = "cml_stage"
@@ -94,12 +93,7 @@ def sizes_from_table(table: dict, where: str = "stage") -> StageSizes:
 
 
 def load_sizes(path: Path) -> StageSizes:
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as exc:
-        raise InputError(f"{path}: not valid TOML ({exc})") from None
+    data = read_toml(path)
     if "stage" not in data:
         raise InputError(f"{path}: has no [stage] table")
     return sizes_from_table(data["stage"], "stage")

@@ -100,7 +100,7 @@ class Drawing:
 
     def via2(self, x1: float, x2: float, y1: float, y2: float):
         r = self.rules
-        size, space, cap = r.V1_a, r.V1_b, 0.05
+        size, space, cap = r.Vn_a, r.Vn_b, r.Vn_c1
         self.box("Metal2", x1, y1, x2, y2)
         self.box("Metal3", x1, y1, x2, y2)
         self.cuts("Via2", db.DBox(x1 + cap, y1 + cap, x2 - cap, y2 - cap), size, space)
@@ -204,18 +204,16 @@ def draw(sizes: StageSizes, root: Path, rules_values: dict) -> db.Layout:
     span = max(pair_span, tail_span)
 
     # vertical plan, bottom up
-    m1_space = max(rules.M1_b, rules.M1_e)
-    tap_in = 0.0
     ring_margin = 1.0
     rail = 0.6
-    bar_depth = 0.18 + rules.Cnt_a + 2 * (rules.Cnt_d + 0.01)
+    bar_depth = rules.Gat_c + rules.Cnt_a + 2 * (rules.Cnt_d + 0.01)
     y = 0.0
     ring_bottom = (y, y + TAP_WIDTH)
     y += TAP_WIDTH + ring_margin
     vtail_rail = (y, y + rail)
     y += rail + RAIL_GAP + bar_depth + 0.3
     tail_y0 = y
-    y += tail_unit.active.height() + 0.18 + RAIL_GAP
+    y += tail_unit.active.height() + rules.Gat_c + RAIL_GAP
     tail_rail = (y, y + 1.0)
     y += 1.0 + RAIL_GAP
     inn_rail = (y, y + rail)
@@ -223,7 +221,7 @@ def draw(sizes: StageSizes, root: Path, rules_values: dict) -> db.Layout:
     inp_rail = (y, y + rail)
     y += rail + RAIL_GAP + bar_depth + 0.3
     pair_y0 = y
-    y += pair_unit.active.height() + 0.18 + RAIL_GAP
+    y += pair_unit.active.height() + rules.Gat_c + RAIL_GAP
     outn_rail = (y, y + rail)
     y += rail + RAIL_GAP
     outp_rail = (y, y + rail)
@@ -258,29 +256,20 @@ def draw(sizes: StageSizes, root: Path, rules_values: dict) -> db.Layout:
             inner = db.DBox(inner.left, ring_bottom[1] + rules.Cnt_b1, inner.right, ring_top[0] - rules.Cnt_b1)
         d.cuts("Cont", inner, rules.Cnt_a, rules.Cnt_b1)
 
-    # rails
+    # port rails
     rails_x = (inner_left - 0.5, inner_right + 0.5)
-
-    # the tail node is a Metal1 bar that both rows reach directly
-
-    def rail_box(span_y, name):
-        box = d.box("Metal2", rails_x[0], span_y[0], rails_x[1], span_y[1])
-        d.label("Metal2", name, box) if name else None
-        return box
-
-    rail_box(vtail_rail, "vtail")
-    d.box("Metal1", rails_x[0], tail_rail[0], rails_x[1], tail_rail[1])
-    rail_box(inn_rail, "inn")
-    rail_box(inp_rail, "inp")
-    rail_box(outn_rail, "outn")
-    rail_box(outp_rail, "outp")
+    for span_y, name in ((vtail_rail, "vtail"), (inn_rail, "inn"), (inp_rail, "inp"), (outn_rail, "outn"),
+                         (outp_rail, "outp")):
+        d.label("Metal2", name, d.box("Metal2", rails_x[0], span_y[0], rails_x[1], span_y[1]))
     d.label("Metal1", "vss", ring[0])
+
+    # the tail node is a Metal1 bar that both rows reach without a via
+    d.box("Metal1", rails_x[0], tail_rail[0], rails_x[1], tail_rail[1])
 
     # pair row
     for k, role in enumerate(pair_roles):
         stripes = [pair.stripe_x(k, i) for i in range(3)]
-        stripe_w = pair_unit.stripes[0].width()
-        half = stripe_w / 2
+        half = pair_unit.stripes[0].width() / 2
         pad = pair.gate_bar(k)
         if role == "D":
             tie_dummy(d, pair, k, pad, x_left, x_right, stripes, half)
