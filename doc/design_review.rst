@@ -168,6 +168,8 @@ signoff/cml_la.toml``.
    * - A chain that oscillates in common mode passes every differential row.
      - The stage driven from a CTLE-like source (240 ohm and 1.8 nH loads) settles to under
        1 uV peak-to-peak late in each full-scale and common-mode step. The stage's pair sits in
-       the common p-substrate, so no isolated-well junction is left out of its netlist.
+       the common p-substrate, so no isolated-well junction is left out of its netlist. The same
+       bench with a cross-coupled pair and a 2 nH tank added across the outputs reads 1.2 V
+       (``tests/test_stage_bench.py``), so it does fail on a stage that oscillates.
      - Met on the stage by the binding row ``stage_ring``. The chain with its spirals, at every
        corner and crossing, is listed in ``signoff/pending``.

@@ -100,3 +100,17 @@ def test_transient_bench_settles_at_tt(tmp_path):
     assert sorted({int(value) for value in transient.window if value == int(value)} - {0}) == list(range(1, 8))
     assert 0.2 < transient.vdiff.max() < 1.0
     assert figures.ring_mv(transient) < 1.0
+
+
+def test_transient_bench_catches_an_oscillating_output(tmp_path):
+    # a cross-coupled pair with a 2 nH tank across the outputs outweighs the 484 ohm of the loads
+    oscillator = "\n".join([
+        "ltank outp outn 2n",
+        "xcrossp outp outn xtail 0 sg13_lv_nmos w=20u l=0.13u ng=4",
+        "xcrossn outn outp xtail 0 sg13_lv_nmos w=20u l=0.13u ng=4",
+        "itank xtail 0 3m",
+    ])
+    deck = ngspice.bench_deck(ROOT / "benches/stage_tran.sp", tt(), CELLS)
+    deck = deck.replace("\n.control\n", f"\n{oscillator}\n.control\n", 1)
+    run = ngspice.run(deck, folder=tmp_path / "run")
+    assert figures.ring_mv(figures.read_transient(run.folder / figures.TRAN_FILE)) > 1.0
