@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, stage
+from . import kit, ratings, stage
 from .kit import InputError
 
 DEFAULT_SPEC = "specs/cml_la.toml"
@@ -18,7 +18,14 @@ def build(spec_path: Path, out: Path, views: Path | None = None) -> list[Path]:
     from . import stage_layout
 
     netlist = stage.spice(sizes, spec_path.as_posix())
-    layout = stage_layout.draw(sizes, root, rules)
+    layout, branches = stage_layout.draw(sizes, root, rules)
+    over = ratings.over_rating(branches, sizes.rated_current)
+    if over:
+        worst = over[0]
+        raise InputError(
+            f"stage: the {worst.name} ({worst.layer}, {worst.size:g}) would carry "
+            f"{worst.carried_ma(sizes.rated_current):.3g} mA at stage.rated_current, "
+            f"over its rating of {worst.capacity_ma:.3g} mA")
 
     spice_path = (views or out / "cells") / f"{stage.CELL}.spice"
     gds_path = out / "build" / "gds" / f"{stage.CELL}.gds"

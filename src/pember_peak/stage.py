@@ -11,6 +11,7 @@ CELL = "cml_stage"
 MODEL_FINGER_MAX_UM = 10.0
 
 _LENGTH = re.compile(r"^\s*([0-9]+(?:\.[0-9]*)?|\.[0-9]+)\s*(u|um|n|nm)\s*$")
+_CURRENT = re.compile(r"^\s*([0-9]+(?:\.[0-9]*)?|\.[0-9]+)\s*(m|mA|u|uA)\s*$")
 
 
 def parse_length(text, field: str) -> float:
@@ -22,6 +23,19 @@ def parse_length(text, field: str) -> float:
         raise InputError(f"{field}: {text!r} is not a length such as '4u' or '130n'")
     value = float(match.group(1))
     if match.group(2).startswith("n"):
+        value /= 1000.0
+    return value
+
+
+def parse_current(text, field: str) -> float:
+    """A current such as '2.6m' or '400u', returned in mA."""
+    if not isinstance(text, str):
+        raise InputError(f"{field}: {text!r} is not a current string such as '2.6m' or '400u'")
+    match = _CURRENT.match(text)
+    if not match:
+        raise InputError(f"{field}: {text!r} is not a current such as '2.6m' or '400u'")
+    value = float(match.group(1))
+    if match.group(2).startswith("u"):
         value /= 1000.0
     return value
 
@@ -53,6 +67,7 @@ class StageSizes:
     tail_fingers: int
     load_w: float
     load_l: float
+    rated_current: float
 
     @property
     def pair_finger_w(self) -> float:
@@ -73,20 +88,23 @@ class StageSizes:
 
 LENGTH_FIELDS = ("pair_w", "pair_l", "tail_w", "tail_l", "load_w", "load_l")
 COUNT_FIELDS = ("pair_fingers", "tail_fingers")
+CURRENT_FIELDS = ("rated_current",)
 
 
 def sizes_from_table(table: dict, where: str = "stage") -> StageSizes:
     if not isinstance(table, dict):
         raise InputError(f"{where}: expected a table of stage sizes")
-    unknown = sorted(set(table) - set(LENGTH_FIELDS) - set(COUNT_FIELDS))
+    unknown = sorted(set(table) - set(LENGTH_FIELDS) - set(COUNT_FIELDS) - set(CURRENT_FIELDS))
     if unknown:
         raise InputError(f"{where}.{unknown[0]}: unknown size")
     values = {}
-    for name in LENGTH_FIELDS + COUNT_FIELDS:
+    for name in LENGTH_FIELDS + COUNT_FIELDS + CURRENT_FIELDS:
         if name not in table:
             raise InputError(f"{where}.{name}: missing")
         if name in LENGTH_FIELDS:
             values[name] = parse_length(table[name], f"{where}.{name}")
+        elif name in CURRENT_FIELDS:
+            values[name] = parse_current(table[name], f"{where}.{name}")
         else:
             values[name] = parse_count(table[name], f"{where}.{name}")
     return StageSizes(**values)
@@ -107,7 +125,7 @@ def check_sizes(sizes: StageSizes, rules: dict) -> None:
     rppd_w_min = rule(rules, "Rppd_a")
     rppd_l_min = rule(rules, "Rppd_e")
 
-    for name in LENGTH_FIELDS:
+    for name in LENGTH_FIELDS + CURRENT_FIELDS:
         if getattr(sizes, name) <= 0:
             raise InputError(f"stage.{name}: must be more than zero")
 

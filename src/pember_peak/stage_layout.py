@@ -3,7 +3,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kit, stage
+from . import kit, ratings, stage
+from .ratings import Branch
 from .stage import StageSizes, fmt
 
 LAYERS = {
@@ -20,6 +21,7 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "Via2": (29, 0),
     "Metal3": (30, 0),
+    "Rppd": (128, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
 }
@@ -28,6 +30,11 @@ LAYERS = {
 UNIT_GAP = 0.42
 RAIL_GAP = 0.42
 TAP_WIDTH = 0.62
+SHIELD_WIDTH = 0.4
+OUTPUT_GAP = 0.5
+PLANE_MARGIN = 0.5
+HOLE_MARGIN = 0.3
+STRAP_CLEARANCE = 1.5
 
 
 @dataclass
@@ -38,6 +45,7 @@ class Unit:
     active: db.DBox
     stripes: list
     gates: list
+    contacts: list
 
     @property
     def width(self) -> float:
@@ -76,8 +84,8 @@ class Drawing:
         self.cell.shapes(self.index[layer]).insert(box)
         return box
 
-    def cuts(self, layer: str, area: db.DBox, size: float, space: float):
-        """Fill an area with as many square cuts as fit, centred."""
+    def cuts(self, layer: str, area: db.DBox, size: float, space: float) -> int:
+        """Fill an area with as many square cuts as fit, centred, and return their number."""
         columns = max(1, int((area.width() + space + 1e-9) // (size + space)))
         rows = max(1, int((area.height() + space + 1e-9) // (size + space)))
         span_x = columns * size + (columns - 1) * space
@@ -89,6 +97,7 @@ class Drawing:
                 x = x0 + i * (size + space)
                 y = y0 + j * (size + space)
                 self.box(layer, x, y, x + size, y + size)
+        return columns * rows
 
     def via1(self, x_center: float, y1: float, y2: float):
         """Via1 cuts between a vertical Metal1 stripe and a Metal2 rail spanning y1..y2."""
@@ -98,12 +107,26 @@ class Drawing:
         self.box("Metal1", x_center - pad_w / 2, y1, x_center + pad_w / 2, y2)
         self.cuts("Via1", db.DBox(x_center - size / 2, y1 + cap, x_center + size / 2, y2 - cap), size, space)
 
-    def via2(self, x1: float, x2: float, y1: float, y2: float):
+    def via2(self, x1: float, x2: float, y1: float, y2: float) -> int:
         r = self.rules
         size, space, cap = r.Vn_a, r.Vn_b, r.Vn_c1
         self.box("Metal2", x1, y1, x2, y2)
         self.box("Metal3", x1, y1, x2, y2)
-        self.cuts("Via2", db.DBox(x1 + cap, y1 + cap, x2 - cap, y2 - cap), size, space)
+        return self.cuts("Via2", db.DBox(x1 + cap, y1 + cap, x2 - cap, y2 - cap), size, space)
+
+    def stack(self, x_center: float, y1: float, y2: float) -> tuple:
+        """Metal1 to Metal3 through one column of Via1 and Via2 cuts; returns both cut counts."""
+        r = self.rules
+        size, cap = r.V1_a, r.V1_c1
+        half = size / 2 + cap
+        area = db.DBox(x_center - size / 2, y1 + cap, x_center + size / 2, y2 - cap)
+        self.box("Metal1", x_center - half, y1, x_center + half, y2)
+        self.box("Metal2", x_center - half, y1, x_center + half, y2)
+        self.box("Metal3", x_center - half, y1, x_center + half, y2)
+        return self.cuts("Via1", area, size, r.V1_b), self.cuts("Via2", area, r.Vn_a, r.Vn_b)
+
+    def region(self, layer: str, region: db.Region):
+        self.cell.shapes(self.index[layer]).insert(region)
 
     def label(self, layer: str, name: str, box: db.DBox):
         self.cell.shapes(self.index[f"{layer}.pin"]).insert(box)
@@ -132,7 +155,10 @@ def read_unit(layout: db.Layout, width: float, length: float) -> Unit:
     gates = sorted(boxes("GatPoly"), key=lambda b: b.left)
     if len(stripes) != 3 or len(gates) != 2:
         raise kit.InputError("the kit's nmos PCell did not draw two fingers as expected")
-    return Unit(cell, active, stripes, gates)
+    contacts = [sum(1 for cut in boxes("Cont") if stripe.contains(cut.center())) for stripe in stripes]
+    if min(contacts) < 1:
+        raise kit.InputError("the kit's nmos PCell drew a stripe with no contacts")
+    return Unit(cell, active, stripes, gates, contacts)
 
 
 class Row:
@@ -183,7 +209,46 @@ class Row:
         return d.box("Metal1", cx - pad, cy - pad, cx + pad, cy + pad)
 
 
-def draw(sizes: StageSizes, root: Path, rules_values: dict) -> db.Layout:
+
+
+@dataclass
+class Load:
+    """One rppd load of the kit's PCell, with its heads and their contact bars in the PCell's frame."""
+
+    cell: db.Cell
+    low: db.DBox
+    high: db.DBox
+    contact_cuts: int
+    bbox: db.DBox
+
+
+def read_load(layout: db.Layout, sizes: StageSizes, rules) -> Load:
+    cell = layout.create_cell("rppd", "SG13_dev", {"w": fmt(sizes.load_w), "l": fmt(sizes.load_l)})
+    if cell is None:
+        raise kit.InputError("the kit's PCell rppd could not be made")
+
+    def boxes(layer):
+        index = layout.layer(*LAYERS[layer])
+        found = []
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            found.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
+            shapes.next()
+        return sorted(found, key=lambda box: box.bottom)
+
+    heads = boxes("Metal1")
+    bars = boxes("Cont")
+    if len(heads) != 2 or len(bars) != 2:
+        raise kit.InputError("the kit's rppd PCell did not draw two contacted heads as expected")
+
+    # the PCell contacts each head with one bar; it is rated as the minimum cuts that fit along it
+    length = min(bar.width() for bar in bars)
+    cuts = int((length + rules.Cnt_b + 1e-9) // (rules.Cnt_a + rules.Cnt_b))
+    return Load(cell, heads[0], heads[1], cuts, cell.dbbox())
+
+
+def draw(sizes: StageSizes, root: Path, rules_values: dict):
+    """The stage's layout, and every branch of its current path with the share of the rated current it carries."""
     kit.pcell_library(root)
     rules = Rules(rules_values)
     layout = db.Layout()
@@ -191,9 +256,13 @@ def draw(sizes: StageSizes, root: Path, rules_values: dict) -> db.Layout:
     layout.technology_name = "sg13g2"
     top = layout.create_cell(stage.CELL)
     d = Drawing(layout, top, rules)
+    rated = sizes.rated_current
+    side_units = sizes.pair_units
+    branches = []
 
     pair_unit = read_unit(layout, 2 * sizes.pair_finger_w, sizes.pair_l)
     tail_unit = read_unit(layout, 2 * sizes.tail_finger_w, sizes.tail_l)
+    load = read_load(layout, sizes, rules)
     pair_roles = ["D"] + list(stage.pair_pattern(sizes.pair_units)) + ["D"]
     tail_roles = ["D"] + ["T"] * sizes.tail_units + ["D"]
 
@@ -203,41 +272,62 @@ def draw(sizes: StageSizes, root: Path, rules_values: dict) -> db.Layout:
     tail_span = (len(tail_roles) - 1) * tail_pitch + tail_unit.width
     span = max(pair_span, tail_span)
 
+    # rated widths of the shared conductors
+    bus_h = ratings.width_for_ma("Metal1", rated, rules.grid)
+    bar_h = ratings.width_for_ma("Metal1", rated, rules.grid)
+    out_h = max(ratings.width_for_ma("Metal3", rated, rules.grid), 0.6)
+    vdd_h = max(ratings.width_for_ma("Metal2", rated, rules.grid), 1.0)
+    strap_w = snap(load.low.width())
+
     # vertical plan, bottom up
     ring_margin = 1.0
     rail = 0.6
     bar_depth = rules.Gat_c + rules.Cnt_a + 2 * (rules.Cnt_d + 0.01)
     y = 0.0
     ring_bottom = (y, y + TAP_WIDTH)
-    y += TAP_WIDTH + ring_margin
+    y += TAP_WIDTH + RAIL_GAP
+    vss_bus = (y, snap(y + bus_h))
+    y = vss_bus[1] + RAIL_GAP
     vtail_rail = (y, y + rail)
     y += rail + RAIL_GAP + bar_depth + 0.3
-    tail_y0 = y
-    y += tail_unit.active.height() + rules.Gat_c + RAIL_GAP
-    tail_rail = (y, y + 1.0)
-    y += 1.0 + RAIL_GAP
+    tail_y0 = snap(y)
+    y = tail_y0 + tail_unit.active.height() + rules.Gat_c + RAIL_GAP
+    tail_bar = (snap(y), snap(y + bar_h))
+    y = tail_bar[1] + RAIL_GAP
+    shield_low = (y, y + SHIELD_WIDTH)
+    y += SHIELD_WIDTH + RAIL_GAP
     inn_rail = (y, y + rail)
     y += rail + RAIL_GAP
     inp_rail = (y, y + rail)
-    y += rail + RAIL_GAP + bar_depth + 0.3
-    pair_y0 = y
-    y += pair_unit.active.height() + rules.Gat_c + RAIL_GAP
-    outn_rail = (y, y + rail)
     y += rail + RAIL_GAP
-    outp_rail = (y, y + rail)
-    y += rail + ring_margin
-    ring_top = (y, y + TAP_WIDTH)
-    y += TAP_WIDTH
+    shield_high = (y, y + SHIELD_WIDTH)
+    y += SHIELD_WIDTH + RAIL_GAP + bar_depth + 0.3
+    pair_y0 = snap(y)
+    y = pair_y0 + pair_unit.active.height() + 0.35 + RAIL_GAP
+    plane = [snap(y), None]
+    y = plane[0] + PLANE_MARGIN
+    outn_rail = (snap(y), snap(y + out_h))
+    y = outn_rail[1] + OUTPUT_GAP
+    shield_out = (snap(y), snap(y + rail))
+    y = shield_out[1] + OUTPUT_GAP
+    outp_rail = (snap(y), snap(y + out_h))
+    plane[1] = snap(outp_rail[1] + PLANE_MARGIN)
+    y = plane[1] + ring_margin
+    ring_top = (snap(y), snap(y + TAP_WIDTH))
 
+    # horizontal plan: a strap bay on each side of the rows for the loads' straps
+    bay = snap(strap_w + 2 * STRAP_CLEARANCE)
     x_left = 0.0
-    inner_left = x_left + TAP_WIDTH + ring_margin
-    inner_right = inner_left + span
-    x_right = inner_right + ring_margin + TAP_WIDTH
+    inner_left = snap(x_left + TAP_WIDTH + ring_margin + bay)
+    inner_right = snap(inner_left + span)
+    x_right = snap(inner_right + bay + ring_margin + TAP_WIDTH)
 
-    pair = Row(d, pair_unit, pair_roles, inner_left + (span - pair_span) / 2, pair_y0)
-    tail = Row(d, tail_unit, tail_roles, inner_left + (span - tail_span) / 2, tail_y0)
+    pair = Row(d, pair_unit, pair_roles, snap(inner_left + (span - pair_span) / 2), pair_y0)
+    tail = Row(d, tail_unit, tail_roles, snap(inner_left + (span - tail_span) / 2), tail_y0)
+    rows_left = snap(min(pair.left, tail.left) - 0.5)
+    rows_right = snap(max(pair.right, tail.right) + 0.5)
 
-    # substrate ring tied to vss
+    # substrate ring, which carries no current
     ring = [
         db.DBox(x_left, ring_bottom[0], x_right, ring_bottom[1]),
         db.DBox(x_left, ring_top[0], x_right, ring_top[1]),
@@ -256,49 +346,134 @@ def draw(sizes: StageSizes, root: Path, rules_values: dict) -> db.Layout:
             inner = db.DBox(inner.left, ring_bottom[1] + rules.Cnt_b1, inner.right, ring_top[0] - rules.Cnt_b1)
         d.cuts("Cont", inner, rules.Cnt_a, rules.Cnt_b1)
 
-    # port rails
-    rails_x = (inner_left - 0.5, inner_right + 0.5)
-    for span_y, name in ((vtail_rail, "vtail"), (inn_rail, "inn"), (inp_rail, "inp"), (outn_rail, "outn"),
-                         (outp_rail, "outp")):
-        d.label("Metal2", name, d.box("Metal2", rails_x[0], span_y[0], rails_x[1], span_y[1]))
-    d.label("Metal1", "vss", ring[0])
+    # vss bus, joined to the ring at one end only so that the ring carries no current
+    bus = d.box("Metal1", rows_left, vss_bus[0], rows_right, vss_bus[1])
+    d.label("Metal1", "vss", bus)
+    d.box("Metal1", rows_left, ring_bottom[1] - 0.01, rows_left + 1.0, vss_bus[0] + 0.01)
+    branches.append(Branch("vss bus", "Metal1", bus_h, 1.0))
 
-    # the tail node is a Metal1 bar that both rows reach without a via
-    d.box("Metal1", rails_x[0], tail_rail[0], rails_x[1], tail_rail[1])
+    # input rails between vss shields, so that inp and inn see like neighbours
+    for span_y, name in ((vtail_rail, "vtail"), (inn_rail, "inn"), (inp_rail, "inp")):
+        d.label("Metal2", name, d.box("Metal2", rows_left, span_y[0], rows_right, span_y[1]))
+    for span_y in (shield_low, shield_high):
+        d.box("Metal2", x_left, span_y[0], x_right, span_y[1])
+        for side in (ring[2], ring[3]):
+            d.box("Metal1", side.left, span_y[0], side.right, span_y[1])
+            d.cuts("Via1", db.DBox(side.left + 0.05, span_y[0] + 0.05, side.right - 0.05, span_y[1] - 0.05),
+                   rules.V1_a, rules.V1_b)
 
-    # pair row
+    # tail bar joining the pair's sources to the tail's drains
+    d.box("Metal1", rows_left, tail_bar[0], rows_right, tail_bar[1])
+    branches.append(Branch("tail bar", "Metal1", bar_h, 1.0))
+
+    draw_pair(d, pair, pair_roles, inn_rail, inp_rail, tail_bar, outn_rail, outp_rail, x_left, x_right, branches,
+              side_units)
+    draw_fingers(d, pair, pair_roles, plane, shield_out)
+    draw_tail(d, tail, tail_roles, vtail_rail, vss_bus, tail_bar, x_left, x_right, branches, sizes.tail_units)
+
+    # vdd plane under both output rails, holed around each drain's stack
+    holes = db.Region()
     for k, role in enumerate(pair_roles):
+        if role == "D":
+            continue
+        rail_y = outn_rail if role == "A" else outp_rail
+        x = pair.stripe_x(k, 1)
+        half = rules.V1_a / 2 + rules.V1_c1 + HOLE_MARGIN
+        holes.insert(db.Box(db.DBox(x - half, rail_y[0] - HOLE_MARGIN, x + half, rail_y[1] + HOLE_MARGIN)
+                            .to_itype(layout.dbu)))
+    plane_box = db.DBox(rows_left, plane[0], rows_right, plane[1])
+    d.region("Metal2", db.Region(plane_box.to_itype(layout.dbu)) - holes)
+
+    # output rails on Metal3 with a vdd line between; each reaches its own strap bay
+    outn_x = (snap(inner_left - bay + STRAP_CLEARANCE), rows_right)
+    outp_x = (rows_left, snap(inner_right + bay - STRAP_CLEARANCE))
+    d.label("Metal3", "outn", d.box("Metal3", outn_x[0], outn_rail[0], outn_x[1], outn_rail[1]))
+    d.label("Metal3", "outp", d.box("Metal3", outp_x[0], outp_rail[0], outp_x[1], outp_rail[1]))
+    branches.append(Branch("outn rail", "Metal3", out_h, 1.0))
+    branches.append(Branch("outp rail", "Metal3", out_h, 1.0))
+    d.box("Metal3", rows_left, shield_out[0], rows_right, shield_out[1])
+    d.cuts("Via2", db.DBox(rows_left + 0.05, shield_out[0] + 0.05, rows_right - 0.05, shield_out[1] - 0.05),
+           rules.Vn_a, rules.Vn_b)
+
+    draw_loads(d, load, sizes, (outn_x[0], outn_rail[0]), (outp_x[1] - strap_w, outp_rail[0]), ring_top[1],
+               plane[1], vdd_h, branches)
+    return layout, branches
+
+
+def draw_pair(d: Drawing, pair: Row, roles, inn_rail, inp_rail, tail_bar, outn_rail, outp_rail, x_left, x_right,
+              branches, side_units):
+    rules = d.rules
+    unit = pair.unit
+    stripe_w = unit.stripes[1].width()
+    half = stripe_w / 2
+    drain_cuts = None
+    for k, role in enumerate(roles):
         stripes = [pair.stripe_x(k, i) for i in range(3)]
-        half = pair_unit.stripes[0].width() / 2
         pad = pair.gate_bar(k)
         if role == "D":
             tie_dummy(d, pair, k, pad, x_left, x_right, stripes, half)
             continue
-        gate_rail = inp_rail if role == "A" else inn_rail
-        d.box("Metal1", pad.left, gate_rail[0], pad.right, pad.top)
-        d.via1(stripes[1], gate_rail[0], gate_rail[1])
-        out_rail = outn_rail if role == "A" else outp_rail
-        d.box("Metal1", stripes[1] - half, pair.top - 0.01, stripes[1] + half, out_rail[1])
-        d.via1(stripes[1], out_rail[0], out_rail[1])
-        for sx in (stripes[0], stripes[2]):
-            d.box("Metal1", sx - half, tail_rail[0], sx + half, pair.y0 + 0.01)
 
-    # tail row
-    for k, role in enumerate(tail_roles):
+        # every gate line crosses both input rails, so that each input sees the other's lines equally
+        gate_rail = inp_rail if role == "A" else inn_rail
+        d.box("Metal1", pad.left, inn_rail[0], pad.right, pad.top)
+        d.via1(stripes[1], gate_rail[0], gate_rail[1])
+
+        # every drain line runs under both output rails; it rises to its own rail through a stack
+        out_rail = outn_rail if role == "A" else outp_rail
+        d.box("Metal1", stripes[1] - half, pair.top - 0.01, stripes[1] + half, outp_rail[1])
+        cuts = d.stack(stripes[1], out_rail[0], out_rail[1])
+        drain_cuts = cuts if drain_cuts is None else tuple(min(a, b) for a, b in zip(drain_cuts, cuts))
+
+        for sx in (stripes[0], stripes[2]):
+            d.box("Metal1", sx - half, tail_bar[0], sx + half, pair.y0 + 0.01)
+
+    share = 1.0 / side_units
+    branches += [
+        Branch("pair drain stripe", "Metal1", stripe_w, share),
+        Branch("pair drain contacts", "Cont", unit.contacts[1], share),
+        Branch("pair source stripe", "Metal1", unit.stripes[0].width(), share / 2),
+        Branch("pair source contacts", "Cont", min(unit.contacts[0], unit.contacts[2]), share / 2),
+        Branch("pair drain Via1", "Via1", drain_cuts[0], share),
+        Branch("pair drain Via2", "Via2", drain_cuts[1], share),
+    ]
+
+
+def draw_fingers(d: Drawing, pair: Row, roles, plane, shield_out):
+    """A vdd line between every two neighbouring drain lines, so that outp and outn never face each other."""
+    rules = d.rules
+    width = rules.M1_a
+    for k in range(len(roles) - 1):
+        x = snap(pair.x(k) + pair.unit.active.right + (pair.pitch - pair.unit.width) / 2)
+        d.box("Metal1", x - width / 2, pair.top + 0.2, x + width / 2, plane[1] - 0.1)
+        half = rules.V1_a / 2 + rules.V1_c1
+        d.box("Metal1", x - half, shield_out[0], x + half, shield_out[1])
+        d.cuts("Via1", db.DBox(x - rules.V1_a / 2, shield_out[0] + rules.V1_c1, x + rules.V1_a / 2,
+                               shield_out[1] - rules.V1_c1), rules.V1_a, rules.V1_b)
+
+
+def draw_tail(d: Drawing, tail: Row, roles, vtail_rail, vss_bus, tail_bar, x_left, x_right, branches, units):
+    unit = tail.unit
+    half = unit.stripes[1].width() / 2
+    for k, role in enumerate(roles):
         stripes = [tail.stripe_x(k, i) for i in range(3)]
-        half = tail_unit.stripes[0].width() / 2
         pad = tail.gate_bar(k)
         if role == "D":
             tie_dummy(d, tail, k, pad, x_left, x_right, stripes, half)
             continue
         d.box("Metal1", pad.left, vtail_rail[0], pad.right, pad.top)
         d.via1(stripes[1], vtail_rail[0], vtail_rail[1])
-        d.box("Metal1", stripes[1] - half, tail.top - 0.01, stripes[1] + half, tail_rail[1])
+        d.box("Metal1", stripes[1] - half, tail.top - 0.01, stripes[1] + half, tail_bar[0] + 0.01)
         for sx in (stripes[0], stripes[2]):
-            d.box("Metal1", sx - half, ring_bottom[1] - 0.01, sx + half, tail.y0 + 0.01)
+            d.box("Metal1", sx - half, vss_bus[1] - 0.01, sx + half, tail.y0 + 0.01)
 
-    draw_loads(d, sizes, rules, inner_left, span, ring_top[1], outn_rail, outp_rail, rails_x)
-    return layout
+    share = 1.0 / units
+    branches += [
+        Branch("tail drain stripe", "Metal1", unit.stripes[1].width(), share),
+        Branch("tail drain contacts", "Cont", unit.contacts[1], share),
+        Branch("tail source stripe", "Metal1", unit.stripes[0].width(), share / 2),
+        Branch("tail source contacts", "Cont", min(unit.contacts[0], unit.contacts[2]), share / 2),
+    ]
 
 
 def tie_dummy(d: Drawing, row: Row, k: int, pad: db.DBox, x_left: float, x_right: float, stripes, half):
@@ -314,48 +489,43 @@ def tie_dummy(d: Drawing, row: Row, k: int, pad: db.DBox, x_left: float, x_right
     d.box("Metal1", low_x[0], pad.bottom, low_x[1], pad.top)
 
 
-def draw_loads(d: Drawing, sizes: StageSizes, rules: Rules, inner_left: float, span: float, ring_top: float,
-               outn_rail, outp_rail, rails_x):
-    layout = d.layout
-    load = layout.create_cell("rppd", "SG13_dev", {"w": fmt(sizes.load_w), "l": fmt(sizes.load_l)})
-    if load is None:
-        raise kit.InputError("the kit's PCell rppd could not be made")
-    heads = []
-    index = layout.layer(*LAYERS["Metal1"])
-    shapes = load.begin_shapes_rec(index)
-    while not shapes.at_end():
-        heads.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
-        shapes.next()
-    heads.sort(key=lambda b: b.bottom)
-    if len(heads) != 2:
-        raise kit.InputError("the kit's rppd PCell did not draw two heads as expected")
-    low, high = heads
-    bbox = load.dbbox()
-
-    gap = 6.0
-    centre = inner_left + span / 2
-    y0 = snap(ring_top + 1.5 - bbox.bottom + 0.6)
-    origins = {
-        "outn": snap(centre - gap / 2 - bbox.right),
-        "outp": snap(centre + gap / 2 - bbox.left),
-    }
+def draw_loads(d: Drawing, load: Load, sizes: StageSizes, outn_foot, outp_foot, ring_top: float, plane_top: float,
+               vdd_h: float, branches):
+    """Each load above the ring over its strap bay, its strap down to its output rail on Metal3."""
+    rules = d.rules
+    y0 = snap(ring_top + 1.5 - load.bbox.bottom + 0.6)
     vdd_y = None
-    for net, x in origins.items():
-        d.cell.insert(db.DCellInstArray(load.cell_index(), db.DTrans(db.DVector(x, y0))))
-        low_head = low.moved(db.DVector(x, y0))
-        high_head = high.moved(db.DVector(x, y0))
+    head_cuts = []
+    for net, (foot_x, foot_y) in (("outn", outn_foot), ("outp", outp_foot)):
+        x = snap(foot_x - load.low.left)
+        d.cell.insert(db.DCellInstArray(load.cell.cell_index(), db.DTrans(db.DVector(x, y0))))
+        low = load.low.moved(db.DVector(x, y0))
+        high = load.high.moved(db.DVector(x, y0))
 
-        # head to its output rail through Metal3, over the other rail
-        rail = outn_rail if net == "outn" else outp_rail
-        mx1, mx2 = low_head.left, low_head.right
-        d.cuts("Via1", low_head.enlarged(-0.06, -0.05), rules.V1_a, rules.V1_b)
-        d.via2(mx1, mx2, low_head.bottom, low_head.top)
-        d.box("Metal3", mx1, rail[0], mx2, low_head.top)
-        d.via2(mx1, mx2, rail[0], rail[1])
+        via1 = d.cuts("Via1", low.enlarged(-0.06, -0.05), rules.V1_a, rules.V1_b)
+        via2 = d.via2(low.left, low.right, low.bottom, low.top)
+        d.box("Metal3", low.left, foot_y, low.right, low.top)
+        top_via1 = d.cuts("Via1", high.enlarged(-0.06, -0.05), rules.V1_a, rules.V1_b)
+        head_cuts.append((via1, via2, top_via1))
+        vdd_y = (high.bottom, snap(high.bottom + max(vdd_h, high.height() + 1.0)))
+        if net == "outn":
+            vdd_left = low.left
+        else:
+            vdd_right = low.right
 
-        # top head to the vdd rail
-        vdd_y = (high_head.bottom, high_head.top + 1.0)
-        d.cuts("Via1", high_head.enlarged(-0.06, -0.05), rules.V1_a, rules.V1_b)
-
-    box = d.box("Metal2", rails_x[0], vdd_y[0], rails_x[1], vdd_y[1])
+    box = d.box("Metal2", vdd_left, vdd_y[0], vdd_right, vdd_y[1])
     d.label("Metal2", "vdd", box)
+
+    # the plane under the output rails reaches vdd between the loads
+    centre = (vdd_left + vdd_right) / 2
+    d.box("Metal2", centre - 0.5, plane_top - 0.01, centre + 0.5, vdd_y[0] + 0.01)
+
+    branches += [
+        Branch("load strap", "Metal3", snap(load.low.width()), 1.0),
+        Branch("load head Via1", "Via1", min(cuts[0] for cuts in head_cuts), 1.0),
+        Branch("load head Via2", "Via2", min(cuts[1] for cuts in head_cuts), 1.0),
+        Branch("load head contact", "Cont", load.contact_cuts, 1.0),
+        Branch("rppd body", "rppd", sizes.load_w, 1.0),
+        Branch("vdd head Via1", "Via1", min(cuts[2] for cuts in head_cuts), 1.0),
+        Branch("vdd rail", "Metal2", vdd_y[1] - vdd_y[0], 1.0),
+    ]

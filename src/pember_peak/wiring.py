@@ -1,0 +1,85 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .kit import InputError
+
+BALANCE = 0.05
+COUPLING_MAX_FF = 0.5
+SIDES = (("inp", "inn"), ("outp", "outn"))
+
+
+@dataclass
+class Wiring:
+    """Wiring capacitance of each net of a flat extracted netlist, and between each two nets, in fF."""
+
+    totals: dict
+    between: dict
+
+    def total(self, net: str) -> float:
+        if net not in self.totals:
+            raise InputError(f"the extracted netlist has no wiring capacitance on {net}")
+        return self.totals[net]
+
+    def coupling(self, first: str, second: str) -> float:
+        return self.between.get(tuple(sorted((first, second))), 0.0)
+
+
+def net_name(node: str) -> str:
+    """Magic names the pieces of a net NET__label... when it extracts resistance; they count as the net."""
+    return node.split("__", 1)[0]
+
+
+def read(path) -> Wiring:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise InputError(f"{path}: no such extracted netlist") from None
+    totals, between = {}, {}
+    found = 0
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line[:1] in "Cc":
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise InputError(f"{path}:{number}: a capacitor line with {len(fields)} fields: {line.strip()[:60]!r}")
+        try:
+            value = float(fields[3]) * 1e15
+        except ValueError:
+            raise InputError(f"{path}:{number}: not a capacitance: {fields[3]!r}") from None
+        if not math.isfinite(value) or value < 0:
+            raise InputError(f"{path}:{number}: capacitance {fields[3]} is not a finite positive value")
+        found += 1
+        first, second = net_name(fields[1]), net_name(fields[2])
+        if first == second:
+            continue
+        for net in (first, second):
+            totals[net] = totals.get(net, 0.0) + value
+        key = tuple(sorted((first, second)))
+        between[key] = between.get(key, 0.0) + value
+    if not found:
+        raise InputError(f"{path}: no capacitors, so no wiring was extracted")
+    return Wiring(totals, between)
+
+
+def mismatch(first: float, second: float) -> float:
+    """The larger over the smaller, less one."""
+    low, high = sorted((first, second))
+    if low <= 0:
+        return math.inf
+    return high / low - 1.0
+
+
+def faults(wiring: Wiring, balance: float = BALANCE, coupling_max_ff: float = COUPLING_MAX_FF) -> list:
+    """What breaks the stage's wiring symmetry: unequal sides, and coupling across the outputs."""
+    found = []
+    for first, second in SIDES:
+        a, b = wiring.total(first), wiring.total(second)
+        if mismatch(a, b) > balance:
+            found.append(f"{first} carries {a:.3f} fF of wiring and {second} {b:.3f} fF, "
+                         f"{mismatch(a, b) * 100:.1f} % apart (at most {balance * 100:g} %)")
+    across = wiring.coupling("outp", "outn")
+    if across >= coupling_max_ff:
+        found.append(f"outp and outn couple through {across:.3f} fF (under {coupling_max_ff:g} fF)")
+    return found

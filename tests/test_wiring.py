@@ -1,0 +1,78 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from pember_peak import cli, wiring
+from pember_peak.kit import InputError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/extracted"
+
+
+def faults(name: str) -> list:
+    return wiring.faults(wiring.read(CASES / f"{name}.spice"))
+
+
+def test_balanced_case_passes_and_merges_pieces():
+    found = wiring.read(CASES / "balanced.spice")
+    assert found.total("inp") == pytest.approx(10.0)
+    assert found.total("outp") == pytest.approx(20.0)
+    assert found.coupling("outn", "outp") == pytest.approx(0.49)
+    assert wiring.faults(found) == []
+
+
+@pytest.mark.parametrize("name, larger", [("inp_past", "inp"), ("inn_past", "inn")])
+def test_sides_just_past_5_percent_fail_in_both_orders(name, larger):
+    found = faults(name)
+    assert len(found) == 1
+    assert "5.1 % apart" in found[0]
+    assert found[0].startswith("inp carries 10.510" if larger == "inp" else "inp carries 10.000")
+
+
+def test_coupling_just_past_half_a_femtofarad_fails():
+    found = faults("coupling_past")
+    assert found == ["outp and outn couple through 0.501 fF (under 0.5 fF)"]
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(InputError, match=r"garbled.spice:7: not a capacitance"):
+        wiring.read(CASES / "garbled.spice")
+
+
+def test_missing_net_fails():
+    with pytest.raises(InputError, match="no wiring capacitance on outn"):
+        faults("no_outn")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(InputError, match="no such extracted netlist"):
+        wiring.read(tmp_path / "absent.spice")
+
+
+def test_netlist_without_capacitors_fails(tmp_path):
+    path = tmp_path / "bare.spice"
+    path.write_text(".subckt cml_stage inp inn outp outn vtail vdd vss\n.ends\n")
+    with pytest.raises(InputError, match="no capacitors"):
+        wiring.read(path)
+
+
+@pytest.mark.slow
+def test_extracted_stage_is_symmetric(tmp_path):
+    """signoff extract on a copy of the project holding the freshly drawn stage."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    project = tmp_path / "project"
+    (project / "signoff").mkdir(parents=True)
+    for name in ("cml_la.toml", "cml_la.limits.toml"):
+        shutil.copy(ROOT / "signoff" / name, project / "signoff" / name)
+    cli.build(ROOT / "specs/cml_la.toml", project)
+
+    result = subprocess.run(["signoff", "extract", "signoff/cml_la.toml", "cml_stage"], cwd=project,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = wiring.read(project / "build/extracted/cml_stage.spice")
+    assert wiring.faults(found) == []
+    print({net: round(found.total(net), 3) for net in ("inp", "inn", "outp", "outn")},
+          round(found.coupling("outp", "outn"), 3))
