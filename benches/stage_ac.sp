@@ -1,15 +1,19 @@
-* cml_stage differential ac response
-* one tail unit's reference; the tail runs at a lower Vds than this diode, so it draws under five times it
-.param iunit=0.5m
+* cml_stage differential ac response into a like stage
+* the tail's reference is four of its units at iunit each, so the tail mirrors it about five times;
+* a one-unit reference leaves the tail gates too soft to settle after each step
+.param iunit=0.12m
 vdd vdd 0 {vdd}
 vref vddr 0 {vdd}
-iref vddr ref {iunit}
-xref ref ref 0 0 sg13_lv_nmos w=8u l=0.26u ng=2
+iref vddr ref {4*iunit}
+xref ref ref 0 0 sg13_lv_nmos w=16u l=0.2u ng=2 m=4
 xdut inp inn outp outn ref vdd 0 cml_stage
 vip inp 0 dc 0.8 ac 0.5
 vin inn 0 dc 0.8 ac 0.5 180
-cl1 outp 0 {cload}
-cl2 outn 0 {cload}
+
+* the next stage of the chain, loaded as the chain loads it
+xload outp outn nextp nextn ref vdd 0 cml_stage
+cl1 nextp 0 {cload}
+cl2 nextn 0 {cload}
 .control
 
 * input at the output common mode

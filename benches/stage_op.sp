@@ -1,15 +1,21 @@
 * cml_stage operating point
-* one tail unit's reference; the tail runs at a lower Vds than this diode, so it draws under five times it
-.param iunit=0.5m
+* the tail's reference is four of its units at iunit each, so the tail mirrors it about five times;
+* a one-unit reference leaves the tail gates too soft to settle after each step
+.param iunit=0.12m
 vdd vdd 0 {vdd}
 vref vddr 0 {vdd}
-iref vddr ref {iunit}
-xref ref ref 0 0 sg13_lv_nmos w=8u l=0.26u ng=2
+iref vddr ref {4*iunit}
+xref ref ref 0 0 sg13_lv_nmos w=16u l=0.2u ng=2 m=4
 xdut inp inn outp outn ref vdd 0 cml_stage
 vip inp 0 dc 0.8
 vin inn 0 dc 0.8
 cl1 outp 0 {cload}
 cl2 outn 0 {cload}
+
+* a copy of one tail unit, its drain held at the tail node, reads the model's vdss at the tail's bias;
+* extraction renumbers the units inside the stage, so they cannot be probed there
+eprobe probe 0 xdut.tail 0 1
+xprobe probe ref 0 0 sg13_lv_nmos w=16u l=0.2u ng=2
 .control
 
 * input at the output common mode
@@ -25,7 +31,8 @@ alter vin dc = vcm
 op
 let out_cm = (v(outp)+v(outn))/2
 let tail_vds = v(xdut.tail)
-print out_cm tail_vds
+let tail_margin = v(xdut.tail) - @n.xprobe.nsg13_lv_nmos[vdss]
+print out_cm tail_vds tail_margin
 
 * supply current over 0 and +-0.4 V differential
 set best = 0
@@ -50,7 +57,8 @@ alter vip dc = $vcm_lo
 alter vin dc = $vcm_lo
 op
 let tail_vds_ctle_lo = v(xdut.tail)
-print tail_vds_ctle_lo
+let tail_margin_ctle_lo = v(xdut.tail) - @n.xprobe.nsg13_lv_nmos[vdss]
+print tail_vds_ctle_lo tail_margin_ctle_lo
 set best = 0
 foreach half -0.2 0 0.2
   alter vip dc = $vcm_lo + $half
@@ -68,7 +76,8 @@ alter vip dc = $vcm_hi
 alter vin dc = $vcm_hi
 op
 let tail_vds_ctle_hi = v(xdut.tail)
-print tail_vds_ctle_hi
+let tail_margin_ctle_hi = v(xdut.tail) - @n.xprobe.nsg13_lv_nmos[vdss]
+print tail_vds_ctle_hi tail_margin_ctle_hi
 set best = 0
 foreach half -0.2 0 0.2
   alter vip dc = $vcm_hi + $half

@@ -1,17 +1,21 @@
-* cml_stage settling behind a ctle-like cml source
-* one tail unit's reference; the tail runs at a lower Vds than this diode, so it draws under five times it
-.param iunit=0.5m
+* cml_stage settling behind a ctle-like cml source, into a like stage
+* the tail's reference is four of its units at iunit each, so the tail mirrors it about five times;
+* a one-unit reference leaves the tail gates too soft to settle after each step
+.param iunit=0.12m
 .param rsource=240 lsource=1.8n csource=20f
 .param isource={2*0.325/rsource}
 .param fullscale=0.4
 .param hold=3n settle=1n edge=20p
 vdd vdd 0 {vdd}
 vref vddr 0 {vdd}
-iref vddr ref {iunit}
-xref ref ref 0 0 sg13_lv_nmos w=8u l=0.26u ng=2
+iref vddr ref {4*iunit}
+xref ref ref 0 0 sg13_lv_nmos w=16u l=0.2u ng=2 m=4
 xdut inp inn outp outn ref vdd 0 cml_stage
-cl1 outp 0 {cload}
-cl2 outn 0 {cload}
+
+* the next stage of the chain, loaded as the chain loads it
+xload outp outn nextp nextn ref vdd 0 cml_stage
+cl1 nextp 0 {cload}
+cl2 nextn 0 {cload}
 
 * ctle-like source
 lp vdd loadp {lsource}
@@ -32,9 +36,12 @@ vscale scale 0 pwl(0 1 {4*hold} 1 {4*hold+edge} 1.16 {5*hold} 1.16 {5*hold+edge}
 * settling window of each step, numbered from 1
 bwindow window 0 v = (time - {hold}*floor(time/{hold}) >= {hold-settle}) ? floor(time/{hold}) + 1 : 0
 
+* seven steps of hold each
+.csparam stop={7*hold}
+
 .option method=gear
 .control
-tran 1p 21n 0 1p
+tran 1p $&stop 0 1p
 linearize
 let vdiff = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn))/2

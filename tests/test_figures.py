@@ -87,11 +87,25 @@ def test_sweep_must_start_at_10_mhz(tmp_path):
     lines = (RESPONSES / "flat.txt").read_text().splitlines()
     path = tmp_path / "late.txt"
     path.write_text("\n".join(lines[:2] + lines[3:]) + "\n")
-    with pytest.raises(FigureError, match="starts at"):
+    with pytest.raises(FigureError, match="late.txt: the sweep starts at"):
         figures.ac_figures(figures.read_response(path))
 
 
-@pytest.mark.parametrize("name", ["ring_larger_first", "ring_larger_second"])
+def test_sweep_cut_short_fails(capsys):
+    path = RESPONSES / "cut_short.txt"
+    assert figures.main(["ac", str(path)]) != 0
+    assert f"{path}: the sweep ends at 9.44e+09 Hz, not at 1e+11 Hz" in capsys.readouterr().err
+
+
+def test_sweep_just_short_of_100_ghz_fails():
+    frequency = np.logspace(7, 11, 401)
+    frequency[-1] *= 1 - 2 * figures.SWEEP_TOLERANCE
+    table = figures.Response(frequency=frequency, gain=np.full(401, 2.0 + 0j), admittance=1j * frequency * 1e-15)
+    with pytest.raises(FigureError, match="ends at"):
+        figures.ac_figures(table)
+
+
+@pytest.mark.parametrize("name", ["ring_larger_first", "ring_larger_second", "ring_larger_last"])
 def test_ring_takes_the_larger_window(name):
     assert ring(name) == pytest.approx(0.7, abs=1e-3)
 
@@ -109,6 +123,20 @@ def test_ring_needs_a_window(tmp_path):
     path.write_text("\n".join([lines[1]] + rows) + "\n")
     with pytest.raises(FigureError, match="no settling window"):
         figures.ring_mv(figures.read_transient(path))
+
+
+def test_ring_refuses_missing_windows(capsys):
+    path = TRANSIENTS / "short_stop.txt"
+    assert figures.main(["tran", str(path)]) != 0
+    assert f"{path}: the transient shows settling windows 1 to 5, not exactly 1 to 7" in capsys.readouterr().err
+
+
+def test_ring_refuses_an_extra_window():
+    transient = figures.read_transient(TRANSIENTS / "ring_larger_first.txt")
+    # part of step 6 before its window, relabelled as an eighth window
+    transient.window[1000:1100] = 8
+    with pytest.raises(FigureError, match="ring_larger_first.txt: the transient shows settling windows 1 to 8"):
+        figures.ring_mv(transient)
 
 
 @pytest.mark.parametrize("kind", ["ac", "tran"])

@@ -2,19 +2,31 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from pember_peak import figures, ngspice
+from pember_peak import figures, ngspice, stage
+from pember_peak.kit import read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = [ROOT / "cells/cml_stage.spice"]
 QUANTITIES = ("gm", "gds", "ids", "cgg", "cgd", "cgsol", "cgdol")
+MARGINS = ("tail_margin", "tail_margin_ctle_lo", "tail_margin_ctle_hi")
 
 pytestmark = pytest.mark.slow
 
 
+def corner(name: str = "tt"):
+    return ngspice.load_corners(ROOT / "signoff/cml_la.limits.toml")[name]
+
+
 def tt():
-    return ngspice.load_corners(ROOT / "signoff/cml_la.limits.toml")["tt"]
+    return corner("tt")
+
+
+def edited(deck: str, old: str, new: str) -> str:
+    assert deck.count(old) == 1, f"the deck does not hold {old!r} once"
+    return deck.replace(old, new)
 
 
 def pair_units(side: str) -> list:
@@ -22,8 +34,8 @@ def pair_units(side: str) -> list:
     return [name.lower() for name in re.findall(rf"^(XM{side}\d+) ", text, re.MULTILINE)]
 
 
-def ac_deck(extra_netlist: str = "", before_sweep: str = "") -> str:
-    deck = ngspice.bench_deck(ROOT / "benches/stage_ac.sp", tt(), CELLS)
+def ac_deck(extra_netlist: str = "", before_sweep: str = "", bench: str = "stage_ac") -> str:
+    deck = ngspice.bench_deck(ROOT / f"benches/{bench}.sp", tt(), CELLS)
     if extra_netlist:
         deck = deck.replace("\n.control\n", f"\n{extra_netlist}\n.control\n", 1)
     if before_sweep:
@@ -34,15 +46,27 @@ def ac_deck(extra_netlist: str = "", before_sweep: str = "") -> str:
 
 @pytest.fixture(scope="module")
 def operating_point(tmp_path_factory):
-    """The ac bench at tt, with ngspice's own operating values of the inp-side pair units printed before the sweep."""
+    """The last-stage ac bench at tt, with ngspice's own operating values of the inp-side pair units printed
+    before the sweep.
+
+    The hand checks run into cload alone, where the output pole lies far enough above 1 GHz that the Miller
+    term takes the gain at 10 MHz.
+    """
     lines = ["op", "let out_level = v(outn)", "let top_level = v(vdd)", "print out_level top_level"]
     for unit in pair_units("A"):
         for quantity in QUANTITIES:
             lines.append(f"let {unit}_{quantity} = @n.xdut.{unit}.nsg13_lv_nmos[{quantity}]")
             lines.append(f"print {unit}_{quantity}")
-    run = ngspice.run(ac_deck(before_sweep="\n".join(lines)), folder=tmp_path_factory.mktemp("ac") / "run")
+    deck = ac_deck(before_sweep="\n".join(lines), bench="stage_ac_last")
+    run = ngspice.run(deck, folder=tmp_path_factory.mktemp("ac") / "run")
     bench = figures.ac_figures(figures.read_response(run.folder / figures.AC_FILE))
     return run.values, bench
+
+
+@pytest.fixture(scope="module")
+def like_loaded(tmp_path_factory):
+    run = ngspice.run(ac_deck(), folder=tmp_path_factory.mktemp("ac_like") / "run")
+    return figures.ac_figures(figures.read_response(run.folder / figures.AC_FILE))
 
 
 def side_sum(values: dict, quantity: str) -> float:
@@ -57,12 +81,90 @@ def hand_gain(values: dict) -> float:
 def test_schematic_simulates_at_tt(tmp_path):
     run = ngspice.run(ngspice.bench_deck(ROOT / "benches/stage_op.sp", tt(), CELLS),
                       expect=["out_cm", "tail_vds", "idd_ma", "tail_vds_ctle_lo", "tail_vds_ctle_hi",
-                              "idd_ma_ctle_lo", "idd_ma_ctle_hi"], folder=tmp_path / "run")
+                              "idd_ma_ctle_lo", "idd_ma_ctle_hi", *MARGINS], folder=tmp_path / "run")
     values = run.values
     assert 0.8 < values["out_cm"] < 1.2
     assert values["tail_vds_ctle_lo"] < values["tail_vds"]
     assert 0.1 < values["tail_vds_ctle_lo"] < values["tail_vds_ctle_hi"]
     assert 1.0 < values["idd_ma"] < 3.6
+    assert all(values[name] > 0 for name in MARGINS)
+    assert values["tail_margin_ctle_lo"] < values["tail_margin"]
+
+
+def tail_unit() -> str:
+    sizes = stage.load_sizes(ROOT / "specs/cml_la.toml")
+    return f"sg13_lv_nmos w={stage.fmt(2 * sizes.tail_finger_w)} l={stage.fmt(sizes.tail_l)} ng=2"
+
+
+def knee(vds: np.ndarray, ids: np.ndarray) -> float:
+    """Lowest Vds at which gds has fallen to a tenth of its value at Vds = 0, interpolated between samples.
+
+    Over tail gate voltages of 0.40 to 0.47 V at tt, slow and fast this lies within 11 mV of the model's vdss,
+    and within 3 mV at the tail's bias at tt, while the saturated gds of the 0.2 um tail stays at 4 to 7 % of
+    its value at Vds = 0.
+    """
+    gds = np.gradient(ids, vds)
+    level = 0.1 * gds[0]
+    below = np.nonzero(gds <= level)[0]
+    assert below.size and below[0] > 0, "gds never falls to a tenth of its value at Vds = 0"
+    upper = below[0]
+    lower = upper - 1
+    fraction = (gds[lower] - level) / (gds[lower] - gds[upper])
+    return float(vds[lower] + fraction * (vds[upper] - vds[lower]))
+
+
+def test_tail_margin_agrees_with_the_unit_knee(tmp_path):
+    op_deck = ngspice.bench_deck(ROOT / "benches/stage_op.sp", tt(), CELLS)
+    op_deck = edited(op_deck, "print out_cm tail_vds tail_margin\n",
+                     "print out_cm tail_vds tail_margin\nlet tail_gate = v(ref)\nprint tail_gate\n")
+    bias = ngspice.run(op_deck, expect=["tail_vds", "tail_margin", "tail_gate"], folder=tmp_path / "op").values
+
+    sweep = "\n".join([
+        "* one tail unit's output characteristic",
+        ngspice.header(tt()).rstrip(),
+        f"vgate gate 0 {bias['tail_gate']!r}",
+        "vdrain drain 0 0",
+        f"xunit drain gate 0 0 {tail_unit()}",
+        ".control",
+        "dc vdrain 0 0.6 1m",
+        "let ids = -i(vdrain)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata unit_ids.txt ids",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    run = ngspice.run(sweep, folder=tmp_path / "unit")
+    table = np.loadtxt(run.folder / "unit_ids.txt", skiprows=1)
+    assert table.shape == (601, 2)
+
+    # 15 mV holds the knee's 11 mV spread about vdss; a swapped sign moves the margin by 0.4 V, and the
+    # stage's net nearest the tail, the tail's gate, sits 86 mV above it at tt
+    expected = bias["tail_vds"] - knee(table[:, 0], table[:, 1])
+    assert bias["tail_margin"] == pytest.approx(expected, abs=0.015)
+
+
+def margin_rows() -> dict:
+    rows = read_toml(ROOT / "signoff/cml_la.toml")["spec"]
+    return {row["figure"].split(".", 1)[1]: row for row in rows
+            if row["figure"].startswith("stage_op.tail_margin")}
+
+
+def test_margin_rows_fail_a_tail_in_triode(tmp_path):
+    rows = margin_rows()
+    assert set(rows) == set(MARGINS)
+
+    # at slow, 0.2 mA into the reference (about 3.1 mA of stage current) pulls the tail under its vdss
+    deck = ngspice.bench_deck(ROOT / "benches/stage_op.sp", corner("slow"), CELLS)
+    deck = edited(deck, ".param iunit=0.12m\n", ".param iunit=0.2m\n")
+    values = ngspice.run(deck, expect=["tail_vds", *MARGINS], folder=tmp_path / "run").values
+
+    assert values["tail_margin"] < 0
+    assert values["tail_margin_ctle_lo"] < 0
+    failing = {rows[name]["name"] for name in MARGINS if values[name] < rows[name]["min"]}
+    assert {"stage_tail_margin", "stage_tail_margin_ctle_lo"} <= failing
+    # the old Vds floor alone passes this tail
+    assert values["tail_vds"] > 0.1
 
 
 def test_pair_has_units_on_both_sides():
@@ -73,6 +175,12 @@ def test_hand_gain_agrees_with_ac_bench(operating_point):
     values, bench = operating_point
     hand_db = 20.0 * math.log10(hand_gain(values))
     assert hand_db == pytest.approx(bench["gain_db"], rel=0.05)
+
+
+def test_like_stage_loads_only_at_high_frequency(operating_point, like_loaded):
+    _, last = operating_point
+    assert like_loaded["gain_db"] == pytest.approx(last["gain_db"], abs=0.01)
+    assert like_loaded["bw_ghz"] < 0.8 * last["bw_ghz"]
 
 
 def test_hand_input_capacitance_agrees_with_ac_bench(operating_point):
@@ -94,12 +202,31 @@ def test_tied_outputs_give_low_gain_and_no_error(tmp_path):
     assert result["cin_ff"] > 0.0
 
 
-def test_transient_bench_settles_at_tt(tmp_path):
-    run = ngspice.run(ngspice.bench_deck(ROOT / "benches/stage_tran.sp", tt(), CELLS), folder=tmp_path / "run")
+@pytest.fixture(scope="module")
+def transient_tt(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tran") / "run"
+    run = ngspice.run(ngspice.bench_deck(ROOT / "benches/stage_tran.sp", tt(), CELLS), folder=folder)
+    return figures.read_transient(run.folder / figures.TRAN_FILE)
+
+
+def test_transient_bench_shows_every_step_at_tt(transient_tt):
+    windows = {int(value) for value in transient_tt.window if value == int(value)} - {0}
+    assert sorted(windows) == list(figures.WINDOWS)
+    assert transient_tt.time[-1] == pytest.approx(7 * 3e-9)
+    assert 0.2 < transient_tt.vdiff.max() < 1.0
+
+
+def test_transient_stop_follows_hold(tmp_path):
+    deck = ngspice.bench_deck(ROOT / "benches/stage_tran.sp", tt(), CELLS)
+    deck = edited(deck, ".param hold=3n ", ".param hold=2n ")
+    run = ngspice.run(deck, folder=tmp_path / "run")
     transient = figures.read_transient(run.folder / figures.TRAN_FILE)
-    assert sorted({int(value) for value in transient.window if value == int(value)} - {0}) == list(range(1, 8))
-    assert 0.2 < transient.vdiff.max() < 1.0
-    assert figures.ring_mv(transient) < 1.0
+    assert transient.time[-1] == pytest.approx(7 * 2e-9)
+    assert sorted({int(value) for value in transient.window if value == int(value)} - {0}) == list(figures.WINDOWS)
+
+
+def test_transient_bench_settles_at_tt(transient_tt):
+    assert figures.ring_mv(transient_tt) < 1.0
 
 
 def test_transient_bench_catches_an_oscillating_output(tmp_path):

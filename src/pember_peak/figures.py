@@ -14,11 +14,14 @@ TRAN_COLUMNS = ("time", "vdiff", "vcm", "window")
 GAIN_FLOOR = 1e-12
 DROP_DB = 3.0
 BASE_HZ = 10e6
+END_HZ = 100e9
+SWEEP_TOLERANCE = 1e-6
 CIN_HZ = 1e9
+WINDOWS = tuple(range(1, 8))
 
 
 class FigureError(Exception):
-    """A data file that is missing, empty or cannot be read as the bench's table."""
+    """A data file that is missing, empty, cut short or cannot be read as the bench's table."""
 
 
 @dataclass
@@ -26,6 +29,7 @@ class Response:
     frequency: np.ndarray
     gain: np.ndarray
     admittance: np.ndarray
+    source: str = ""
 
 
 @dataclass
@@ -34,6 +38,11 @@ class Transient:
     vdiff: np.ndarray
     vcm: np.ndarray
     window: np.ndarray
+    source: str = ""
+
+
+def refusal(source: str, message: str) -> FigureError:
+    return FigureError(f"{source}: {message}" if source else message)
 
 
 def read_table(path: Path, columns) -> np.ndarray:
@@ -85,12 +94,13 @@ def read_response(path: Path) -> Response:
         frequency=table[:, 0],
         gain=table[:, 1] + 1j * table[:, 2],
         admittance=table[:, 3] + 1j * table[:, 4],
+        source=str(path),
     )
 
 
 def read_transient(path: Path) -> Transient:
     table = read_table(path, TRAN_COLUMNS)
-    return Transient(time=table[:, 0], vdiff=table[:, 1], vcm=table[:, 2], window=table[:, 3])
+    return Transient(time=table[:, 0], vdiff=table[:, 1], vcm=table[:, 2], window=table[:, 3], source=str(path))
 
 
 def magnitude_db(gain: np.ndarray) -> np.ndarray:
@@ -140,8 +150,10 @@ def ac_figures(response: Response) -> dict:
     on any of them stays unmet instead of passing on a stand-in number.
     """
     frequency = response.frequency
-    if abs(frequency[0] / BASE_HZ - 1.0) > 1e-6:
-        raise FigureError(f"the sweep starts at {frequency[0]:g} Hz, not at {BASE_HZ:g} Hz")
+    if abs(frequency[0] / BASE_HZ - 1.0) > SWEEP_TOLERANCE:
+        raise refusal(response.source, f"the sweep starts at {frequency[0]:g} Hz, not at {BASE_HZ:g} Hz")
+    if abs(frequency[-1] / END_HZ - 1.0) > SWEEP_TOLERANCE:
+        raise refusal(response.source, f"the sweep ends at {frequency[-1]:g} Hz, not at {END_HZ:g} Hz")
     level_db = magnitude_db(response.gain)
     gain_db = float(level_db[0])
 
@@ -164,8 +176,15 @@ def ac_figures(response: Response) -> dict:
     }
 
 
+def span(steps) -> str:
+    steps = list(steps)
+    if steps == list(range(steps[0], steps[-1] + 1)) and len(steps) > 1:
+        return f"{steps[0]} to {steps[-1]}"
+    return ", ".join(str(step) for step in steps)
+
+
 def ring_mv(transient: Transient) -> float:
-    """Largest peak-to-peak of the differential and common-mode outputs over the settling windows."""
+    """Largest peak-to-peak of the differential and common-mode outputs over settling windows 1 to 7."""
     marker = np.round(transient.window)
     exact = np.abs(transient.window - marker) < 1e-6
     # linearize interpolates the marker across its jumps, so a sample counts only with both neighbours in its window
@@ -173,12 +192,15 @@ def ring_mv(transient: Transient) -> float:
     steady[1:-1] = exact[1:-1] & (marker[1:-1] == marker[:-2]) & (marker[1:-1] == marker[2:])
     steps = sorted({int(value) for value in marker[steady] if value > 0})
     if not steps:
-        raise FigureError("the transient has no settling window")
+        raise refusal(transient.source, "the transient has no settling window")
+    if steps != list(WINDOWS):
+        raise refusal(transient.source,
+                      f"the transient shows settling windows {span(steps)}, not exactly {span(WINDOWS)}")
     largest = 0.0
     for step in steps:
         inside = steady & (marker == step)
         if np.count_nonzero(inside) < 2:
-            raise FigureError(f"settling window {step} holds fewer than two samples")
+            raise refusal(transient.source, f"settling window {step} holds fewer than two samples")
         for trace in (transient.vdiff, transient.vcm):
             largest = max(largest, float(np.ptp(trace[inside])))
     return largest * 1e3

@@ -1,4 +1,5 @@
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
 from pember_peak import ngspice  # noqa: E402
+from pember_peak.figures import WINDOWS  # noqa: E402
 
 ME = "tests/cases/make_cases.py"
 CAPACITANCE = 50e-15
@@ -73,16 +75,39 @@ def responses() -> None:
                    frequency, from_knots(frequency, [(1e7, 10), (1e11, 9)]))
 
 
-def tied_outputs() -> None:
-    """benches/stage_ac.sp at tt with its outputs tied, run through the project's own ngspice path."""
+def bench_table(bench: str, what: str, edit) -> str:
+    """A bench at tt on the committed schematic, its deck edited by edit, with the table it wrote."""
     corner = ngspice.load_corners(ROOT / "signoff/cml_la.limits.toml")["tt"]
-    deck = ngspice.bench_deck(ROOT / "benches/stage_ac.sp", corner, [ROOT / "cells/cml_stage.spice"])
-    deck = deck.replace("\n.control\n", "\nvtie outp outn 0\n.control\n", 1)
-    deck = deck.replace("ac dec 200 ", "ac dec 20 ", 1)
-    run = ngspice.run(deck)
-    text = (run.folder / "ac_response.txt").read_text()
+    deck = edit(ngspice.bench_deck(ROOT / "benches" / f"{bench}.sp", corner, [ROOT / "cells/cml_stage.spice"]))
+    run = ngspice.run(deck, timeout=1200)
+    name = "ac_response.txt" if bench.startswith("stage_ac") else "tran_response.txt"
+    text = (run.folder / name).read_text()
+    shutil.rmtree(run.folder)
+    return f"# made by {ME}: {what}\n{text}"
+
+
+def edited(text: str, old: str, new: str) -> str:
+    if text.count(old) != 1:
+        raise SystemExit(f"make_cases: the deck does not hold {old!r} once")
+    return text.replace(old, new)
+
+
+def tied_outputs() -> None:
     what = "benches/stage_ac.sp at tt with outp and outn tied by a 0 V source, 20 points per decade"
-    (HERE / "responses" / "tied_outputs.txt").write_text(f"# made by {ME}: {what}\n{text}")
+
+    def tie(deck):
+        deck = edited(deck, "\n.control\n", "\nvtie outp outn 0\n.control\n")
+        return edited(deck, "ac dec 200 ", "ac dec 20 ")
+
+    (HERE / "responses" / "tied_outputs.txt").write_text(bench_table("stage_ac", what, tie))
+
+
+def cut_short() -> None:
+    # ngspice ends a sweep on its stop frequency, which lies past the stage's bandwidth here
+    what = "benches/stage_ac_last.sp at tt, 40 points per decade, its sweep stopped at 9.44 GHz"
+    text = bench_table("stage_ac_last", what,
+                       lambda deck: edited(deck, "ac dec 200 10meg 100g", "ac dec 40 10meg 9.44g"))
+    (HERE / "responses" / "cut_short.txt").write_text(text)
 
 
 def write_transient(name: str, what: str, time, vdiff, vcm, window) -> None:
@@ -94,33 +119,53 @@ def write_transient(name: str, what: str, time, vdiff, vcm, window) -> None:
     path.write_text("\n".join(lines) + "\n")
 
 
-def transient(first_mv: tuple, second_mv: tuple):
-    """Two 200 ps steps with a 400 mV differential edge each, ringing late in the step by (diff, cm) mV peak to peak."""
-    time = np.arange(400) * 1e-12
-    step = np.where(time < 200e-12, 0.2, -0.2)
-    since = np.where(time < 200e-12, time, time - 200e-12)
-    vdiff = step * (1 - np.exp(-since / 10e-12))
+def transient(rings: dict):
+    """Seven 200 ps steps with a 400 mV differential edge each, ringing late in step k by rings[k] mV.
+
+    rings maps a step to the peak to peak of its (differential, common-mode) ringing; other steps are quiet.
+    """
+    period = 200
+    sample = np.arange(len(WINDOWS) * period)
+    time = sample * 1e-12
+    since = (sample % period) * 1e-12
+    level = np.where((sample // period) % 2 == 0, 0.2, -0.2)
+    vdiff = level * (1 - np.exp(-since / 10e-12))
     vcm = np.full_like(time, 0.95)
     window = np.zeros_like(time)
     # 25 GHz puts the crests exactly on the 1 ps samples, so the peak to peak is exact
     ringing = np.sin(2 * math.pi * 25e9 * time)
-    for index, (start, (diff_mv, cm_mv)) in enumerate(((150, first_mv), (350, second_mv)), start=1):
+    for step in WINDOWS:
+        start = step * period - 50
+        diff_mv, cm_mv = rings.get(step, (0.0, 0.0))
         late = slice(start - 20, start + 50)
         vdiff[late] += diff_mv * 1e-3 / 2 * ringing[late]
         vcm[late] += cm_mv * 1e-3 / 2 * ringing[late]
-        window[start:start + 50] = index
+        window[start:start + 50] = step
     # a marker sample that linearize interpolated across the jump from 0 to 2
-    window[349] = 1.0
+    window[2 * period - 51] = 1.0
     return time, vdiff, vcm, window
 
 
 def transients() -> None:
     write_transient("ring_larger_first", "window 1 rings 0.7 mV differential, window 2 0.3 mV common mode",
-                    *transient((0.7, 0.0), (0.0, 0.3)))
+                    *transient({1: (0.7, 0.0), 2: (0.0, 0.3)}))
     write_transient("ring_larger_second", "window 1 rings 0.3 mV differential, window 2 0.7 mV common mode",
-                    *transient((0.3, 0.0), (0.0, 0.7)))
+                    *transient({1: (0.3, 0.0), 2: (0.0, 0.7)}))
+    write_transient("ring_larger_last", "window 1 rings 0.3 mV differential, window 7 0.7 mV common mode",
+                    *transient({1: (0.3, 0.0), 7: (0.0, 0.7)}))
     write_transient("ring_past_limit", "window 2 rings 1.001 mV common mode, window 1 0.5 mV differential",
-                    *transient((0.5, 0.0), (0.0, 1.001)))
+                    *transient({1: (0.5, 0.0), 2: (0.0, 1.001)}))
+
+
+def short_stop() -> None:
+    # the old fixed 21 ns stop with hold = 4 ns ends inside step 6, so only windows 1 to 5 show
+    what = "benches/stage_tran.sp at tt with hold = 4 ns and the old fixed 21 ns stop, printed every 20 ps"
+
+    def shorten(deck):
+        deck = edited(deck, ".param hold=3n ", ".param hold=4n ")
+        return edited(deck, "tran 1p $&stop 0 1p", "tran 20p 21n 0 1p")
+
+    (HERE / "transients" / "short_stop.txt").write_text(bench_table("stage_tran", what, shorten))
 
 
 def broken() -> None:
@@ -135,5 +180,7 @@ def broken() -> None:
 if __name__ == "__main__":
     responses()
     tied_outputs()
+    cut_short()
     transients()
+    short_stop()
     broken()
