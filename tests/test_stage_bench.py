@@ -241,3 +241,14 @@ def test_transient_bench_catches_an_oscillating_output(tmp_path):
     deck = deck.replace("\n.control\n", f"\n{oscillator}\n.control\n", 1)
     run = ngspice.run(deck, folder=tmp_path / "run")
     assert figures.ring_mv(figures.read_transient(run.folder / figures.TRAN_FILE)) > 1.0
+
+
+def test_transient_bench_catches_a_soft_tail_reference(tmp_path):
+    # one tail unit at iunit holds the same current as the bench's four, at four times the impedance
+    deck = ngspice.bench_deck(ROOT / "benches/stage_tran.sp", tt(), CELLS)
+    deck = edited(deck, "iref vddr ref {4*iunit}\n", "iref vddr ref {iunit}\n")
+    deck = edited(deck, " ng=2 m=4\n", " ng=2\n")
+    run = ngspice.run(deck, folder=tmp_path / "run")
+    ring = figures.ring_mv(figures.read_transient(run.folder / figures.TRAN_FILE))
+    print(f"ring with a one-unit reference at tt: {ring:.2f} mV")
+    assert ring > 1.0

@@ -53,4 +53,5 @@ sympy and scipy come with the peaking and sizing parts.
 | `benches/` | ngspice decks in the form that `signoff` runs them, and their figure script |
 | `signoff/` | `cml_la.toml`, the locked limits and `pending` |
 | `tests/` | pytest, with `tests/cases/` for inputs the project wrote |
+| `studies/` | characterisation studies whose tables the documents include (`python studies/stage_headroom.py`) |
 | `doc/` | datasheet, design notes and the design review table |
