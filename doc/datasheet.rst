@@ -37,28 +37,67 @@ drain reaches vdd through an rppd load. Its sizes come from ``specs/cml_la.toml`
      - Size
      - Drawn as
    * - pair, each side
-     - W 48 um, L 0.13 um, 12 fingers of 4 um
-     - six two-finger units per side in the order ABBA ABBA ABBA, a dummy unit at each end
+     - W 80 um, L 0.13 um, 20 fingers of 4 um
+     - ten two-finger units per side in the order ABBA repeated five times, a dummy unit at each end
    * - tail
-     - W 40 um, L 0.26 um, 10 fingers of 4 um
-     - five two-finger units, a dummy unit at each end
+     - W 320 um, L 0.2 um, 40 fingers of 8 um
+     - twenty two-finger units, a dummy unit at each end
    * - loads
-     - rppd, w 2 um, l 1.6 um (242 ohm typical)
+     - rppd, w 4 um, l 3.465 um (242 ohm typical)
      - one per side, above the substrate ring
 
-The inputs, outputs and ``vtail`` run on Metal2 rails across the rows, the tail node is a Metal1
-bar between the pair and the tail, and the loads reach their output rails on Metal3. A ptap ring
-on vss surrounds both rows. The cell measures 707 um2.
+From the bottom up, the cell holds the vss bus, the ``vtail`` rail, the tail row, the tail bar, the
+input rails between two vss shields, the pair row, and the output rails on Metal3 over a vdd plane
+with a vdd line between them. The loads sit above the ring, each over a strap bay at one side of
+the rows. The cell measures 2481 um2.
+
+Every conductor and cut array on the current path is rated for 3 mA, the whole tail current of a
+fully switched side with margin over the fast corner. The op bench draws 2.57 mA at the fast corner
+on the schematic (``tests/test_ratings.py`` at commit ff19e7f), and at that current the branches
+nearest their ratings are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Drawn
+     - Carries
+     - Rating
+   * - vss bus, tail bar (Metal1)
+     - 3.0 um
+     - 2.57 mA
+     - 3.0 mA
+   * - output rails (Metal3), vdd rail (Metal2)
+     - 1.5 um
+     - 2.57 mA
+     - 3.0 mA
+   * - rppd head contact bar
+     - 3.86 um, rated as 11 cuts
+     - 2.57 mA
+     - 3.3 mA
+   * - load head Via1 and Via2, vdd head Via1
+     - 9 cuts each
+     - 2.57 mA
+     - 3.6 mA
+   * - pair drain stripe (Metal1)
+     - 0.16 um
+     - 0.26 mA
+     - 0.36 mA
+   * - tail drain stripe (Metal1)
+     - 0.16 um
+     - 0.13 mA
+     - 0.36 mA
 
 Figures
 ~~~~~~~
 
-The figures below are for the extracted stage (Magic, resistance and capacitance), with each
-output loaded by 50 fF. They were made by ``bash .ci/run`` on a clean clone of commit cd0fd8c,
-which runs ``signoff run signoff/cml_la.toml`` whole; the values are from its
-``build/signoff/cml_la/spec/values.csv`` and the benches' logs. The tail is biased in the benches
-by a diode-connected tail unit fed with 0.5 mA from an ideal source, so the stage's current
-follows the corner.
+The figures below are for the extracted stage (Magic, resistance and capacitance). They were made
+by ``bash .ci/run`` with an empty HOME on a clean clone of commit ff19e7f, which runs ``signoff
+run signoff/cml_la.toml`` whole; the values are from its ``build/signoff/cml_la/spec/values.csv``
+and the benches' logs. The tail is biased in the benches by four diode-connected tail units fed
+with 0.48 mA from an ideal source, so the stage's current follows the corner. ``stage_ac`` and
+``stage_tran`` drive a like stage whose outputs carry 50 fF, as the first two stages of the chain
+are loaded. ``stage_ac_last`` drives 50 fF alone, as the last stage is loaded.
 
 .. list-table::
    :header-rows: 1
@@ -69,81 +108,140 @@ follows the corner.
      - tt
      - slow
      - fast
+   * - tail margin over vdss, input at the output common mode (V)
+     - stage_op
+     - at least 0, binding
+     - 0.195
+     - 0.108
+     - 0.286
+   * - tail margin over vdss, input at vdd - 0.38 V (V)
+     - stage_op
+     - at least 0, binding
+     - 0.110
+     - 0.027
+     - 0.194
+   * - tail margin over vdss, input at vdd - 0.27 V (V)
+     - stage_op
+     - at least 0, binding
+     - 0.197
+     - 0.112
+     - 0.283
    * - tail Vds, input at the output common mode (V)
      - stage_op
      - at least 0.1, binding
-     - 0.310
-     - 0.245
-     - 0.384
+     - 0.344
+     - 0.272
+     - 0.416
    * - tail Vds, input at vdd - 0.38 V (V)
      - stage_op
      - at least 0.1, binding
-     - 0.222
-     - 0.162
-     - 0.286
+     - 0.259
+     - 0.191
+     - 0.324
    * - tail Vds, input at vdd - 0.27 V (V)
      - stage_op
      - at least 0.1, binding
-     - 0.308
-     - 0.239
-     - 0.377
-   * - settling residue from a CTLE-like source (mV)
+     - 0.346
+     - 0.276
+     - 0.413
+   * - settling residue from a CTLE-like source, into a like stage (mV)
      - stage_tran
      - at most 1, binding
-     - 1.2e-8
-     - 1.2e-8
-     - 1e-7
+     - 0.220
+     - 0.287
+     - 0.155
    * - output common mode (V)
      - stage_op
      - none
-     - 0.933
-     - 0.878
-     - 0.999
-   * - gain at 10 MHz (dB)
-     - stage_ac
-     - at least 6, stretch
-     - 7.13
-     - 6.75
-     - 7.43
-   * - first -3 dB frequency (GHz)
-     - stage_ac
-     - at least 23.5, stretch (missed)
-     - 7.57
-     - 6.97
-     - 8.11
+     - 0.927
+     - 0.865
+     - 0.993
    * - supply current over 0 and +-0.4 V input (mA)
      - stage_op
      - at most 3.6, stretch
-     - 2.24
-     - 2.09
-     - 2.35
-   * - input capacitance per side at 1 GHz (fF)
+     - 2.36
+     - 2.18
+     - 2.54
+   * - gain at 10 MHz, into a like stage (dB)
      - stage_ac
-     - at most 50, stretch (missed)
-     - 125
-     - 119
-     - 132
+     - at least 6, stretch
+     - 8.25
+     - 8.09
+     - 8.60
+   * - first -3 dB frequency, into a like stage (GHz)
+     - stage_ac
+     - at least 23.5, stretch (missed)
+     - 2.22
+     - 2.08
+     - 2.30
+   * - peak-to-peak group delay to the -3 dB frequency, into a like stage (ps)
+     - stage_ac
+     - none
+     - 40.4
+     - 43.0
+     - 38.7
+   * - gain at 10 MHz, into 50 fF (dB)
+     - stage_ac_last
+     - at least 6, stretch
+     - 8.25
+     - 8.09
+     - 8.60
+   * - first -3 dB frequency, into 50 fF (GHz)
+     - stage_ac_last
+     - at least 23.5, stretch (missed)
+     - 5.55
+     - 5.06
+     - 5.99
+   * - peak-to-peak group delay to the -3 dB frequency, into 50 fF (ps)
+     - stage_ac_last
+     - none
+     - 14.6
+     - 16.0
+     - 13.6
+   * - input capacitance per side at 1 GHz, into 50 fF (fF)
+     - stage_ac_last
+     - none
+     - 223
+     - 215
+     - 236
    * - ripple (dB)
-     - stage_ac
+     - stage_ac, stage_ac_last
      - none
      - 0
      - 0
      - 0
-   * - peak-to-peak group delay to the -3 dB frequency (ps)
-     - stage_ac
-     - none
-     - 10.7
-     - 11.7
-     - 10.0
 
-The stage's bandwidth and input capacitance miss their stretch rows. Without peaking the
-bandwidth is set by the load and the 50 fF, and extraction adds about 12 fF of wiring to each
-output (9.3 GHz on the schematic at tt against 7.6 GHz extracted). The input capacitance is mostly
-the Miller and overlap capacitance of the 48 um pair, and it is the bound that the chain's first
-stage must be sized under (see the design notes).
+The stage misses its bandwidth rows in both loads. Without peaking the bandwidth is set by the load
+resistance against the next stage's input, which is mostly the Miller and overlap capacitance of its
+80 um pair. The input capacitance is no row of the specification (see the design notes).
 
-Two figure kinds are checked against ngspice's own operating values at tt on the schematic, in
-``tests/test_stage_bench.py``: the gain (gm of the pair against the load's resistance and gds,
-within 5 % of the bench) and the input capacitance (the pair's capacitances with the Miller term,
-within 5 %). The group-delay figure is checked against the closed form of one pole in
-``tests/test_figures.py``.
+The wiring capacitances below come from ``signoff extract`` on the same layout, read by
+``tests/test_wiring.py`` (``python -m pytest -s tests/test_wiring.py`` at commit ff19e7f). Each
+figure is the sum over every capacitor on the net, to any other net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring capacitance (fF)
+   * - inp
+     - 24.06
+   * - inn
+     - 24.11
+   * - outp
+     - 35.90
+   * - outn
+     - 36.13
+   * - between outp and outn
+     - 0.161
+
+About 15 fF of each output's wiring is to vdd: the Metal3 rail over the plane, and the fingers and
+plane around each drain line. That is the price of keeping the outputs apart.
+
+Three figure kinds are checked against a second calculation on the schematic at tt. In
+``tests/test_stage_bench.py`` the gain is held to gm of the pair against the load's resistance and
+gds, and the input capacitance to the pair's capacitances with the Miller term, each within 5 % of
+``stage_ac_last``. The tail margin is held within 15 mV to the tail's Vds less the knee of one tail
+unit's output characteristic at the bench's gate voltage (the Vds at which its gds has fallen to a
+tenth of its value at Vds = 0). The group-delay figure is checked against the closed form of one
+pole in ``tests/test_figures.py``.

@@ -173,3 +173,78 @@ signoff/cml_la.toml``.
        (``tests/test_stage_bench.py``), so it does fail on a stage that oscillates.
      - Met on the stage by the binding row ``stage_ring``. The chain with its spirals, at every
        corner and crossing, is listed in ``signoff/pending``.
+
+Findings of the first-stage review
+----------------------------------
+
+Two reviewers read the landed ``cml_stage`` (case A) and probed it with ngspice on the schematic
+and on the extracted netlist at the slow corner. The stage was repaired before the spiral work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R17
+     - The tail headroom row (Vds at least 0.1 V) passed a tail in triode: 0.245 V against a
+       vdss of 0.320 V at slow, and 0.162 V with the input at vdd - 0.38 V.
+     - high
+     - ``stage_op`` prints the tail's margin over a probe unit's vdss at the output level and at
+       both ends of a CTLE's range. The pair is widened to 80 um and the tail made 320/0.2 um, so
+       the margin holds at every corner. The Vds rows stay.
+     - The binding rows ``stage_tail_margin``, ``stage_tail_margin_ctle_lo`` and
+       ``stage_tail_margin_ctle_hi`` (at least 0 V) on the extracted stage at tt, slow and fast
+       under ``signoff run``. ``tests/test_stage_bench.py`` holds the margin at tt to the knee
+       of one tail unit's output characteristic in a second simulation (within 15 mV), and shows
+       a tail in triode at slow giving a negative margin. ``studies/stage_headroom.py`` records
+       the sizes tried.
+   * - R18
+     - The stage benches loaded each output with 50 fF, which only the last stage sees.
+     - high
+     - ``stage_ac`` and ``stage_tran`` drive a like stage whose outputs carry cload.
+       ``stage_ac_last`` keeps the last stage into cload alone, with its own rows.
+     - The stretch rows ``stage_bw`` and ``stage_last_bw`` at tt, slow and fast under ``signoff
+       run``. Both miss, and the miss ``stage_bandwidth`` in ``signoff/pending`` states the
+       loaded figures.
+   * - R19
+     - Narrow metal carried more than the kit's current-density ratings: tail drain stripes,
+       the ptap ring as the only vss path, and the rppd heads and their vias.
+     - high
+     - The generator sizes every conductor and cut array for ``rated_current`` (3 mA), draws a
+       vss bus apart from the substrate ring, and refuses a size whose fixed parts cannot carry
+       that current. The tail's 20 units carry 0.15 mA per drain stripe, and the loads are 4 um
+       wide.
+     - ``tests/test_ratings.py`` holds every branch of the drawn stage against its rating at the
+       op bench's supply current at the fast corner, fails a current just past the tightest
+       branch, and refuses a rated current just past the load heads' contacts.
+   * - R20
+     - The output rails ran side by side (3.38 fF across the outputs), and inn ran beside the
+       tail bar (11.6 fF against 9.5 fF on inp).
+     - medium
+     - The inputs run between vss shields with every gate line crossing both rails. The outputs
+       run on Metal3 over a vdd plane with a vdd line between them, and vdd fingers separate
+       neighbouring drain lines.
+     - ``tests/test_wiring.py`` runs ``signoff extract`` on the freshly drawn stage and asserts
+       that inp and inn, and outp and outn, agree within 5 % and that the outputs couple through
+       less than 0.5 fF. Stored netlists just past each bound, in both orders, fail.
+   * - R21
+     - The figure scripts accepted cut-short data: an ac response cut at 9.44 GHz, and a
+       transient with hold = 4 ns that shows windows 1 to 5 only.
+     - medium
+     - The ac figures refuse a sweep that does not end at 100 GHz, ``ring_mv`` refuses a run
+       that does not show exactly windows 1 to 7, and ``stage_tran`` stops after seven holds.
+     - ``tests/test_figures.py`` on a stored response cut at 9.44 GHz and a stored transient
+       with hold = 4 ns over the old 21 ns stop, each failing with the file named.
+       ``tests/test_stage_bench.py`` runs ``stage_tran`` with another hold and finds seven
+       windows.
+   * - R22
+     - Two tests repeated what ``signoff`` checks: the committed schematic against the generated
+       one, and the port labels.
+     - low
+     - The two tests are removed. ``signoff`` holds the committed views to the rebuilt ones and
+       checks the ports in LVS.
+     - None, by design.
