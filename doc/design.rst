@@ -63,8 +63,8 @@ The stage benches bias the tails from four diode-connected tail units fed with 0
 tails mirror them about five times. A reference of one unit at 0.12 mA holds the same current,
 but it is too soft for the 640 um of tail gate that a stage and its load stage present. The
 switching tails kick it, and the transient bench then reads 13.25 mV of residue late in a step at
-tt on the schematic (``python -m pytest -s tests/test_stage_bench.py -k soft`` at commit a392a87) instead of
-the 0.22 mV of the datasheet. The bias cell must hold ``vtail`` at least as stiffly as the
+tt on the schematic (``python -m pytest -s tests/test_stage_bench.py -k soft`` at commit a392a87)
+instead of the 0.22 mV of the datasheet. The bias cell must hold ``vtail`` at least as stiffly as the
 four-unit reference.
 
 Interface to the CTLE
