@@ -10,4 +10,6 @@ CTLE.
 
    datasheet
    design
+   specification
+   technology
    design_review

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -165,3 +166,15 @@ def test_schematic_lists_every_port_and_unit():
     assert sum(line.startswith("XMA") for line in text.splitlines()) == sizes.pair_units
     assert sum(line.startswith("XMB") for line in text.splitlines()) == sizes.pair_units
     assert sum(line.startswith("XMT") for line in text.splitlines()) == sizes.tail_units
+
+
+@pytest.mark.parametrize("value, message", [
+    ("0.13x", "give Gat_a as '0.13x', not a number"),
+    (None, "give Gat_a as None, not a number"),
+    ("nan", "give Gat_a as nan, not a finite number"),
+])
+def test_garbled_rule_value_names_the_file(value, message):
+    with pytest.raises(InputError, match=r"sg13g2_tech_default\.json\) " + re.escape(message)):
+        kit.rule({"Gat_a": value}, "Gat_a")
+    with pytest.raises(InputError, match="have no rule Gat_b"):
+        kit.rule({"Gat_a": "0.13"}, "Gat_b")

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, ratings, stage
+from . import kit, ratings, spec, stage, tech
 from .kit import InputError
 
 DEFAULT_SPEC = "specs/cml_la.toml"
@@ -12,7 +12,13 @@ def build(spec_path: Path, out: Path, views: Path | None = None) -> list[Path]:
     """Check every input, then write the stage's schematic and layout."""
     root = kit.kit_root()
     rules = kit.drc_rules(root)
-    sizes = stage.load_sizes(spec_path)
+    # the record is read whole on every build, so that a kit that lacks a value stops it here
+    tech.load()
+    chosen = spec.load(spec_path)
+    if chosen.peaking.case != "A":
+        raise InputError(f"peaking.case: case {chosen.peaking.case} ({chosen.peaking.name}) is not drawn yet; "
+                         "the stage generator draws case A (none) only")
+    sizes = chosen.stage
     stage.check_sizes(sizes, rules)
 
     from . import stage_layout

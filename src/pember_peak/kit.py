@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import sys
 import tomllib
@@ -34,8 +35,11 @@ def kit_root(kit: str = KIT_NAME, environ=None) -> Path:
     return root
 
 
+RULES_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+
+
 def drc_rules_path(root: Path) -> Path:
-    return root / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+    return root / RULES_FILE
 
 
 def drc_rules(root: Path) -> dict:
@@ -51,9 +55,15 @@ def drc_rules(root: Path) -> dict:
 
 def rule(rules: dict, name: str) -> float:
     try:
-        return float(rules[name])
+        value = float(rules[name])
     except KeyError:
-        raise InputError(f"the kit's DRC rule values have no rule {name}") from None
+        raise InputError(f"the kit's DRC rule values ({RULES_FILE}) have no rule {name}") from None
+    except (TypeError, ValueError):
+        raise InputError(f"the kit's DRC rule values ({RULES_FILE}) give {name} as {rules[name]!r}, "
+                         "not a number") from None
+    if not math.isfinite(value):
+        raise InputError(f"the kit's DRC rule values ({RULES_FILE}) give {name} as {value}, not a finite number")
+    return value
 
 
 def models_dir(root: Path) -> Path:

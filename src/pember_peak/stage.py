@@ -111,10 +111,10 @@ def sizes_from_table(table: dict, where: str = "stage") -> StageSizes:
 
 
 def load_sizes(path: Path) -> StageSizes:
-    data = read_toml(path)
-    if "stage" not in data:
-        raise InputError(f"{path}: has no [stage] table")
-    return sizes_from_table(data["stage"], "stage")
+    """The stage sizes of a specification file, after the whole file has been checked."""
+    from . import spec
+
+    return spec.load(path).stage
 
 
 def check_sizes(sizes: StageSizes, rules: dict) -> None:

@@ -1,0 +1,145 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import peaking, stage
+from .kit import InputError, read_toml
+
+PREFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6,
+            "G": 1e9}
+UNITS = ("V", "A", "F", "Hz", "dB", "C", "H")
+
+_QUANTITY = re.compile(r"^\s*([-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*([a-zA-Z]*)\s*$")
+
+
+def parse_quantity(text, unit: str, field: str) -> float:
+    """A value with its unit, such as '50 fF' or '-40 C', returned in the unit without prefix.
+
+    dB and C take no prefix.
+    """
+    if not isinstance(text, str):
+        raise InputError(f"{field}: {text!r} is not a quantity with its unit, such as '1 {unit}'")
+    match = _QUANTITY.match(text)
+    if not match:
+        raise InputError(f"{field}: {text!r} is not a quantity with its unit, such as '1 {unit}'")
+    number, suffix = match.groups()
+    if not suffix.endswith(unit):
+        raise InputError(f"{field}: {text!r} is not in {unit}")
+    prefix = suffix[: len(suffix) - len(unit)]
+    if prefix not in PREFIXES or (prefix and unit in ("dB", "C")):
+        raise InputError(f"{field}: {text!r} has an unknown prefix {prefix!r} on {unit}")
+    value = float(number) * PREFIXES[prefix]
+    if not math.isfinite(value):
+        raise InputError(f"{field}: {text!r} is not a finite value")
+    return value
+
+
+@dataclass(frozen=True)
+class Supply:
+    nominal: float
+    min: float
+    max: float
+
+
+@dataclass(frozen=True)
+class Temperature:
+    min: float
+    max: float
+
+
+@dataclass(frozen=True)
+class Interface:
+    cload: float
+    full_scale: float
+
+
+@dataclass(frozen=True)
+class Targets:
+    gain: float
+    bandwidth: float
+    ripple: float
+    offset: float
+    current_budget: float
+
+
+@dataclass(frozen=True)
+class Spec:
+    """What the chain must do, in V, degrees C, F, dB, Hz and A; cload is per side, full_scale differential."""
+
+    path: str
+    supply: Supply
+    temperature: Temperature
+    interface: Interface
+    targets: Targets
+    peaking: peaking.Peaking
+    stage: stage.StageSizes
+
+
+# each field: unit, and whether it must be above zero
+SCHEMA = {
+    "supply": {"nominal": ("V", True), "min": ("V", True), "max": ("V", True)},
+    "temperature": {"min": ("C", False), "max": ("C", False)},
+    "interface": {"cload": ("F", True), "full_scale": ("V", True)},
+    "targets": {"gain": ("dB", True), "bandwidth": ("Hz", True), "ripple": ("dB", True), "offset": ("V", True),
+                "current_budget": ("A", True)},
+    "peaking": {"case": (None, False), "l_p": ("H", False), "l_s": ("H", False), "k": (None, False)},
+    "stage": None,
+}
+
+
+def table_values(data: dict, name: str) -> dict:
+    table = data[name]
+    if not isinstance(table, dict):
+        raise InputError(f"{name}: expected a table")
+    fields = SCHEMA[name]
+    unknown = sorted(set(table) - set(fields))
+    if unknown:
+        raise InputError(f"{name}.{unknown[0]}: unknown field")
+    values = {}
+    for field, (unit, positive) in fields.items():
+        where = f"{name}.{field}"
+        if field not in table:
+            raise InputError(f"{where}: missing")
+        if unit is None:
+            values[field] = table[field]
+            continue
+        value = parse_quantity(table[field], unit, where)
+        if positive and value <= 0:
+            raise InputError(f"{where}: {table[field]!r} must be more than zero")
+        values[field] = value
+    return values
+
+
+def from_data(data: dict, source: str) -> Spec:
+    unknown = sorted(set(data) - set(SCHEMA))
+    if unknown:
+        raise InputError(f"{unknown[0]}: unknown table")
+    for name in SCHEMA:
+        if name not in data:
+            raise InputError(f"{name}: missing table")
+
+    supply = Supply(**table_values(data, "supply"))
+    if not supply.min <= supply.nominal <= supply.max:
+        raise InputError(f"supply: min {supply.min:g} V, nominal {supply.nominal:g} V and max {supply.max:g} V "
+                         "must rise in that order")
+    temperature = Temperature(**table_values(data, "temperature"))
+    if not temperature.min < temperature.max:
+        raise InputError(f"temperature: min {temperature.min:g} C must be below max {temperature.max:g} C")
+    if temperature.min < -273.15:
+        raise InputError(f"temperature.min: {temperature.min:g} C is below absolute zero")
+    interface = Interface(**table_values(data, "interface"))
+    if interface.full_scale >= 2 * supply.min:
+        raise InputError(f"interface.full_scale: {interface.full_scale:g} V differential does not fit in a "
+                         f"supply of {supply.min:g} V")
+    targets = Targets(**table_values(data, "targets"))
+
+    values = table_values(data, "peaking")
+    choice = peaking.choose(values["case"], values["l_p"], values["l_s"], values["k"])
+
+    sizes = stage.sizes_from_table(data["stage"], "stage")
+    return Spec(source, supply, temperature, interface, targets, choice, sizes)
+
+
+def load(path) -> Spec:
+    return from_data(read_toml(path), Path(path).as_posix())
