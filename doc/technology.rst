@@ -216,15 +216,15 @@ and the heads do not vary.
 The kit's res_typ_mismatch, res_bcs_mismatch and res_wcs_mismatch sections draw each rppd
 mismatch factor from a normal distribution of mean one, not zero, so on average every rppd in
 those sections has its sheet, width and length one sigma above nominal. A 1 um by 1 um rppd
-averages 1.2 % above the res_typ value over 300 samples. Ratios of like resistors are unaffected, and absolute
-values should be taken from the plain sections.
+averages 1.2 % above the res_typ value over 300 samples. Ratios of like resistors are unaffected,
+and absolute values should be taken from the plain sections.
 
 Second-way checks
 -----------------
 
 Both checks run ngspice through ``pember_peak.ngspice.run`` with one thread, and were made with
-``python -m pytest -q tests/test_tech.py -m slow`` at commit 9dfe500, with the record module and
-its tests still uncommitted in the tree. The five slow tests take about 6 s together.
+``python -m pytest -q -s tests/test_tech.py -m slow`` at commit 9b08c69, whose tests print the
+figures below. The five slow tests take about 6 s together.
 
 The first check simulates three drawn rppd geometries at each resistor corner and at -40 C, 27 C
 and 85 C, and compares the record's prediction within 2 %. It also holds the record's change of R

@@ -333,6 +333,7 @@ def test_rppd_record_predicts_ngspice_within_2_percent(record, corner, tmp_path)
             simulated_change = simulated / run.values[f"r{index}_t0"]
             predicted_change = predicted / record.rppd.resistance_ohm(w, l, corner)
             assert predicted_change == pytest.approx(simulated_change, rel=1e-3), (section, w, l, temperature)
+            print(f"{section} {w:g}/{l:g} um {temperature:g} C: ngspice {simulated:.2f} ohm, record {predicted:.2f}")
 
 
 def pair_deck(record) -> str:
@@ -385,6 +386,8 @@ def test_threshold_mismatch_predicts_a_monte_carlo_pair(record, tmp_path):
     predicted = math.sqrt(2.0) * mismatch.gate_sigma_v(PAIR_W_UM, PAIR_L_UM, run.values["mean_gm_id"])
     # the pair is chosen so that the check is one of the threshold coefficient
     assert predicted / threshold_only - 1.0 < 0.01
+    print(f"pair sigma of dVgs {run.values['sigma_dv'] * 1e3:.3f} mV over {SAMPLES} samples, "
+          f"predicted {predicted * 1e3:.3f} mV, tolerance {pair_tolerance(SAMPLES) * 100:.1f} %")
     assert run.values["sigma_dv"] == pytest.approx(predicted, rel=pair_tolerance(SAMPLES))
 
 
@@ -422,4 +425,5 @@ def test_rppd_mismatch_predicts_a_monte_carlo_resistor(record, tmp_path):
 
     # the heads do not vary, so only the body's share of R carries the spread
     predicted = record.rppd_mismatch.body_sigma(1.0, 1.0) * record.rppd.body_ohm(1.0, 1.0)
+    print(f"rppd sigma {run.values['sigma_r']:.3f} ohm over {RESISTOR_SAMPLES} samples, predicted {predicted:.3f}")
     assert run.values["sigma_r"] == pytest.approx(predicted, rel=pair_tolerance(RESISTOR_SAMPLES))
