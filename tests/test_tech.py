@@ -425,5 +425,7 @@ def test_rppd_mismatch_predicts_a_monte_carlo_resistor(record, tmp_path):
 
     # the heads do not vary, so only the body's share of R carries the spread
     predicted = record.rppd_mismatch.body_sigma(1.0, 1.0) * record.rppd.body_ohm(1.0, 1.0)
-    print(f"rppd sigma {run.values['sigma_r']:.3f} ohm over {RESISTOR_SAMPLES} samples, predicted {predicted:.3f}")
+    nominal = record.rppd.resistance_ohm(1.0, 1.0, "typical")
+    print(f"rppd sigma {run.values['sigma_r']:.3f} ohm over {RESISTOR_SAMPLES} samples, predicted {predicted:.3f}; "
+          f"mean {run.values['mean_r']:.3f} ohm against {nominal:.3f} ohm in res_typ")
     assert run.values["sigma_r"] == pytest.approx(predicted, rel=pair_tolerance(RESISTOR_SAMPLES))
