@@ -223,7 +223,7 @@ Second-way checks
 -----------------
 
 Both checks run ngspice through ``pember_peak.ngspice.run`` with one thread, and were made with
-``python -m pytest -q -s tests/test_tech.py -m slow`` at commit 9b08c69, whose tests print the
+``python -m pytest -q -s tests/test_tech.py -m slow`` at commit a890fe6, whose tests print the
 figures below. The five slow tests take about 6 s together.
 
 The first check simulates three drawn rppd geometries at each resistor corner and at -40 C, 27 C
