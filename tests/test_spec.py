@@ -35,6 +35,7 @@ def test_default_spec_reads_in_base_units():
     assert found.targets.current_budget == pytest.approx(12e-3)
     assert found.peaking.case == "A"
     assert found.stage.pair_fingers == 20
+    assert (found.spiral.w, found.spiral.s, found.spiral.d, found.spiral.turns) == (2.0, 2.1, 56.0, 4)
 
 
 def test_spec_agrees_with_the_locked_limits():
@@ -73,6 +74,9 @@ def test_quantities(text, unit, value):
     ("temperature", "max", "85 K", r"temperature\.max: '85 K' is not in C"),
     ("peaking", "k", "0", r"peaking\.k: '0' is not a number"),
     ("peaking", "case", "G", r"peaking\.case: 'G' is not a peaking case"),
+    ("spiral", "w", "2 uH", r"spiral\.w: '2 uH' is not in m"),
+    ("spiral", "nr_r", "4", r"spiral\.nr_r: '4' is not a whole number of turns"),
+    ("spiral", "nr_r", 0, r"spiral\.nr_r: 0 turns; at least one is needed"),
 ])
 def test_wrong_type_or_unit_names_the_field(table, field, value, message):
     with pytest.raises(InputError, match=message):

@@ -3,12 +3,12 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import peaking, stage
+from . import peaking, spiral, stage
 from .kit import InputError, read_toml
 
 PREFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6,
             "G": 1e9}
-UNITS = ("V", "A", "F", "Hz", "dB", "C", "H")
+UNITS = ("V", "A", "F", "Hz", "dB", "C", "H", "m")
 
 _QUANTITY = re.compile(r"^\s*([-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*([a-zA-Z]*)\s*$")
 
@@ -74,6 +74,7 @@ class Spec:
     targets: Targets
     peaking: peaking.Peaking
     stage: stage.StageSizes
+    spiral: spiral.Spiral
 
 
 # each field: unit, and whether it must be above zero
@@ -85,6 +86,7 @@ SCHEMA = {
                 "current_budget": ("A", True)},
     "peaking": {"case": (None, False), "l_p": ("H", False), "l_s": ("H", False), "k": (None, False)},
     "stage": None,
+    "spiral": {"w": ("m", True), "s": ("m", True), "d": ("m", True), "nr_r": (None, False)},
 }
 
 
@@ -138,7 +140,16 @@ def from_data(data: dict, source: str) -> Spec:
     choice = peaking.choose(values["case"], values["l_p"], values["l_s"], values["k"])
 
     sizes = stage.sizes_from_table(data["stage"], "stage")
-    return Spec(source, supply, temperature, interface, targets, choice, sizes)
+
+    values = table_values(data, "spiral")
+    turns = values["nr_r"]
+    if isinstance(turns, bool) or not isinstance(turns, int):
+        raise InputError(f"spiral.nr_r: {turns!r} is not a whole number of turns")
+    coil = spiral.Spiral(w=round(values["w"] * 1e6, 6), s=round(values["s"] * 1e6, 6), d=round(values["d"] * 1e6, 6),
+                         turns=turns)
+    if coil.turns < 1:
+        raise InputError(f"spiral.nr_r: {turns} turns; at least one is needed")
+    return Spec(source, supply, temperature, interface, targets, choice, sizes, coil)
 
 
 def load(path) -> Spec:
