@@ -134,19 +134,24 @@ class Drawing:
         self.cell.shapes(self.index[f"{layer}.text"]).insert(text)
 
 
+def pcell_boxes(layout: db.Layout, cell: db.Cell, layer: str) -> list:
+    """The bounding boxes of a PCell's shapes on one layer, in the PCell's frame."""
+    index = layout.layer(*LAYERS[layer])
+    found = []
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        found.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
+        shapes.next()
+    return found
+
+
 def read_unit(layout: db.Layout, width: float, length: float) -> Unit:
     cell = layout.create_cell("nmos", "SG13_dev", {"w": fmt(width), "l": fmt(length), "ng": 2})
     if cell is None:
         raise kit.InputError("the kit's PCell nmos could not be made")
 
     def boxes(layer):
-        index = layout.layer(*LAYERS[layer])
-        found = []
-        shapes = cell.begin_shapes_rec(index)
-        while not shapes.at_end():
-            found.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
-            shapes.next()
-        return found
+        return pcell_boxes(layout, cell, layer)
 
     active = db.DBox()
     for box in boxes("Activ"):
@@ -228,13 +233,7 @@ def read_load(layout: db.Layout, sizes: StageSizes, rules) -> Load:
         raise kit.InputError("the kit's PCell rppd could not be made")
 
     def boxes(layer):
-        index = layout.layer(*LAYERS[layer])
-        found = []
-        shapes = cell.begin_shapes_rec(index)
-        while not shapes.at_end():
-            found.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
-            shapes.next()
-        return sorted(found, key=lambda box: box.bottom)
+        return sorted(pcell_boxes(layout, cell, layer), key=lambda box: box.bottom)
 
     heads = boxes("Metal1")
     bars = boxes("Cont")
