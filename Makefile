@@ -7,7 +7,7 @@ export OMP_NUM_THREADS := 1
 
 CONFIG := signoff/cml_la.toml
 
-.PHONY: all venv build views signoff test check pending clean
+.PHONY: all venv build views signoff test spiral-check check pending clean
 
 all: signoff
 
@@ -20,7 +20,7 @@ venv: $(VENV)/.installed
 
 # signoff holds the committed views in cells/ to these fresh ones
 build: venv
-	$(BIN)/pember-peak build specs/cml_la.toml --views build/cells
+	$(BIN)/pember-peak build specs/cml_la.toml --views build/cells --models build/models
 
 views: venv
 	$(BIN)/pember-peak build specs/cml_la.toml
@@ -31,12 +31,16 @@ signoff: build
 test: venv
 	$(BIN)/python -m pytest -q
 
+# every spiral of the built layout held to the specification's [spiral]
+spiral-check: venv
+	$(BIN)/python -m pember_peak.spiral_check build/gds/spiral.gds specs/cml_la.toml
+
 pending:
 	@echo "signoff/pending, what is not met yet:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
 # the printout of pending comes first, so that signoff's verdict is the last line
-check: test build pending
+check: test build spiral-check pending
 	signoff run $(CONFIG)
 
 clean:

@@ -40,9 +40,13 @@ Findings of the plan review
    * - R3
      - The spirals' own capacitance was budgeted 2.5 to 6 times too low.
      - high
-     - The 2-pi capacitances are taken from Magic's extraction of the same spiral as plain metal,
-       and the shunt spiral sits on the vdd side of the load.
-     - Not built yet: it comes with the spiral generator and its model.
+     - The 2-pi capacitances come from the bundle expression of each coil (see R23), the shunt
+       spiral sits on the vdd side of the load, and the B or C choice is made with that
+       capacitance in the model.
+     - ``tests/test_spiral_model.py`` holds each swept coil's capacitance to the 2-D solve within
+       10 %, and the spiral model document records Magic's value beside it. The stage part (the
+       peaked stage with its spiral's capacitance, and the sizing's recorded B and C comparison)
+       is not built yet.
    * - R4
      - The offset budget left out the kit's length mismatch, which does not shrink with area.
      - high
@@ -96,8 +100,10 @@ Findings of the plan review
    * - R12
      - Two reviewers expected ``signoff`` LVS to read each spiral as a wire.
      - not reproduced
-     - A one-spiral trial cell passed ``signoff`` LVS with the kit's KLayout deck.
-     - Not built yet: the spiral cell through ``signoff`` LVS is the first test of the spiral work.
+     - A one-spiral trial cell passed ``signoff`` LVS with the kit's KLayout deck, and the project's
+       own coil is drawn so that the deck reads its w, s, d and nr_r exactly.
+     - The cell ``spiral`` passes drc and lvs under ``signoff run``, and the sweep of 14 coils in
+       the spiral layout document (turns 1 to 6, w 2 to 4 um, d 20 to 150 um) passes both.
 
 Findings of the bias review
 ---------------------------
@@ -248,3 +254,69 @@ and on the extracted netlist at the slow corner. The stage was repaired before t
      - The two tests are removed. ``signoff`` holds the committed views to the rebuilt ones and
        checks the ports in LVS.
      - None, by design.
+
+Findings on the spiral capacitance and the plan's second changes
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R23
+     - Magic's extraction of a coil drawn as plain metal counts every turn as an isolated line, so
+       2-pi capacitances taken from it double for a multi-turn coil.
+     - high
+     - The capacitance to substrate comes from the bundle expression (each side of the octagon as
+       the bundle of its turns, plate term and the fringe of its two outer edges), with heights
+       and permittivities read from the kit's stack file. Magic's value is kept beside it as an
+       upper bound.
+     - ``tests/test_spiral_model.py`` holds the expression to a 2-D finite-difference solve within
+       10 % for 1, 2, 4 and 6 lines (within 3.4 %) and for every swept coil (within 3.5 %). The
+       finding's own 2-D figures (81.5 and 34.6 aF/um) match a solve with the permittivity of the
+       oxide everywhere, without the nitride and air above TopMetal2 that the project's solve
+       holds. Magic 8.3.629 gives 46.5 to 60 aF/um of track on the swept coils, not 68.8.
+   * - R24
+     - No coil of four or more turns at minimum width can pass a test that holds the model between
+       half of Magic's value and Magic's value.
+     - high
+     - Each coil's model is tested against the 2-D solve, and Magic's value is recorded beside it.
+       The half-of-Magic floor is ``signoff``'s, on a cell's whole netlist.
+     - The spiral model tests and the spiral model document, where the model is 0.54 of Magic's
+       value at the specification's coil and 0.48 to 0.50 at six turns and w 2 um. The peaked
+       stage's pex under ``signoff``, where the floor applies, comes with the own extraction and
+       is not built yet.
+   * - R25
+     - The feasibility conclusion came from a point that breaks the ripple bound at the crossings,
+       and a compact layout makes that worse.
+     - high
+     - The gap is restated with the crossings held, and a peaking network chosen for the least
+       sensitivity to the resistor corner comes first in the order of measures.
+     - Not built yet: the sizing's recorded attempts with each crossing's ripple as a constraint,
+       and the crossings run, come with the optimiser and the crossings study.
+   * - R26
+     - The headroom rule used a stage's own drop, but its gate sits at the previous stage's output
+       level.
+     - high
+     - The rule reads the previous stage's drop with this stage's Vgs and its tail's vdss.
+     - The stage's margin rows take the input at the stage's own output level and at both ends of a
+       CTLE's range. The chain's op bench with a margin row per stage, and the sizing test on a
+       tapered point, are not built yet.
+   * - R27
+     - The halved-inductor fault patched the model's expression, which does not reach the netlist
+       that ``signoff`` simulates.
+     - medium
+     - The fault patches the expression that writes each spiral's inductance into the extracted
+       netlist, and its build re-extracts the unchanged GDS.
+     - Not built yet: the fault entry comes with the own extraction, once ``spec:bw`` passes on the
+       clean design.
+   * - R28
+     - A stage benched into a like stage carries the wrong load once the stages are tapered.
+     - medium
+     - Each stage bench drives the cell that follows it in the chain, loaded as in the chain.
+     - Today's stages are not tapered, so ``stage_ac`` and ``stage_tran`` drive a like stage. The
+       chain's stage benches are not built yet.

@@ -12,4 +12,6 @@ CTLE.
    design
    specification
    technology
+   spirals
+   spiral_lvs
    design_review

@@ -2,18 +2,18 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, ratings, spec, stage, tech
+from . import kit, ratings, spec, spiral, stage, tech
 from .kit import InputError
 
 DEFAULT_SPEC = "specs/cml_la.toml"
 
 
-def build(spec_path: Path, out: Path, views: Path | None = None) -> list[Path]:
-    """Check every input, then write the stage's schematic and layout."""
+def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | None = None) -> list[Path]:
+    """Check every input, then write the schematic and layout of the stage and of the spiral, and the spiral's model."""
     root = kit.kit_root()
     rules = kit.drc_rules(root)
     # the record is read whole on every build, so that a kit that lacks a value stops it here
-    tech.load()
+    technology = tech.load()
     chosen = spec.load(spec_path)
     if chosen.peaking.case != "A":
         raise InputError(f"peaking.case: case {chosen.peaking.case} ({chosen.peaking.name}) is not drawn yet; "
@@ -21,7 +21,10 @@ def build(spec_path: Path, out: Path, views: Path | None = None) -> list[Path]:
     sizes = chosen.stage
     stage.check_sizes(sizes, rules)
 
-    from . import stage_layout
+    from . import spiral_layout, spiral_model, stage_layout
+
+    coil_rules = spiral_layout.coil_rules(technology, rules)
+    spiral_layout.check(chosen.spiral, coil_rules)
 
     netlist = stage.spice(sizes, spec_path.as_posix())
     layout, branches = stage_layout.draw(sizes, root, rules)
@@ -33,28 +36,43 @@ def build(spec_path: Path, out: Path, views: Path | None = None) -> list[Path]:
             f"{worst.carried_ma(sizes.rated_current):.3g} mA at stage.rated_current, "
             f"over its rating of {worst.capacity_ma:.3g} mA")
 
-    spice_path = (views or out / "cells") / f"{stage.CELL}.spice"
-    gds_path = out / "build" / "gds" / f"{stage.CELL}.gds"
-    spice_path.parent.mkdir(parents=True, exist_ok=True)
-    gds_path.parent.mkdir(parents=True, exist_ok=True)
-    spice_path.write_text(netlist)
-    layout.write(str(gds_path))
-    return [spice_path, gds_path]
+    coil_netlist = spiral.spice(chosen.spiral, spec_path.as_posix())
+    coil = spiral_layout.draw(chosen.spiral, coil_rules)
+    library = spiral_model.library_text(technology)
+
+    written = []
+    for cell, text, drawing in ((stage.CELL, netlist, layout), (spiral.CELL, coil_netlist, coil.layout)):
+        spice_path = (views or out / "cells") / f"{cell}.spice"
+        gds_path = out / "build" / "gds" / f"{cell}.gds"
+        spice_path.parent.mkdir(parents=True, exist_ok=True)
+        gds_path.parent.mkdir(parents=True, exist_ok=True)
+        spice_path.write_text(text)
+        drawing.write(str(gds_path))
+        written += [spice_path, gds_path]
+
+    library_path = (models or out / "models") / f"{spiral_model.SUBCKT}.lib"
+    library_path.parent.mkdir(parents=True, exist_ok=True)
+    library_path.write_text(library)
+    written.append(library_path)
+    return written
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="pember-peak", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    build_parser = commands.add_parser("build", help="write every view of the stage from a specification")
+    build_parser = commands.add_parser("build",
+                                       help="write every view of the stage and the spiral from a specification")
     build_parser.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
     build_parser.add_argument("--out", default=".", help="project folder to write cells/ and build/ into")
     build_parser.add_argument("--views", help="folder for the SPICE views instead of OUT/cells")
+    build_parser.add_argument("--models", help="folder for the model library instead of OUT/models")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "build":
             views = Path(args.views) if args.views else None
-            for path in build(Path(args.spec), Path(args.out), views):
+            models = Path(args.models) if args.models else None
+            for path in build(Path(args.spec), Path(args.out), views, models):
                 print(f"wrote {path}")
     except InputError as exc:
         print(f"pember-peak: {exc}", file=sys.stderr)

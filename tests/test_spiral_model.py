@@ -1,0 +1,298 @@
+import dataclasses
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from pember_peak import field2d, ngspice, spiral_model, tech
+from pember_peak.kit import InputError
+from pember_peak.spiral import Spiral
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC_COIL = Spiral(w=2.0, s=2.1, d=56.0, turns=4)
+CORNER_PARAMETERS = ("rsh_tm2", "rsh_tm1", "rcut_tv2")
+
+
+@pytest.fixture(scope="module")
+def record():
+    return tech.load()
+
+
+@pytest.fixture(scope="module")
+def values(record):
+    return spiral_model.coefficients(record)
+
+
+@pytest.fixture
+def stack_copy(tmp_path, record):
+    target = tmp_path / "stack.itf"
+    shutil.copyfile(spiral_model.stack_path(record.root), target)
+    return target
+
+
+def edit(path: Path, old: str, new: str) -> None:
+    text = path.read_text()
+    assert old in text, f"{path.name} does not hold {old!r}"
+    path.write_text(text.replace(old, new, 1))
+
+
+# stack file
+
+def test_stack_places_the_top_metals_on_the_dielectrics_below_them(values):
+    # every dielectric listed after a conductor lies under it
+    lines = [line.split() for line in values.stack.path.read_text().splitlines()
+             if line.startswith(("DIELECTRIC", "CONDUCTOR"))]
+    for name in ("TopMetal2", "TopMetal1"):
+        after = lines[[words[1] for words in lines].index(name) + 1:]
+        below = sum(float(words[2].split("=")[1]) for words in after if words[0] == "DIELECTRIC")
+        assert values.stack.conductor(name).bottom == pytest.approx(below)
+    assert values.height > values.gap > 0
+    assert values.plate_permittivity > values.fringe_permittivity > 1
+
+
+def test_missing_stack_file_fails_by_name(record, tmp_path):
+    moved = dataclasses.replace(record, root=tmp_path)
+    with pytest.raises(InputError, match=f"{tmp_path}/{spiral_model.STACK_FILE}: no such file"):
+        spiral_model.coefficients(moved)
+
+
+def test_garbled_stack_value_fails_by_line(stack_copy):
+    edit(stack_copy, "THICKNESS=1.34   ER=4.1", "THICKNESS=1.34   ER=four")
+    with pytest.raises(InputError, match=r"stack\.itf:\d+: ox5 ER = 'four' is not a number"):
+        spiral_model.read_stack(stack_copy)
+
+
+def test_garbled_stack_line_fails_by_line(stack_copy):
+    edit(stack_copy, "CONDUCTOR TopMetal2         {", "CONDUCTOR TopMetal2         (")
+    with pytest.raises(InputError, match=r"stack\.itf:\d+: .* is not a stack line"):
+        spiral_model.read_stack(stack_copy)
+
+
+def test_stack_without_topmetal2_fails_by_name(stack_copy):
+    edit(stack_copy, "CONDUCTOR TopMetal2 ", "CONDUCTOR TopMetal9 ")
+    stack = spiral_model.read_stack(stack_copy)
+    with pytest.raises(InputError, match="stack.itf: has no CONDUCTOR TopMetal2"):
+        stack.conductor("TopMetal2")
+
+
+def test_stack_without_thickness_fails_by_line(stack_copy):
+    edit(stack_copy, "{THICKNESS=4.8    ER=4.1 }", "{ER=4.1 }")
+    with pytest.raises(InputError, match=r"stack\.itf:\d+: oxTopMetal1 has no THICKNESS"):
+        spiral_model.read_stack(stack_copy)
+
+
+# topvia2 values
+
+EXTRACT = """\
+extract
+ style ngspice variants (),(high),(low)
+variants ()
+ contact via6 1100
+{first}
+{second}
+variants *
+ contact via5 2200
+end
+"""
+HIGH = "variants (high)\n contact via6 2200"
+LOW = "variants (low)\n contact via6 500"
+
+
+@pytest.mark.parametrize("first, second", [(HIGH, LOW), (LOW, HIGH)])
+def test_cut_resistance_follows_the_variant_in_either_order(tmp_path, first, second):
+    path = tmp_path / "extract.tech"
+    path.write_text(EXTRACT.format(first=first, second=second))
+    assert spiral_model.read_cut_resistance(path, "via6") == {"": 1.1, "high": 2.2, "low": 0.5}
+
+
+def test_cut_resistance_missing_in_a_variant_fails_by_name(tmp_path):
+    path = tmp_path / "extract.tech"
+    path.write_text(EXTRACT.format(first=HIGH, second=""))
+    with pytest.raises(InputError, match=r"extract\.tech: no contact resistance for via6 in variant \(low\)"):
+        spiral_model.read_cut_resistance(path, "via6")
+
+
+def test_corner_values_follow_the_record(values):
+    assert all(low < typical < high for low, typical, high in
+               zip(values.corner("best"), values.corner("typical"), values.corner("worst")))
+    with pytest.raises(InputError, match="no corner 'slow'"):
+        values.corner("slow")
+
+
+# geometry
+
+def test_geometry_parses_instance_parameters():
+    assert spiral_model.parse_geometry("w=2u s=2.1u d=56u nr_r=4") == SPEC_COIL
+
+
+@pytest.mark.parametrize("text, message", [
+    ("w=2u s=2.1u d=56x nr_r=4", "d = '56x' is not a number"),
+    ("w=2u s=2.1u d=56u", "no nr_r"),
+    ("w=2u s=2.1u d=56u nr_r=4.5", "nr_r = '4.5' is not a whole number"),
+    ("w=2u s=2.1u d=56u nr_r=4 l=1n", "l is not one of w, s, d, nr_r"),
+    ("w=2u w=3u s=2.1u d=56u nr_r=4", "w is given twice"),
+    ("w=2u s=2.1u d 56u nr_r=4", "'d' is not name=value"),
+    ("w=2u s=2.1u d=-5u nr_r=4", "coil d: -5 um; it must be more than zero"),
+    ("w=2u s=2.1u d=56u nr_r=0", "at least one whole turn"),
+])
+def test_geometry_that_does_not_parse_fails(text, message):
+    with pytest.raises(InputError, match=message):
+        spiral_model.parse_geometry(text)
+
+
+def test_across_capacitance_sums_every_gap(values):
+    coil = Spiral(w=2.0, s=2.1, d=56.0, turns=5)
+    side = values.sidewall_af / (coil.s + values.sidewall_offset_um)
+    gaps = sum(spiral_model.OCTAGON_PERIMETER * (coil.d + 2 * coil.w + coil.s + 2 * k * (coil.w + coil.s))
+               * ((k + 1) / coil.turns) ** 2 for k in range(coil.turns - 1))
+    overlap = (coil.turns - 1) * coil.w ** 2 * field2d.EPSILON0_AF_UM * values.gap_permittivity / values.gap
+    assert spiral_model.across_capacitance(coil, values) == pytest.approx((side * gaps + overlap) * 1e-18, rel=1e-12)
+
+
+# inductance against the filament sum
+
+def test_filament_mutual_matches_grover_for_parallel_filaments():
+    length, distance, size = 50.0, 4.1, 1e-3
+    pair = [spiral_model.Segment((0, 0, 0), (length, 0, 0), size, size),
+            spiral_model.Segment((0, distance, 0), (length, distance, 0), size, size)]
+    alone = spiral_model.filament_inductance(pair[:1])
+    ratio = length / distance
+    grover = 2e-13 * length * (math.asinh(ratio) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
+    assert (spiral_model.filament_inductance(pair) - 2 * alone) / 2 == pytest.approx(grover, rel=1e-6)
+
+
+def test_model_inductance_matches_the_filament_sum(values):
+    model = spiral_model.inductance(SPEC_COIL, values)
+    filaments = spiral_model.filament_inductance(spiral_model.centre_line(SPEC_COIL, values))
+    print(f"\nspec coil: model {model * 1e9:.3f} nH, filament sum {filaments * 1e9:.3f} nH, "
+          f"{model / filaments - 1:+.1%}")
+    assert model == pytest.approx(filaments, rel=0.10)
+
+
+def test_current_sheet_matches_the_filament_sum_of_flat_strips(values):
+    flat = [dataclasses.replace(segment, thickness=0.01)
+            for segment in spiral_model.centre_line(SPEC_COIL, values)]
+    sheet = spiral_model.sheet_inductance(SPEC_COIL)
+    filaments = spiral_model.filament_inductance(flat)
+    print(f"\nspec coil as flat strips: sheet {sheet * 1e9:.3f} nH, filament sum {filaments * 1e9:.3f} nH")
+    assert sheet == pytest.approx(filaments, rel=0.05)
+
+
+# capacitance against the 2-d solve
+
+def test_field_solve_converges(values):
+    coarse = spiral_model.solved_bundle_capacitance(4, 2.0, 2.0, values)
+    fine = spiral_model.solved_bundle_capacitance(4, 2.0, 2.0, values, field2d.Grid().halved())
+    assert coarse == pytest.approx(fine, rel=0.01)
+
+
+def test_field_solve_gives_the_plate_of_a_wide_conductor():
+    layers = [field2d.Layer(0.0, 1.0, 4.0), field2d.Layer(1.0, 50.0, 4.0)]
+    width = 400.0
+    solved = field2d.capacitance(layers, [field2d.Box(0.0, width, 1.0, 1.5)])
+    plate = field2d.EPSILON0_AF_UM * 4.0 * width / 1.0
+    assert 1.0 < solved / plate < 1.05
+
+
+@pytest.mark.parametrize("count", [1, 2, 4, 6])
+def test_bundle_expression_matches_the_field_solve(values, count):
+    width = count * 2.0 + (count - 1) * 2.0
+    expression = spiral_model.bundle_capacitance(width, values) / count
+    solved = spiral_model.solved_bundle_capacitance(count, 2.0, 2.0, values) / count
+    print(f"\n{count} lines at w = s = 2 um: expression {expression:.1f}, solve {solved:.1f} aF/um per line")
+    assert expression == pytest.approx(solved, rel=0.10)
+
+
+@pytest.mark.parametrize("coil", spiral_model.SWEEP, ids=lambda coil: f"w{coil.w:g}-d{coil.d:g}-n{coil.turns}")
+def test_coil_capacitance_matches_the_field_solve(values, coil):
+    expression = spiral_model.substrate_capacitance(coil, values)
+    solved = spiral_model.solved_substrate_capacitance(coil, values)
+    assert expression == pytest.approx(solved, rel=0.10)
+
+
+# the ngspice library
+
+GEOMETRIES = spiral_model.SWEEP + (Spiral(w=2.0, s=2.1, d=25.84, turns=2),)
+
+
+@pytest.mark.slow
+def test_library_matches_the_python_model(record, values, tmp_path):
+    library = tmp_path / "inductor2.lib"
+    spiral_model.write_library(library, record)
+    assert library.read_text().startswith("* generated by pember_peak.spiral_model")
+
+    cases = [(coil, "typical") for coil in GEOMETRIES]
+    cases += [(coil, corner) for coil in GEOMETRIES[5:8] for corner in ("best", "worst")]
+    lines = [f"inductor2 against the python model\n.include {library}"]
+    readout = []
+    for number, (coil, corner) in enumerate(cases):
+        sheets = " ".join(f"{name}={value!r}" for name, value in zip(CORNER_PARAMETERS, values.corner(corner)))
+        lines.append(f"X{number} 0 0 0 inductor2 w={coil.w}u s={coil.s}u d={coil.d}u nr_r={coil.turns} {sheets}")
+        for name, element, quantity in (("l", "l.x{}.l1", "inductance"), ("r", "r.x{}.r1", "resistance"),
+                                        ("across", "c.x{}.c1", "capacitance"), ("end", "c.x{}.c2", "capacitance"),
+                                        ("sub", "r.x{}.r2", "resistance"), ("silicon", "c.x{}.c4", "capacitance")):
+            readout += [f"let {name}_{number} = @{element.format(number)}[{quantity}]", f"print {name}_{number}"]
+    deck = "\n".join(lines + [".control", "op", *readout, ".endc", ".end", ""])
+    run = ngspice.run(deck, expect=[f"l_{number}" for number in range(len(cases))])
+
+    for number, (coil, corner) in enumerate(cases):
+        model = spiral_model.elements(coil, values, corner)
+        found = {name: run.values[f"{name}_{number}"] for name in ("l", "r", "across", "end", "sub", "silicon")}
+        assert found["l"] == pytest.approx(model.inductance, rel=1e-5)
+        assert found["r"] == pytest.approx(model.resistance, rel=1e-5)
+        assert found["across"] == pytest.approx(model.across, rel=1e-5, abs=1e-21)
+        assert found["end"] == pytest.approx(model.to_substrate / 2, rel=1e-5)
+        assert found["sub"] == pytest.approx(model.substrate, rel=1e-5)
+        assert found["silicon"] == pytest.approx(model.silicon, rel=1e-5)
+
+
+@pytest.mark.slow
+def test_library_impedance_at_low_frequency(record, values, tmp_path):
+    library = tmp_path / "inductor2.lib"
+    spiral_model.write_library(library, record)
+    deck = f"""inductor2 impedance
+.include {library}
+X1 a 0 0 inductor2 w=2u s=2.1u d=56u nr_r=4
+I1 0 a dc 0 ac 1
+.control
+ac lin 1 1meg 1meg
+let resistive = real(v(a))
+let reactive = imag(v(a))
+print resistive
+print reactive
+.endc
+.end
+"""
+    run = ngspice.run(deck, expect=["resistive", "reactive"])
+
+    # LB and sub grounded: the coil, the capacitance across it and LA's substrate branch in parallel
+    model = spiral_model.elements(SPEC_COIL, values)
+    omega = 2 * math.pi * 1e6
+    admittance = (1 / (model.resistance + 1j * omega * model.inductance) + 1j * omega * model.across
+                  + 1 / (1 / (1 / model.substrate + 1j * omega * model.silicon)
+                         + 1 / (1j * omega * model.to_substrate / 2)))
+    assert run.values["resistive"] == pytest.approx((1 / admittance).real, rel=1e-5)
+    assert run.values["reactive"] == pytest.approx((1 / admittance).imag, rel=1e-5)
+
+
+# the kit pcell's estimate, recorded without a bar
+
+def test_pcell_estimate_is_read_and_compared(record, values):
+    coil, inductance, resistance = spiral_model.pcell_estimate(record.root, "inductor3")
+    assert coil == Spiral(w=2.0, s=2.1, d=25.84, turns=2)
+    model = spiral_model.elements(coil, values)
+    print(f"\ninductor3 default: lEstim {inductance * 1e12:.1f} pH, model {model.inductance * 1e12:.1f} pH "
+          f"({model.inductance / inductance - 1:+.1%}); rEstim {resistance:.3f} ohm, "
+          f"model {model.resistance:.3f} ohm ({model.resistance / resistance - 1:+.1%})")
+    assert inductance > 0 and resistance > 0
+
+
+# magic's value, recorded and not held
+
+@pytest.mark.slow
+def test_magic_extracts_the_plain_coil(values, tmp_path):
+    extracted = spiral_model.magic_capacitance(SPEC_COIL, values, tmp_path / "magic")
+    print(f"\nspec coil: Magic {extracted * 1e15:.2f} fF, model "
+          f"{spiral_model.substrate_capacitance(SPEC_COIL, values) * 1e15:.2f} fF")
+    assert extracted > 0

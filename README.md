@@ -4,8 +4,9 @@ pember-peak sizes inductively peaked CML gain chains in IHP SG13G2 and writes ev
 cell: the SPICE subcircuit, the layout drawn with klayout.db from the kit's own PCells, and the
 benches that judge them. Its first product is `cml_la`, a three-stage differential CML limiting
 amplifier at 1.2 V that sits behind a wireline CTLE. Today the tool builds the chain's gain stage
-`cml_stage` (case A, no peaking) from the sizes in `specs/cml_la.toml`, and the stage is signed
-off after extraction at the three corners of the specification.
+`cml_stage` (case A, no peaking) and the spiral cell `spiral` from `specs/cml_la.toml`, with the
+spiral's lumped model `models/inductor2.lib`. The stage is signed off after extraction at the
+three corners of the specification, and the spiral passes DRC and LVS through the kit's deck.
 
 ## Commands
 
@@ -14,11 +15,12 @@ Two commands do all set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make` | the main job: makes the virtual environment, builds the stage's schematic and layout, and runs `signoff run signoff/cml_la.toml` |
-| `make check` | the tests: pytest, the build of every layout and netlist from source, a printout of `signoff/pending`, and `signoff run signoff/cml_la.toml` whole |
+| `make check` | the tests: pytest, the build of every layout and netlist from source, the spiral's geometry check, a printout of `signoff/pending`, and `signoff run signoff/cml_la.toml` whole |
 
-`make views` writes the committed SPICE views in `cells/` again after the sizes change. `make`
-and `make check` build into `build/` instead, and signoff holds each committed view to the fresh
-one.
+`make views` writes the committed SPICE views in `cells/` and the model library in `models/`
+again after the specification changes. `make` and `make check` build into `build/` instead, and
+signoff holds each committed view to the fresh one. `make spiral-check` measures every spiral in
+`build/gds/spiral.gds` against the specification's `[spiral]`.
 
 `bash .ci/run` installs what is missing (make, patch and git from Debian, the Python packages into
 `.venv`) and calls `make check`. It fails when signoff fails.
@@ -40,16 +42,17 @@ lists every row, cell and fault of the specification that is not built or met ye
 | Magic, netgen and KLayout | run by `signoff` for extraction, LVS and DRC |
 | Python 3.11 with the `klayout` module | the layout generator |
 
-Every package that the plan names is served from PyPI here: klayout.db draws the layouts, and
-sympy and scipy come with the peaking and sizing parts.
+Every package that the plan names is served from PyPI here: klayout.db draws the layouts, scipy
+solves the spiral's 2-D capacitance check, and sympy comes with the peaking part.
 
 ## Files
 
 | path | contents |
 |---|---|
 | `src/pember_peak/` | the package and its command `pember-peak` |
-| `specs/cml_la.toml` | the sizes of the stage |
+| `specs/cml_la.toml` | the specification: supply, temperature, interface, targets, peaking choice, stage sizes and spiral |
 | `cells/` | generated SPICE subcircuits, one cell per file |
+| `models/` | the generated ngspice library of the spiral's 2-pi model |
 | `benches/` | ngspice decks in the form that `signoff` runs them, and their figure script |
 | `signoff/` | `cml_la.toml`, the locked limits and `pending` |
 | `tests/` | pytest, with `tests/cases/` for inputs the project wrote |
