@@ -157,11 +157,10 @@ round d that fits.
    python tests/cases/spirals/make_sweep.py /tmp/spiral_sweep
    cd /tmp/spiral_sweep && signoff run signoff/spiral_sweep.toml --only lvs,drc -j 3 -v
 
-The run was made at commit 0cd7460, with the generator, the check and the sweep script not yet
-committed. Every coil passed both checks. For each, drc printed "no violation", and lvs printed
-"1 devices and 3 ports match", with the note that the cell was extracted by the kit's KLayout deck
-for its inductor2, and passed the port order "as the configuration's ports". The two checks took
-25 s and 49 s for all fourteen cells.
+The run was made at commit efe053f. Every coil passed both checks. For each, drc printed "no
+violation", and lvs printed "1 devices and 3 ports match", with the note that the cell was
+extracted by the kit's KLayout deck for its inductor2, and passed the port order "as the
+configuration's ports". The two checks took 18 s and 41 s for all fourteen cells.
 
 .. list-table::
    :header-rows: 1
@@ -312,7 +311,7 @@ committed ``cells/spiral.spice`` equals the rebuilt one. Its pex stops with "Mag
 the inductor2 of spiral: name the project's own netlist as its 'extracted'", because ``signoff``
 extracts with Magic, which has no inductor2. The item ``cml_la:pex:spiral`` stands in the pending
 list until the project's own extraction names its netlist as the cell's ``extracted``. The whole
-run, made at commit 0cd7460 with this work not yet committed, ends SIGNOFF OPEN.
+run ends SIGNOFF OPEN (``bash .ci/run`` on a clean clone of commit efe053f).
 
 Planted fault
 -------------

@@ -2,7 +2,7 @@ Spiral model
 ============
 
 Each spiral is simulated as the lumped 2-pi network of the ngspice subcircuit ``inductor2`` in
-``models/inductor2.lib``. The network holds the coil's inductance L in series with its resistance
+``models/inductor2.spice``. The network holds the coil's inductance L in series with its resistance
 R between LA and LB, a capacitance C\ :sub:`x` across them, and at each end half of the capacitance
 to substrate C\ :sub:`sub` in series with the substrate, a resistance R\ :sub:`sub` to the port sub
 with the silicon's own capacitance C\ :sub:`si` beside it. The
@@ -36,7 +36,7 @@ names the file and the line.
    * - ``magic_capacitance(coil, values, folder)``
      - Magic's capacitance to substrate of the coil drawn as plain metal
 
-``python -m pember_peak.spiral_model library`` writes ``models/inductor2.lib``,
+``python -m pember_peak.spiral_model library`` writes ``models/inductor2.spice``,
 ``python -m pember_peak.spiral_model elements 'w=2u s=2.1u d=56u nr_r=4'`` prints one coil's
 elements, and ``python -m pember_peak.spiral_model sweep --magic FOLDER`` prints the figures of the
 sweep below.
@@ -184,8 +184,8 @@ Checks
 ------
 
 Each check is a test in ``tests/test_spiral_model.py``. The figures were printed by
-``python -m pytest -q -s tests/test_spiral_model.py`` at commit 0cd7460, with ``spiral_model.py``,
-``field2d.py`` and the test not yet committed. The whole file takes about 13 s.
+``python -m pytest -q -s tests/test_spiral_model.py`` at commit efe053f. The whole file takes about
+15 s.
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +261,7 @@ The table gives the model and its second calculations for twelve coils, all at s
 given at typical, best and worst. Magic's column is its extraction of the same coil drawn as plain
 TopMetal2, TopMetal1 and TopVia2 without the IND marker, and the ratio is the model's C\ :sub:`sub`
 over it. The figures were printed by ``python -m pember_peak.spiral_model sweep --magic FOLDER``
-at commit 0cd7460 with the model not yet committed, in about 15 s.
+at commit efe053f, in about 15 s.
 
 .. list-table::
    :header-rows: 1

@@ -50,7 +50,7 @@ def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | 
         drawing.write(str(gds_path))
         written += [spice_path, gds_path]
 
-    library_path = (models or out / "models") / f"{spiral_model.SUBCKT}.lib"
+    library_path = (models or out / "models") / f"{spiral_model.SUBCKT}.spice"
     library_path.parent.mkdir(parents=True, exist_ok=True)
     library_path.write_text(library)
     written.append(library_path)

@@ -16,7 +16,7 @@ from .spiral import Spiral
 STACK_FILE = "libs.tech/parasitics/itf/sg13g2_typ.itf"
 MAGIC_RC = "libs.tech/magic/ihp-sg13g2.magicrc"
 MAGIC_SUBSTRATE = "sub"
-LIBRARY = Path("models/inductor2.lib")
+LIBRARY = Path("models/inductor2.spice")
 SUBCKT = "inductor2"
 CORNERS = ("typical", "best", "worst")
 TOP = "TopMetal2"

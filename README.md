@@ -5,7 +5,7 @@ cell: the SPICE subcircuit, the layout drawn with klayout.db from the kit's own 
 benches that judge them. Its first product is `cml_la`, a three-stage differential CML limiting
 amplifier at 1.2 V that sits behind a wireline CTLE. Today the tool builds the chain's gain stage
 `cml_stage` (case A, no peaking) and the spiral cell `spiral` from `specs/cml_la.toml`, with the
-spiral's lumped model `models/inductor2.lib`. The stage is signed off after extraction at the
+spiral's lumped model `models/inductor2.spice`. The stage is signed off after extraction at the
 three corners of the specification, and the spiral passes DRC and LVS through the kit's deck.
 
 ## Commands
