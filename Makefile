@@ -21,6 +21,8 @@ venv: $(VENV)/.installed
 # signoff holds the committed views in cells/ to these fresh ones
 build: venv
 	$(BIN)/pember-peak build specs/cml_la.toml --views build/cells --models build/models
+	$(BIN)/python -m pember_peak.extract spiral
+	$(BIN)/python -m pember_peak.extract cml_stage --parasitics rc
 
 views: venv
 	$(BIN)/pember-peak build specs/cml_la.toml

@@ -1,11 +1,11 @@
 * cml_stage operating point
-* the tail's reference is four of its units at iunit each, so the tail mirrors it about five times;
-* a one-unit reference leaves the tail gates too soft to settle after each step
+* the tail's reference is eight of its units at iunit each, so the tail mirrors it about two and a half
+* times; a softer reference leaves the tail gates too slow to settle after each step
 .param iunit=0.12m
 vdd vdd 0 {vdd}
 vref vddr 0 {vdd}
-iref vddr ref {4*iunit}
-xref ref ref 0 0 sg13_lv_nmos w=16u l=0.2u ng=2 m=4
+iref vddr ref {8*iunit}
+xref ref ref 0 0 sg13_lv_nmos w=16u l=0.2u ng=2 m=8
 xdut inp inn outp outn ref vdd 0 cml_stage
 vip inp 0 dc 0.8
 vin inn 0 dc 0.8

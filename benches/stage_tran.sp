@@ -1,6 +1,6 @@
 * cml_stage settling behind a ctle-like cml source, into a like stage
-* the tail's reference is four of its units at iunit each, so the tail mirrors it about five times;
-* a one-unit reference leaves the tail gates too soft to settle after each step
+* the tail's reference is eight of its units at iunit each, so the tail mirrors it about two and a half
+* times; a softer reference leaves the tail gates too slow to settle after each step
 .param iunit=0.12m
 .param rsource=240 lsource=1.8n csource=20f
 .param isource={2*0.325/rsource}
@@ -8,8 +8,8 @@
 .param hold=3n settle=1n edge=20p
 vdd vdd 0 {vdd}
 vref vddr 0 {vdd}
-iref vddr ref {4*iunit}
-xref ref ref 0 0 sg13_lv_nmos w=16u l=0.2u ng=2 m=4
+iref vddr ref {8*iunit}
+xref ref ref 0 0 sg13_lv_nmos w=16u l=0.2u ng=2 m=8
 xdut inp inn outp outn ref vdd 0 cml_stage
 
 * the next stage of the chain, loaded as the chain loads it

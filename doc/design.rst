@@ -56,6 +56,59 @@ between each two neighbouring drain lines, so that no piece of outp faces a piec
 load sits above its own strap bay, and its strap reaches its output rail without crossing the
 other.
 
+Shunt-peaked layout
+~~~~~~~~~~~~~~~~~~~
+
+When the specification chooses case B, ``pember-peak build`` draws the stage with the coil of the
+[spiral] table as the shunt spiral of each side, placed on the vdd side of its load. The schematic
+adds ``XLSA vdd topn vss inductor2`` and ``XLSB vdd topp vss inductor2``, and the loads then run
+from topn and topp to outn and outp. The substrate under each marker is the stage's vss. The lead
+stubs just outside each marker carry TopMetal2 labels with the schematic's nets (vdd on LA, topn
+or topp on LB), because the own extraction cuts the coil bodies out and names the nets from them.
+
+Each coil sits beside its own side of the stage, outn's on the left and outp's on the right, with
+its leads pointing at the stage and its stubs ending at the stage's edge, 2 um outside the marker.
+The left coil is turned a quarter turn, and the right coil is its mirror image, so the leads and
+drops of the two sides are alike and of equal length. LA is the lower lead on both sides, because
+the kit's deck assigns LA and LB by position (of two ports at the same x, the lower is LA), not by
+their texts. Neither the deck nor ``signoff`` tells LA from LB in the comparison, so
+``tests/test_stage_layout_peaked.py`` holds the orientation by connectivity: each LA stub reaches
+the vdd rail and each LB stub its own load's top head.
+
+LA runs to a drop onto a Metal2 vdd rail that crosses the stage above both top heads. LB passes
+above it and turns down to a drop onto its load's top head, which now carries a Metal2 pad of its
+own. Each drop is a 2.1 um square stack from TopMetal2 to Metal2 with one TopVia2, four TopVia1
+cuts and nine cuts each of Via4, Via3 and Via2, sized from ``rated_current`` like the rest of the
+stage. Nothing but each coil's own body lies inside its marker.
+
+The coil centres are 166.8 um apart, so the coils' outlines are 82.2 um apart and the markers
+62.2 um. The filament sum of the two coils as drawn gives a mutual inductance of 5.9 pH against
+1.643 nH each, a coupling of +0.0036, well under the 0.02 below which coupling is neglected. The
+cell measures 271.4 um by 104.6 um (28,388 um2), almost all of it the two markers.
+
+The branches added by case B that come nearest their ratings at 3 mA are these. The vdd rail of
+case A, 1.5 um wide, is replaced by the 2.1 um rail above the heads, so the tightest branches of
+the whole stage stay those of case A.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Drawn
+     - Rating
+   * - Via2, Via3 and Via4 of each drop, top head Via1
+     - 9 cuts each
+     - 3.6 mA
+   * - vdd rail, top head pad (Metal2), drop pads on Metal3 to Metal5
+     - 2.1 um
+     - 4.2 mA
+   * - TopVia1 of each drop
+     - 4 cuts
+     - 5.6 mA
+   * - TopVia2 of each drop and of each crossing in the coil
+     - 1 cut
+     - 10 mA
+
 Bias reference
 ~~~~~~~~~~~~~~
 

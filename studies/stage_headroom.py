@@ -58,7 +58,7 @@ def run(candidate, base, corner, folder: Path) -> dict:
     sizes = candidate_sizes(base, *candidate)
     folder.mkdir(parents=True)
     cell = folder / "cml_stage.spice"
-    cell.write_text(stage.spice(sizes, "studies/stage_headroom.py"))
+    cell.write_text(stage.spice(sizes, "studies/stage_headroom.py", stage.UNPEAKED))
     return ngspice.run(op_deck(sizes, base, corner, cell), expect=FIGURES, folder=folder / "run").values
 
 

@@ -213,3 +213,45 @@ def test_group_delay_of_one_pole_against_hand_calculation():
     delay_dc = 1.0 / (2 * math.pi * pole * (1 + (10e6 / pole) ** 2))
     delay_edge = 1.0 / (2 * math.pi * pole * (1 + x_squared))
     assert result["gd_var_ps"] == pytest.approx((delay_dc - delay_edge) * 1e12, rel=0.01)
+
+
+def one_pole(pole_hz: float) -> figures.Response:
+    frequency = np.logspace(7, 11, 801)
+    return figures.Response(frequency=frequency, gain=2.0 / (1.0 + 1j * frequency / pole_hz),
+                            admittance=1j * frequency * 1e-15)
+
+
+@pytest.mark.parametrize("peaked, shorted, ratio", [(8e9, 4e9, 2.0), (4e9, 8e9, 0.5)])
+def test_bw_ratio_of_two_poles_in_both_orders(peaked, shorted, ratio):
+    result = figures.peaked_figures(one_pole(peaked), one_pole(shorted))
+    assert result["bw_ratio"] == pytest.approx(ratio, rel=1e-4)
+    assert result["bw_shorted_ghz"] * 1e9 == pytest.approx(shorted * math.sqrt(10 ** 0.3 - 1), rel=1e-4)
+
+
+def test_bw_ratio_is_nan_without_a_shorted_bandwidth():
+    flat = figures.read_response(RESPONSES / "flat.txt")
+    result = figures.peaked_figures(one_pole(8e9), flat)
+    assert math.isnan(result["bw_ratio"])
+
+
+def test_peaked_needs_the_shorted_response(tmp_path, capsys):
+    assert figures.main(["peaked", str(RESPONSES / "flat.txt"), str(tmp_path / "absent.txt")]) == 1
+    assert "absent.txt: no such data file" in capsys.readouterr().err
+
+
+def test_peaked_refuses_a_cut_short_shorted_response(capsys):
+    assert figures.main(["peaked", str(RESPONSES / "flat.txt"), str(RESPONSES / "cut_short.txt")]) == 1
+    assert "cut_short.txt: the sweep ends at" in capsys.readouterr().err
+
+
+def test_peaked_post_reads_both_files_from_the_run_folder(tmp_path):
+    project = copy_project(tmp_path)
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    shutil.copy(RESPONSES / "peaks_lower_first.txt", run_folder / figures.AC_FILE)
+    shutil.copy(RESPONSES / "peaks_lower_first.txt", run_folder / figures.SHORTED_FILE)
+    result = subprocess.run(
+        [sys.executable, "benches/figures.py", "peaked"], cwd=project, capture_output=True, text=True,
+        env={"SIGNOFF_DIR": str(run_folder), "PATH": "/usr/bin:/bin"}, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert "bw_ratio = 1" in result.stdout

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from pember_peak import cli, kit, ngspice, ratings, stage, stage_layout
+from pember_peak import cli, kit, ngspice, ratings, spec, spiral_layout, stage, stage_layout, tech
 from pember_peak.kit import InputError
 from pember_peak.ratings import Branch
 
@@ -78,12 +78,16 @@ def test_generator_refuses_a_current_just_past_the_load_contacts(tmp_path, capsy
 def test_every_branch_carries_the_op_bench_current_within_its_rating(tmp_path):
     """The worst-case current is the op bench's supply current at the fast corner on the schematic."""
     fast = ngspice.load_corners(ROOT / "signoff/cml_la.limits.toml")["fast"]
-    deck = ngspice.bench_deck(ROOT / "benches/stage_op.sp", fast, [ROOT / "cells/cml_stage.spice"])
+    deck = ngspice.bench_deck(ROOT / "benches/stage_op.sp", fast,
+                              [ROOT / "cells/cml_stage.spice", ROOT / "models/inductor2.spice"])
     current = ngspice.run(deck, expect=["idd_ma"], folder=tmp_path / "op").values["idd_ma"]
 
     root = kit.kit_root()
-    sizes = stage.load_sizes(SPEC)
-    _, branches = stage_layout.draw(sizes, root, kit.drc_rules(root))
+    rules = kit.drc_rules(root)
+    chosen = spec.load(SPEC)
+    shunt = chosen.spiral if chosen.peaking.case == "B" else None
+    coil_rules = spiral_layout.coil_rules(tech.load(), rules)
+    _, branches = stage_layout.draw(chosen.stage, root, rules, shunt, coil_rules)
     assert ratings.over_rating(branches, current) == []
 
     tightest = ratings.headroom(branches, current)

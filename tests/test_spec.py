@@ -33,7 +33,8 @@ def test_default_spec_reads_in_base_units():
     assert found.targets.bandwidth == pytest.approx(12e9)
     assert found.targets.offset == pytest.approx(10e-3)
     assert found.targets.current_budget == pytest.approx(12e-3)
-    assert found.peaking.case == "A"
+    assert found.peaking.case == "B"
+    assert found.peaking.l_s == pytest.approx(1.664e-9)
     assert found.stage.pair_fingers == 20
     assert (found.spiral.w, found.spiral.s, found.spiral.d, found.spiral.turns) == (2.0, 2.1, 56.0, 4)
 
@@ -146,8 +147,10 @@ def test_garbled_and_missing_files(tmp_path):
 
 @pytest.mark.parametrize("changes, message", [
     ({'cload = "50 fF"': 'cload = "50 pH"'}, "interface.cload: '50 pH' is not in F"),
-    ({'case = "A"': 'case = "B"'}, "peaking.l_s: case B (shunt) needs an L_S above 0"),
-    ({'case = "A"': 'case = "B"', 'l_s = "0 nH"': 'l_s = "1.8 nH"'}, "peaking.case: case B (shunt) is not drawn yet"),
+    ({'l_s = "1.664 nH"': 'l_s = "0 nH"'}, "peaking.l_s: case B (shunt) needs an L_S above 0"),
+    ({'case = "B"': 'case = "C"', 'l_p = "0 nH"': 'l_p = "0.4 nH"'},
+     "peaking.case: case C (shunt-series) is not drawn yet"),
+    ({'l_s = "1.664 nH"': 'l_s = "1.682 nH"'}, "peaking.l_s: 1.682 nH, but the coil of [spiral] has 1.664 nH"),
 ])
 def test_bad_spec_writes_nothing(tmp_path, capsys, changes, message):
     text = SPEC.read_text()
@@ -160,3 +163,10 @@ def test_bad_spec_writes_nothing(tmp_path, capsys, changes, message):
     assert cli.main(["build", str(path), "--out", str(out)]) == 2
     assert message in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_l_s_within_one_percent_of_the_coil_builds(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_text(SPEC.read_text().replace('l_s = "1.664 nH"', 'l_s = "1.68 nH"'))
+    written = cli.build(path, tmp_path / "project")
+    assert any(item.name == "cml_stage.gds" for item in written)

@@ -213,6 +213,11 @@ def test_coil_capacitance_matches_the_field_solve(values, coil):
 
 # the ngspice library
 
+def resistor_corner(record, section: str = "res_typ") -> str:
+    """The library picks a written coil's metal corner by the resistor corner's rsh_rppd, which every deck loads."""
+    return f".lib {record.root / 'libs.tech/ngspice/models/cornerRES.lib'} {section}"
+
+
 GEOMETRIES = spiral_model.SWEEP + (Spiral(w=2.0, s=2.1, d=25.84, turns=2),)
 
 
@@ -224,7 +229,7 @@ def test_library_matches_the_python_model(record, values, tmp_path):
 
     cases = [(coil, "typical") for coil in GEOMETRIES]
     cases += [(coil, corner) for coil in GEOMETRIES[5:8] for corner in ("best", "worst")]
-    lines = [f"inductor2 against the python model\n.include {library}"]
+    lines = [f"inductor2 against the python model\n{resistor_corner(record)}\n.include {library}"]
     readout = []
     for number, (coil, corner) in enumerate(cases):
         sheets = " ".join(f"{name}={value!r}" for name, value in zip(CORNER_PARAMETERS, values.corner(corner)))
@@ -252,6 +257,7 @@ def test_library_impedance_at_low_frequency(record, values, tmp_path):
     library = tmp_path / "inductor2.spice"
     spiral_model.write_library(library, record)
     deck = f"""inductor2 impedance
+{resistor_corner(record)}
 .include {library}
 X1 a 0 0 inductor2 w=2u s=2.1u d=56u nr_r=4
 I1 0 a dc 0 ac 1
@@ -296,3 +302,35 @@ def test_magic_extracts_the_plain_coil(values, tmp_path):
     print(f"\nspec coil: Magic {extracted * 1e15:.2f} fF, model "
           f"{spiral_model.substrate_capacitance(SPEC_COIL, values) * 1e15:.2f} fF")
     assert extracted > 0
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("section, corner", [("res_bcs", "best"), ("res_typ", "typical"), ("res_wcs", "worst")])
+def test_written_elements_follow_the_resistor_corner_and_short(record, values, section, corner, tmp_path):
+    library = tmp_path / "inductor2.spice"
+    spiral_model.write_library(library, record)
+    found = {name: spiral_model.elements(SPEC_COIL, values, name) for name in spiral_model.CORNERS}
+    written = (f"written_l={found['typical'].inductance!r} written_r={found['typical'].resistance!r} "
+               f"written_r_best={found['best'].resistance!r} written_r_worst={found['worst'].resistance!r} caps_inside=0")
+    deck = "\n".join([
+        "inductor2 with written elements", resistor_corner(record, section), f".include {library}",
+        f"X1 0 0 0 inductor2 w=2u s=2.1u d=56u nr_r=4 {written}",
+        ".control", "op",
+        "let l_open = @l.x1.l1[inductance]", "let r_open = @r.x1.r1[resistance]", "let c_open = @c.x1.c2[capacitance]",
+        "print l_open r_open c_open",
+        f"alterparam {spiral_model.SHORTED}=1", "reset", "op",
+        "let l_shorted = @l.x1.l1[inductance]", "let r_shorted = @r.x1.r1[resistance]",
+        "print l_shorted r_shorted",
+        ".endc", ".end", ""])
+    run = ngspice.run(deck, expect=["l_open", "r_open", "c_open", "l_shorted", "r_shorted"], folder=tmp_path / "run")
+    assert run.values["l_open"] == pytest.approx(found["typical"].inductance, rel=1e-6)
+    assert run.values["r_open"] == pytest.approx(found[corner].resistance, rel=1e-6)
+    assert run.values["c_open"] == 0.0
+    assert run.values["l_shorted"] <= 1e-18
+    assert run.values["r_shorted"] <= 1e-6
+
+
+def test_corner_thresholds_lie_between_the_kit_corners(record):
+    low, high = spiral_model.corner_thresholds(record)
+    rppd = record.rppd
+    assert rppd.best.rppd_sheet_ohm_sq < low < rppd.typical.rppd_sheet_ohm_sq < high < rppd.worst.rppd_sheet_ohm_sq

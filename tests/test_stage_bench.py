@@ -5,11 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pember_peak import figures, ngspice, stage
+from pember_peak import cli, extract, figures, ngspice, stage
 from pember_peak.kit import read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = [ROOT / "cells/cml_stage.spice"]
+CELLS = [ROOT / "cells/cml_stage.spice", ROOT / "models/inductor2.spice"]
 QUANTITIES = ("gm", "gds", "ids", "cgg", "cgd", "cgsol", "cgdol")
 MARGINS = ("tail_margin", "tail_margin_ctle_lo", "tail_margin_ctle_hi")
 
@@ -244,11 +244,27 @@ def test_transient_bench_catches_an_oscillating_output(tmp_path):
 
 
 def test_transient_bench_catches_a_soft_tail_reference(tmp_path):
-    # one tail unit at iunit holds the same current as the bench's four, at four times the impedance
+    # one tail unit at iunit holds the same current as the bench's eight, at eight times the impedance
     deck = ngspice.bench_deck(ROOT / "benches/stage_tran.sp", tt(), CELLS)
-    deck = edited(deck, "iref vddr ref {4*iunit}\n", "iref vddr ref {iunit}\n")
-    deck = edited(deck, " ng=2 m=4\n", " ng=2\n")
+    deck = edited(deck, "iref vddr ref {8*iunit}\n", "iref vddr ref {iunit}\n")
+    deck = edited(deck, " ng=2 m=8\n", " ng=2\n")
     run = ngspice.run(deck, folder=tmp_path / "run")
     ring = figures.ring_mv(figures.read_transient(run.folder / figures.TRAN_FILE))
     print(f"ring with a one-unit reference at tt: {ring:.2f} mV")
+    assert ring > 1.0
+
+
+def test_four_unit_reference_fails_the_ring_row_on_the_extracted_stage(tmp_path):
+    """The peaked stage's own netlist at slow, with the bench's reference cut from eight tail units to four."""
+    project = tmp_path / "project"
+    cli.build(ROOT / "specs/cml_la.toml", project)
+    netlist = extract.extract("cml_stage", project / "build/gds/cml_stage.gds", project / "cells/cml_stage.spice",
+                              project / "build/own/cml_stage.spice", tmp_path / "scratch", parasitics="rc")
+    deck = ngspice.bench_deck(ROOT / "benches/stage_tran.sp", corner("slow"),
+                              [netlist, ROOT / "models/inductor2.spice"])
+    deck = edited(deck, "iref vddr ref {8*iunit}\n", "iref vddr ref {4*iunit}\n")
+    deck = edited(deck, " ng=2 m=8\n", " ng=2 m=4\n")
+    run = ngspice.run(deck, folder=tmp_path / "run")
+    ring = figures.ring_mv(figures.read_transient(run.folder / figures.TRAN_FILE))
+    print(f"ring with a four-unit reference at slow on the extracted stage: {ring:.3f} mV")
     assert ring > 1.0

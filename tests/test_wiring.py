@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from pember_peak import cli, wiring
+from pember_peak import cli, extract, wiring
 from pember_peak.kit import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,6 +36,24 @@ def test_coupling_just_past_half_a_femtofarad_fails():
     assert found == ["outp and outn couple through 0.501 fF (under 0.5 fF)"]
 
 
+@pytest.mark.parametrize("text, value", [("1.5e-15", 1.5e-15), ("0.00197f", 1.97e-18), ("2p", 2e-12),
+                                         ("30a", 3e-17)])
+def test_capacitor_values_in_either_form(text, value):
+    assert wiring.farads(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["1.2ff", "f", "1.2 f", "1.2meg"])
+def test_garbled_capacitor_values(text):
+    with pytest.raises(ValueError):
+        wiring.farads(text)
+
+
+def test_pieces_of_a_net_count_as_the_net():
+    assert wiring.net_name("outp__label6xn0") == "outp"
+    assert wiring.net_name("outp.t6") == "outp"
+    assert wiring.net_name("a_2200_1256.t49") == "a_2200_1256"
+
+
 def test_garbled_capacitor_fails():
     with pytest.raises(InputError, match=r"garbled.spice:7: not a capacitance"):
         wiring.read(CASES / "garbled.spice")
@@ -60,7 +78,7 @@ def test_netlist_without_capacitors_fails(tmp_path):
 
 @pytest.mark.slow
 def test_extracted_stage_is_symmetric(tmp_path):
-    """signoff extract on a copy of the project holding the freshly drawn stage."""
+    """signoff extract on a copy of the project holding the freshly drawn stage and its own netlist."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     project = tmp_path / "project"
@@ -68,6 +86,8 @@ def test_extracted_stage_is_symmetric(tmp_path):
     for name in ("cml_la.toml", "cml_la.limits.toml"):
         shutil.copy(ROOT / "signoff" / name, project / "signoff" / name)
     cli.build(ROOT / "specs/cml_la.toml", project)
+    extract.extract("cml_stage", project / "build/gds/cml_stage.gds", project / "cells/cml_stage.spice",
+                    project / "build/own/cml_stage.spice", tmp_path / "scratch", parasitics="rc")
 
     result = subprocess.run(["signoff", "extract", "signoff/cml_la.toml", "cml_stage"], cwd=project,
                             capture_output=True, text=True, timeout=600)

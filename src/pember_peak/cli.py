@@ -6,18 +6,20 @@ from . import kit, ratings, spec, spiral, stage, tech
 from .kit import InputError
 
 DEFAULT_SPEC = "specs/cml_la.toml"
+L_TOLERANCE = 0.01
 
 
 def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | None = None) -> list[Path]:
-    """Check every input, then write the schematic and layout of the stage and of the spiral, and the spiral's model."""
+    """Check every input, then write the schematic and layout of the stage and of the spiral, and the spiral's model.
+
+    The stage is drawn as the specification's peaking case, A (none) or B (shunt).
+    """
     root = kit.kit_root()
     rules = kit.drc_rules(root)
     # the record is read whole on every build, so that a kit that lacks a value stops it here
     technology = tech.load()
     chosen = spec.load(spec_path)
-    if chosen.peaking.case != "A":
-        raise InputError(f"peaking.case: case {chosen.peaking.case} ({chosen.peaking.name}) is not drawn yet; "
-                         "the stage generator draws case A (none) only")
+    stage.check_peaking(chosen.peaking, chosen.spiral)
     sizes = chosen.stage
     stage.check_sizes(sizes, rules)
 
@@ -25,9 +27,15 @@ def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | 
 
     coil_rules = spiral_layout.coil_rules(technology, rules)
     spiral_layout.check(chosen.spiral, coil_rules)
+    if chosen.peaking.case == "B":
+        drawn = spiral_model.elements(chosen.spiral, spiral_model.coefficients(technology)).inductance
+        if abs(chosen.peaking.l_s / drawn - 1.0) > L_TOLERANCE:
+            raise InputError(f"peaking.l_s: {chosen.peaking.l_s * 1e9:.4g} nH, but the coil of [spiral] has "
+                             f"{drawn * 1e9:.4g} nH by its model (they must agree within {L_TOLERANCE * 100:g} %)")
 
-    netlist = stage.spice(sizes, spec_path.as_posix())
-    layout, branches = stage_layout.draw(sizes, root, rules)
+    shunt = chosen.spiral if chosen.peaking.case == "B" else None
+    netlist = stage.spice(sizes, spec_path.as_posix(), chosen.peaking, shunt)
+    layout, branches = stage_layout.draw(sizes, root, rules, shunt, coil_rules)
     over = ratings.over_rating(branches, sizes.rated_current)
     if over:
         worst = over[0]

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 AC_FILE = "ac_response.txt"
+SHORTED_FILE = "ac_shorted.txt"
 TRAN_FILE = "tran_response.txt"
 AC_COLUMNS = ("frequency", "gain", "gain", "yin", "yin")
 TRAN_COLUMNS = ("time", "vdiff", "vcm", "window")
@@ -176,6 +177,15 @@ def ac_figures(response: Response) -> dict:
     }
 
 
+def peaked_figures(response: Response, shorted: Response) -> dict:
+    """The ac figures of the peaked response, and its bandwidth over that with every spiral shorted."""
+    figures = ac_figures(response)
+    plain = ac_figures(shorted)
+    figures["bw_shorted_ghz"] = plain["bw_ghz"]
+    figures["bw_ratio"] = figures["bw_ghz"] / plain["bw_ghz"]
+    return figures
+
+
 def span(steps) -> str:
     steps = list(steps)
     if steps == list(range(steps[0], steps[-1] + 1)) and len(steps) > 1:
@@ -218,18 +228,24 @@ KINDS = {
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else list(argv)
-    if len(argv) not in (1, 2) or argv[0] not in KINDS:
-        print(f"usage: figures.py {{{','.join(KINDS)}}} [DATA_FILE]", file=sys.stderr)
+    kinds = (*KINDS, "peaked")
+    counts = {"peaked": (1, 3)}
+    if not argv or argv[0] not in kinds or len(argv) not in counts.get(argv[0], (1, 2)):
+        print(f"usage: figures.py {{{','.join(kinds)}}} [DATA_FILE], or figures.py peaked [DATA_FILE SHORTED_FILE]",
+              file=sys.stderr)
         return 2
-    file_name, reader, extract = KINDS[argv[0]]
-    if len(argv) == 2:
-        path = Path(argv[1])
-    else:
-        # signoff starts the post in the project's root, and ngspice wrote the file in the run folder
-        path = Path(os.environ.get("SIGNOFF_DIR", ".")) / file_name
 
+    # signoff starts the post in the project's root, and ngspice wrote the files in the run folder
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = extract(reader(path))
+        if argv[0] == "peaked":
+            paths = [Path(name) for name in argv[1:]] or [folder / AC_FILE, folder / SHORTED_FILE]
+            path = paths[0]
+            figures = peaked_figures(read_response(paths[0]), read_response(paths[1]))
+        else:
+            file_name, reader, extract = KINDS[argv[0]]
+            path = Path(argv[1]) if len(argv) == 2 else folder / file_name
+            figures = extract(reader(path))
     except FigureError as exc:
         print(f"figures: {exc}", file=sys.stderr)
         return 1
@@ -237,7 +253,7 @@ def main(argv=None) -> int:
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if any(math.isnan(value) for value in figures.values()):
-        print(f"figures: the gain never falls {DROP_DB:g} dB below gain_db in {path}, "
+        print(f"figures: the gain never falls {DROP_DB:g} dB below gain_db in {path} or its shorted response, "
               "so the figures that need a bandwidth are nan", file=sys.stderr)
     return 0
 

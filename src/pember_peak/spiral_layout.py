@@ -134,6 +134,17 @@ class Geometry:
         self.marker = self.outer[-1] + nm(MARKER_MARGIN_UM)
         self.marker_diagonal = near(self.marker * ROOT2, g)
 
+    def leads(self) -> dict:
+        """Each lead from the bottom flat of the outermost turn to its end past the marker."""
+        end = -self.marker - nm(LEAD_OUT_UM)
+        top = -self.outer[-1] + self.w
+        return {"LA": box(-self.port_gap - self.w, end, -self.port_gap, top),
+                "LB": box(self.port_gap, end, self.port_gap + self.w, top)}
+
+    def stubs(self) -> dict:
+        """The part of each lead outside the marker, where the level above joins it."""
+        return {port: box(lead.left, lead.bottom, lead.right, -self.marker) for port, lead in self.leads().items()}
+
     def flat(self, j: int) -> int:
         """Half the length of ring j's straight inner edge on a flat."""
         return self.inner_diagonal[j] - self.inner[j]
@@ -254,13 +265,31 @@ class Drawn:
 
 def draw(coil: Spiral, rules: CoilRules, name: str = CELL, instance: str = INSTANCE) -> Drawn:
     """The coil with its marker and substrate tie, drawn as the cell name in a new layout."""
-    check(coil, rules)
-    geometry = Geometry(coil, rules)
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
+    geometry = place(cell, coil, rules, db.Trans(), instance)
     index = {key: layout.layer(*spec) for key, spec in LAYERS.items()}
-    g, w = geometry, geometry.w
+    substrate_tie(cell, index, rules, -geometry.marker, -geometry.marker)
+    return Drawn(layout, cell, geometry)
+
+
+def place(cell: db.Cell, coil: Spiral, rules: CoilRules, placement: db.Trans, instance: str = INSTANCE,
+          names: dict | None = None) -> Geometry:
+    """The coil and its marker drawn into cell through placement, each stub labelled with names[port] on TopMetal2.
+
+    The IND pins keep the texts LA and LB whatever the stubs are called, because the kit's deck finds the ports by
+    those texts.
+    """
+    check(coil, rules)
+    geometry = Geometry(coil, rules)
+    layout = cell.layout()
+    index = {key: layout.layer(*spec) for key, spec in LAYERS.items()}
+    names = names or {"LA": "LA", "LB": "LB"}
+    g = geometry
+
+    def insert(layer, shape):
+        cell.shapes(index[layer]).insert(shape.transformed(placement))
 
     # rings
     metal2 = db.Region()
@@ -279,40 +308,33 @@ def draw(coil: Spiral, rules: CoilRules, name: str = CELL, instance: str = INSTA
     metal2 += joins
 
     # port gap and leads
-    bottom = -g.outer[-1]
-    metal2 -= db.Region(box(-g.port_gap, bottom - 1, g.port_gap, -g.inner[-1] + 1))
-    lead_end = -g.marker - nm(LEAD_OUT_UM)
-    leads = {"LA": box(-g.port_gap - w, lead_end, -g.port_gap, bottom + w),
-             "LB": box(g.port_gap, lead_end, g.port_gap + w, bottom + w)}
+    metal2 -= db.Region(box(-g.port_gap, -g.outer[-1] - 1, g.port_gap, -g.inner[-1] + 1))
+    leads = g.leads()
     for lead in leads.values():
         metal2.insert(lead)
     metal2.merge()
 
-    cell.shapes(index["TopMetal2"]).insert(metal2)
-    cell.shapes(index["TopMetal1"]).insert(metal1)
-    cell.shapes(index["TopVia2"]).insert(vias)
+    insert("TopMetal2", metal2)
+    insert("TopMetal1", metal1)
+    insert("TopVia2", vias)
 
-    # pins on the marker's edge and on the leads outside it
+    # pins on the marker's edge and on the stubs outside it
     reach = nm(PIN_REACH_UM)
-    for port, lead in leads.items():
-        pin = box(lead.left, -g.marker - reach, lead.right, -g.marker + reach)
-        cell.shapes(index["IND.pin"]).insert(pin)
-        cell.shapes(index["IND.text"]).insert(db.Text(port, lead.center().x, -g.marker))
-        outside = box(lead.left, lead_end, lead.right, -g.marker)
-        cell.shapes(index["TopMetal2.pin"]).insert(outside)
-        cell.shapes(index["TopMetal2.text"]).insert(db.Text(port, outside.center().x, outside.center().y))
+    for port, stub in g.stubs().items():
+        insert("IND.pin", box(stub.left, -g.marker - reach, stub.right, -g.marker + reach))
+        insert("IND.text", db.Text(port, stub.center().x, -g.marker))
+        insert("TopMetal2.pin", stub)
+        insert("TopMetal2.text", db.Text(names[port], stub.center().x, stub.center().y))
 
     # marker, its name and the layers kept free of fill
     marker = octagon(g.marker, g.marker_diagonal)
-    cell.shapes(index["IND"]).insert(marker)
-    cell.shapes(index["PWell.block"]).insert(marker)
+    insert("IND", marker)
+    insert("PWell.block", marker)
     for spec in NO_FILL:
-        cell.shapes(layout.layer(*spec)).insert(marker)
-    cell.shapes(index["TEXT"]).insert(db.Text("inductor2", 0, 0))
-    cell.shapes(index["TEXT"]).insert(db.Text(instance, 0, -2 * w))
-
-    substrate_tie(cell, index, rules, -g.marker, -g.marker)
-    return Drawn(layout, cell, geometry)
+        cell.shapes(layout.layer(*spec)).insert(marker.transformed(placement))
+    insert("TEXT", db.Text("inductor2", 0, 0))
+    insert("TEXT", db.Text(instance, 0, -2 * g.w))
+    return geometry
 
 
 def substrate_tie(cell: db.Cell, index: dict, rules: CoilRules, x0: int, y0: int) -> None:

@@ -1,10 +1,12 @@
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from . import kit, ratings, stage
+from . import kit, ratings, spiral_layout, stage
 from .ratings import Branch
+from .spiral import Spiral
 from .stage import StageSizes, fmt
 
 LAYERS = {
@@ -24,7 +26,19 @@ LAYERS = {
     "Rppd": (128, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
 }
+
+# from a spiral's lead down to the Metal2 under it: each metal with the cut layer beneath it
+DROP = (("TopMetal2", "TopVia2"), ("TopMetal1", "TopVia1"), ("Metal5", "Via4"), ("Metal4", "Via3"),
+        ("Metal3", "Via2"))
 
 # spacings chosen above the kit's minimum where a wider one costs nothing
 UNIT_GAP = 0.42
@@ -35,6 +49,8 @@ OUTPUT_GAP = 0.5
 PLANE_MARGIN = 0.5
 HOLE_MARGIN = 0.3
 STRAP_CLEARANCE = 1.5
+# each spiral's stubs reach the stage's edge, so that nothing of the stage lies nearer its marker than this
+LEAD_OUT_UM = spiral_layout.LEAD_OUT_UM
 
 
 @dataclass
@@ -68,6 +84,10 @@ class Rules:
 
 def snap(value: float, grid: float = 0.005) -> float:
     return round(round(value / grid) * grid, 4)
+
+
+def nm(value_um: float) -> int:
+    return int(round(value_um * 1000))
 
 
 class Drawing:
@@ -125,13 +145,66 @@ class Drawing:
         self.box("Metal3", x_center - half, y1, x_center + half, y2)
         return self.cuts("Via1", area, size, r.V1_b), self.cuts("Via2", area, r.Vn_a, r.Vn_b)
 
+    def put(self, layer: str, box: db.DBox):
+        return self.box(layer, box.left, box.bottom, box.right, box.top)
+
+    def array(self, layer: str, centre: db.DPoint, columns: int, rows: int, size: float, space: float) -> int:
+        x0 = snap(centre.x - (columns * size + (columns - 1) * space) / 2)
+        y0 = snap(centre.y - (rows * size + (rows - 1) * space) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x = x0 + i * (size + space)
+                y = y0 + j * (size + space)
+                self.box(layer, x, y, x + size, y + size)
+        return columns * rows
+
+    def drop(self, area: db.DBox, arrays: dict) -> dict:
+        """Pads from TopMetal1 down to Metal3 over area, and every cut array from TopVia2 to Via2; returns the cuts."""
+        counts = {}
+        for metal, cut in DROP:
+            if metal != "TopMetal2":
+                self.box(metal, area.left, area.bottom, area.right, area.top)
+            columns, rows = arrays[cut]
+            size, space, _ = cut_rules(self.rules, cut, columns, rows)
+            counts[cut] = self.array(cut, area.center(), columns, rows, size, space)
+        return counts
+
     def region(self, layer: str, region: db.Region):
         self.cell.shapes(self.index[layer]).insert(region)
 
     def label(self, layer: str, name: str, box: db.DBox):
         self.cell.shapes(self.index[f"{layer}.pin"]).insert(box)
+        self.name(layer, name, box)
+
+    def name(self, layer: str, name: str, box: db.DBox):
+        """A text without a pin, which names an inner net for extraction and for probes."""
         text = db.DText(name, db.DTrans(box.center().x, box.center().y))
         self.cell.shapes(self.index[f"{layer}.text"]).insert(text)
+
+
+def cut_rules(rules: Rules, cut: str, columns: int, rows: int) -> tuple:
+    """Size, space and the enclosure that the metals on both sides need, of one cut array."""
+    if cut == "TopVia2":
+        return rules.TV2_a, rules.TV2_b, max(rules.TV2_c, rules.TV2_d)
+    if cut == "TopVia1":
+        return rules.TV1_a, rules.TV1_b, max(rules.TV1_c, rules.TV1_d)
+    crowded = min(columns, rows) > rules.Vn_b1_nr
+    return rules.Vn_a, rules.Vn_b1 if crowded else rules.Vn_b, rules.Vn_c1
+
+
+def drop_plan(rules: Rules, rated: float, least: float) -> tuple:
+    """The side of a square drop at least least wide, and the columns and rows of its cut arrays, for the rated current."""
+    side = max(least, rules.TM1_a, rules.TM2_a, ratings.width_for_ma("Metal2", rated, rules.grid))
+    arrays = {}
+    for metal, cut in DROP:
+        count = ratings.cuts_for_ma(cut, rated)
+        columns = math.ceil(math.sqrt(count) - 1e-9)
+        rows = math.ceil(count / columns - 1e-9)
+        size, space, enclosure = cut_rules(rules, cut, columns, rows)
+        arrays[cut] = (columns, rows)
+        span = max(columns, rows) * size + (max(columns, rows) - 1) * space
+        side = max(side, span + 2 * enclosure, ratings.width_for_ma(metal, rated, rules.grid))
+    return round(math.ceil(side / (2 * rules.grid) - 1e-9) * 2 * rules.grid, 4), arrays
 
 
 def pcell_boxes(layout: db.Layout, cell: db.Cell, layer: str) -> list:
@@ -246,8 +319,14 @@ def read_load(layout: db.Layout, sizes: StageSizes, rules) -> Load:
     return Load(cell, heads[0], heads[1], cuts, cell.dbbox())
 
 
-def draw(sizes: StageSizes, root: Path, rules_values: dict):
-    """The stage's layout, and every branch of its current path with the share of the rated current it carries."""
+def draw(sizes: StageSizes, root: Path, rules_values: dict, coil: Spiral | None = None,
+         coil_rules: spiral_layout.CoilRules | None = None):
+    """The stage's layout, and every branch of its current path with the share of the rated current it carries.
+
+    With a coil, the stage is drawn as case B: a shunt spiral beside each side, between vdd and the load's top head.
+    """
+    if coil is not None and coil_rules is None:
+        raise kit.InputError("spiral: the shunt spirals need the kit's top-metal rules to be drawn")
     kit.pcell_library(root)
     rules = Rules(rules_values)
     layout = db.Layout()
@@ -362,7 +441,7 @@ def draw(sizes: StageSizes, root: Path, rules_values: dict):
                    rules.V1_a, rules.V1_b)
 
     # tail bar joining the pair's sources to the tail's drains
-    d.box("Metal1", rows_left, tail_bar[0], rows_right, tail_bar[1])
+    d.name("Metal1", "tail", d.box("Metal1", rows_left, tail_bar[0], rows_right, tail_bar[1]))
     branches.append(Branch("tail bar", "Metal1", bar_h, 1.0))
 
     draw_pair(d, pair, pair_roles, inn_rail, inp_rail, tail_bar, outn_rail, outp_rail, x_left, x_right, branches,
@@ -394,8 +473,12 @@ def draw(sizes: StageSizes, root: Path, rules_values: dict):
     d.cuts("Via2", db.DBox(rows_left + 0.05, shield_out[0] + 0.05, rows_right - 0.05, shield_out[1] - 0.05),
            rules.Vn_a, rules.Vn_b)
 
-    draw_loads(d, load, sizes, (outn_x[0], outn_rail[0]), (outp_x[1] - strap_w, outp_rail[0]), ring_top[1],
-               plane[1], vdd_h, branches)
+    highs, top_cuts = draw_loads(d, load, sizes, (outn_x[0], outn_rail[0]), (outp_x[1] - strap_w, outp_rail[0]),
+                                 ring_top[1], branches)
+    if coil is None:
+        draw_rail(d, highs, top_cuts, plane[1], vdd_h, branches)
+    else:
+        draw_shunt(d, coil, coil_rules, highs, top_cuts, plane[1], rated, branches)
     return layout, branches
 
 
@@ -488,14 +571,16 @@ def tie_dummy(d: Drawing, row: Row, k: int, pad: db.DBox, x_left: float, x_right
     d.box("Metal1", low_x[0], pad.bottom, low_x[1], pad.top)
 
 
-def draw_loads(d: Drawing, load: Load, sizes: StageSizes, outn_foot, outp_foot, ring_top: float, plane_top: float,
-               vdd_h: float, branches):
-    """Each load above the ring over its strap bay, its strap down to its output rail on Metal3."""
+def draw_loads(d: Drawing, load: Load, sizes: StageSizes, outn_foot, outp_foot, ring_top: float, branches) -> tuple:
+    """Each load above the ring over its strap bay, its strap down to its output rail on Metal3.
+
+    Returns the top heads, outn's first, and the fewest Via1 cuts on either of them.
+    """
     rules = d.rules
     y0 = snap(ring_top + 1.5 - load.bbox.bottom + 0.6)
-    vdd_y = None
+    highs = []
     head_cuts = []
-    for net, (foot_x, foot_y) in (("outn", outn_foot), ("outp", outp_foot)):
+    for foot_x, foot_y in (outn_foot, outp_foot):
         x = snap(foot_x - load.low.left)
         d.cell.insert(db.DCellInstArray(load.cell.cell_index(), db.DTrans(db.DVector(x, y0))))
         low = load.low.moved(db.DVector(x, y0))
@@ -506,18 +591,7 @@ def draw_loads(d: Drawing, load: Load, sizes: StageSizes, outn_foot, outp_foot, 
         d.box("Metal3", low.left, foot_y, low.right, low.top)
         top_via1 = d.cuts("Via1", high.enlarged(-0.06, -0.05), rules.V1_a, rules.V1_b)
         head_cuts.append((via1, via2, top_via1))
-        vdd_y = (high.bottom, snap(high.bottom + max(vdd_h, high.height() + 1.0)))
-        if net == "outn":
-            vdd_left = low.left
-        else:
-            vdd_right = low.right
-
-    box = d.box("Metal2", vdd_left, vdd_y[0], vdd_right, vdd_y[1])
-    d.label("Metal2", "vdd", box)
-
-    # the plane under the output rails reaches vdd between the loads
-    centre = (vdd_left + vdd_right) / 2
-    d.box("Metal2", centre - 0.5, plane_top - 0.01, centre + 0.5, vdd_y[0] + 0.01)
+        highs.append(high)
 
     branches += [
         Branch("load strap", "Metal3", snap(load.low.width()), 1.0),
@@ -525,6 +599,114 @@ def draw_loads(d: Drawing, load: Load, sizes: StageSizes, outn_foot, outp_foot, 
         Branch("load head Via2", "Via2", min(cuts[1] for cuts in head_cuts), 1.0),
         Branch("load head contact", "Cont", load.contact_cuts, 1.0),
         Branch("rppd body", "rppd", sizes.load_w, 1.0),
-        Branch("vdd head Via1", "Via1", min(cuts[2] for cuts in head_cuts), 1.0),
+    ]
+    return highs, min(cuts[2] for cuts in head_cuts)
+
+
+def draw_rail(d: Drawing, highs, top_cuts: int, plane_top: float, vdd_h: float, branches):
+    """A vdd rail on Metal2 over both top heads."""
+    high = highs[0]
+    vdd_y = (high.bottom, snap(high.bottom + max(vdd_h, high.height() + 1.0)))
+    box = d.box("Metal2", highs[0].left, vdd_y[0], highs[1].right, vdd_y[1])
+    d.label("Metal2", "vdd", box)
+
+    # the plane under the output rails reaches vdd between the loads
+    centre = (highs[0].left + highs[1].right) / 2
+    d.box("Metal2", centre - 0.5, plane_top - 0.01, centre + 0.5, vdd_y[0] + 0.01)
+
+    branches += [
+        Branch("vdd head Via1", "Via1", top_cuts, 1.0),
         Branch("vdd rail", "Metal2", vdd_y[1] - vdd_y[0], 1.0),
+    ]
+
+
+def mirrored(box: db.DBox, axis: float) -> db.DBox:
+    return db.DBox(2 * axis - box.right, box.bottom, 2 * axis - box.left, box.top)
+
+
+def draw_shunt(d: Drawing, coil: Spiral, coil_rules: spiral_layout.CoilRules, highs, top_cuts: int,
+               plane_top: float, rated: float, branches):
+    """A shunt spiral beside each side of the stage, its LA lead on the vdd rail and its LB lead on the load's top head.
+
+    The right side is the mirror image of the left, coil included, so that outp and outn see the same wiring.
+    """
+    rules = d.rules
+    geometry = spiral_layout.Geometry(coil, coil_rules)
+    width = geometry.w / 1000
+    port_gap = geometry.port_gap / 1000
+    marker = geometry.marker / 1000
+    side, arrays = drop_plan(rules, rated, width)
+    axis = (highs[0].left + highs[1].right) / 2
+    stage_box = d.cell.dbbox()
+    half = max(axis - stage_box.left, stage_box.right - axis)
+
+    # each top head takes its drop at its inner end, and the vdd drop sits above the head, further out
+    head = highs[0]
+    top_drop = db.DBox(head.right - side, head.bottom, head.right, head.bottom + side)
+    apart = max(rules.TM2_b, rules.TM1_b)
+    vdd_drop = db.DBox(top_drop.left - apart - side, top_drop.top + RAIL_GAP, top_drop.left - apart,
+                       top_drop.top + RAIL_GAP + side)
+    if vdd_drop.left < axis - half:
+        raise kit.InputError(f"stage.rated_current: the drops of {rated:g} mA from the spirals' leads do not fit "
+                             "beside the loads' top heads")
+    top_pad = db.DBox(min(head.left, top_drop.left), head.bottom, head.right, top_drop.top)
+
+    # LA lies level with the vdd drop, and both stubs end at the stage's edge
+    centre_x = snap(axis - half - LEAD_OUT_UM - marker)
+    centre_y = snap(vdd_drop.center().y + port_gap + width / 2)
+    edge = centre_x + marker + LEAD_OUT_UM
+    la = (centre_y - port_gap - width, centre_y - port_gap)
+    lb = (centre_y + port_gap, centre_y + port_gap + width)
+
+    # the left coil is turned a quarter so that its leads point at the stage, LA below LB, and the right one is its
+    # mirror image; the kit's deck takes the lower port as LA whatever its text says
+    placements = {
+        "outn": db.Trans(1, False, nm(centre_x), nm(centre_y)),
+        "outp": db.Trans(1, True, nm(2 * axis - centre_x), nm(centre_y)),
+    }
+
+    counts = []
+    for output, flip in (("outn", False), ("outp", True)):
+        def own(box):
+            return mirrored(box, axis) if flip else box
+
+        spiral_layout.place(d.cell, coil, coil_rules, placements[output], stage.SHUNT[output],
+                            {"LA": "vdd", "LB": stage.TOP_NETS[output]})
+
+        # LA runs on to the vdd drop; LB passes over it and turns down to the top head
+        d.put("TopMetal2", own(db.DBox(edge, la[0], vdd_drop.right, la[1])))
+        d.put("TopMetal2", own(db.DBox(edge, lb[0], top_drop.right, lb[1])))
+        d.put("TopMetal2", own(db.DBox(top_drop.left, top_drop.bottom, top_drop.right, lb[1])))
+        counts.append((d.drop(own(vdd_drop), arrays), d.drop(own(top_drop), arrays)))
+        d.put("Metal2", own(top_pad))
+
+    rail = d.box("Metal2", vdd_drop.left, vdd_drop.bottom, mirrored(vdd_drop, axis).right, vdd_drop.top)
+    d.label("Metal2", "vdd", rail)
+
+    # the plane under the output rails reaches vdd between the loads
+    d.box("Metal2", axis - 0.5, plane_top - 0.01, axis + 0.5, vdd_drop.bottom + 0.01)
+
+    # branches in the order that the current takes, from the vdd rail to the top head
+    def drop_branches(which: int, name: str) -> list:
+        found = []
+        for metal, cut in DROP:
+            fewest = min(pair[which][cut] for pair in counts)
+            if metal != "TopMetal2":
+                found.append(Branch(f"{name} {metal}", metal, side, 1.0))
+            found.append(Branch(f"{name} {cut}", cut, fewest, 1.0))
+        return found
+
+    branches.append(Branch("vdd rail", "Metal2", side, 1.0))
+    branches += drop_branches(0, "vdd drop")[::-1]
+    branches += [
+        Branch("vdd lead", "TopMetal2", width, 1.0),
+        Branch("spiral track", "TopMetal2", width, 1.0),
+        Branch("spiral underpass", "TopMetal1", width, 1.0),
+        Branch("spiral TopVia2", "TopVia2", geometry.vias ** 2, 1.0),
+        Branch("top lead", "TopMetal2", min(width, side), 1.0),
+    ]
+    branches += drop_branches(1, "top drop")
+    branches += [
+        Branch("top head pad", "Metal2", min(top_pad.width(), top_pad.height()), 1.0),
+        Branch("top head Via1", "Via1", top_cuts, 1.0),
     ]

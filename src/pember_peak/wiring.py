@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,9 +26,21 @@ class Wiring:
         return self.between.get(tuple(sorted((first, second))), 0.0)
 
 
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)$")
+
+
 def net_name(node: str) -> str:
-    """Magic names the pieces of a net NET__label... when it extracts resistance; they count as the net."""
-    return node.split("__", 1)[0]
+    """The pieces of a net extracted with resistance (NET__label..., NET.t6) count as the net."""
+    return node.split("__", 1)[0].split(".", 1)[0]
+
+
+def farads(text: str) -> float:
+    """A capacitor's value as signoff or Magic writes it (1.2e-15 or 1.2f), in F."""
+    match = _VALUE.match(text)
+    if not match:
+        raise ValueError(text)
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def read(path) -> Wiring:
@@ -45,7 +58,7 @@ def read(path) -> Wiring:
         if len(fields) != 4:
             raise InputError(f"{path}:{number}: a capacitor line with {len(fields)} fields: {line.strip()[:60]!r}")
         try:
-            value = float(fields[3]) * 1e15
+            value = farads(fields[3]) * 1e15
         except ValueError:
             raise InputError(f"{path}:{number}: not a capacitance: {fields[3]!r}") from None
         if not math.isfinite(value) or value < 0:
