@@ -4,9 +4,10 @@ Datasheet
 Gain stage ``cml_stage``
 ------------------------
 
-``cml_stage`` is one CML gain stage of ``cml_la`` without peaking (case A). An sg13_lv_nmos
+``cml_stage`` is one CML gain stage of ``cml_la`` with shunt peaking (case B). An sg13_lv_nmos
 differential pair is biased by an sg13_lv_nmos tail whose gate is the port ``vtail``, and each
-drain reaches vdd through an rppd load. Its sizes come from ``specs/cml_la.toml``.
+drain reaches vdd through an rppd load and a shunt spiral on the vdd side of the load. Its sizes
+and its coil come from ``specs/cml_la.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -45,15 +46,19 @@ drain reaches vdd through an rppd load. Its sizes come from ``specs/cml_la.toml`
    * - loads
      - rppd, w 4 um, l 3.465 um (242 ohm typical)
      - one per side, above the substrate ring
+   * - shunt spirals
+     - inductor2, w 2 um, s 2.1 um, d 56 um, four turns (1.664 nH and 11.9 ohm typical by the model)
+     - one beside each side of the stage, between vdd (LA) and the load's top head (LB)
 
-From the bottom up, the cell holds the vss bus, the ``vtail`` rail, the tail row, the tail bar, the
+From the bottom up, the core holds the vss bus, the ``vtail`` rail, the tail row, the tail bar, the
 input rails between two vss shields, the pair row, and the output rails on Metal3 over a vdd plane
-with a vdd line between them. The loads sit above the ring, each over a strap bay at one side of
-the rows. The cell measures 2481 um2.
+with a vdd line between them. The loads sit above the ring, and the two coils beside the core with
+their markers 62.2 um apart. The cell measures 271.4 um by 104.6 um (28,388 um2), nearly all of it
+the coils' markers.
 
 Every conductor and cut array on the current path is rated for 3 mA, the whole tail current of a
-fully switched side with margin over the fast corner. The op bench draws 2.57 mA at the fast corner
-on the schematic (``tests/test_ratings.py`` at commit ff19e7f), and at that current the branches
+fully switched side with margin over the fast corner. The op bench draws 2.55 mA at the fast corner
+on the schematic (``tests/test_ratings.py`` at commit 86146aa), and at that current the branches
 nearest their ratings are these.
 
 .. list-table::
@@ -65,23 +70,23 @@ nearest their ratings are these.
      - Rating
    * - vss bus, tail bar (Metal1)
      - 3.0 um
-     - 2.57 mA
+     - 2.55 mA
      - 3.0 mA
-   * - output rails (Metal3), vdd rail (Metal2)
+   * - output rails (Metal3)
      - 1.5 um
-     - 2.57 mA
+     - 2.55 mA
      - 3.0 mA
    * - rppd head contact bar
      - 3.86 um, rated as 11 cuts
-     - 2.57 mA
+     - 2.55 mA
      - 3.3 mA
-   * - load head Via1 and Via2, vdd head Via1
+   * - load head Via1 and Via2, the spiral drops' Via2 to Via4
      - 9 cuts each
-     - 2.57 mA
+     - 2.55 mA
      - 3.6 mA
    * - pair drain stripe (Metal1)
      - 0.16 um
-     - 0.26 mA
+     - 0.25 mA
      - 0.36 mA
    * - tail drain stripe (Metal1)
      - 0.16 um
@@ -91,13 +96,15 @@ nearest their ratings are these.
 Figures
 ~~~~~~~
 
-The figures below are for the extracted stage (Magic, resistance and capacitance). They were made
-by ``bash .ci/run`` with an empty HOME on a clean clone of commit ff19e7f, which runs ``signoff
-run signoff/cml_la.toml`` whole; the values are from its ``build/signoff/cml_la/spec/values.csv``
-and the benches' logs. The tail is biased in the benches by four diode-connected tail units fed
-with 0.48 mA from an ideal source, so the stage's current follows the corner. ``stage_ac`` and
-``stage_tran`` drive a like stage whose outputs carry 50 fF, as the first two stages of the chain
-are loaded. ``stage_ac_last`` drives 50 fF alone, as the last stage is loaded.
+The figures below are for the stage's own netlist with parasitics (see the own extraction), at
+the three corners. They were made by ``bash .ci/run`` with an empty HOME on a clean clone of commit
+86146aa, which runs ``signoff run signoff/cml_la.toml`` whole; the values are from its
+``build/signoff/cml_la/spec/values.csv`` and the benches' logs. The tail is biased in the benches by
+eight diode-connected tail units fed with 0.96 mA from an ideal source, so the stage's current
+follows the corner. ``stage_ac`` and ``stage_tran`` drive a like stage whose outputs carry 50 fF,
+as the first two stages of the chain are loaded. ``stage_ac_last`` drives 50 fF alone, as the last
+stage is loaded. The shorted figures are the same netlist with both spirals shorted by
+``spirals_shorted``.
 
 .. list-table::
    :header-rows: 1
@@ -111,113 +118,140 @@ are loaded. ``stage_ac_last`` drives 50 fF alone, as the last stage is loaded.
    * - tail margin over vdss, input at the output common mode (V)
      - stage_op
      - at least 0, binding
-     - 0.195
-     - 0.108
-     - 0.286
+     - 0.189
+     - 0.097
+     - 0.283
    * - tail margin over vdss, input at vdd - 0.38 V (V)
      - stage_op
      - at least 0, binding
-     - 0.110
-     - 0.027
+     - 0.109
+     - 0.025
      - 0.194
    * - tail margin over vdss, input at vdd - 0.27 V (V)
      - stage_op
      - at least 0, binding
-     - 0.197
-     - 0.112
+     - 0.196
+     - 0.111
      - 0.283
    * - tail Vds, input at the output common mode (V)
      - stage_op
      - at least 0.1, binding
-     - 0.344
-     - 0.272
-     - 0.416
+     - 0.337
+     - 0.261
+     - 0.413
    * - tail Vds, input at vdd - 0.38 V (V)
      - stage_op
      - at least 0.1, binding
-     - 0.259
-     - 0.191
-     - 0.324
+     - 0.258
+     - 0.190
+     - 0.323
    * - tail Vds, input at vdd - 0.27 V (V)
      - stage_op
      - at least 0.1, binding
-     - 0.346
-     - 0.276
-     - 0.413
+     - 0.345
+     - 0.275
+     - 0.412
    * - settling residue from a CTLE-like source, into a like stage (mV)
      - stage_tran
      - at most 1, binding
-     - 0.220
-     - 0.287
-     - 0.155
+     - 0.030
+     - 0.076
+     - 0.008
    * - output common mode (V)
      - stage_op
      - none
-     - 0.927
-     - 0.865
-     - 0.993
+     - 0.920
+     - 0.852
+     - 0.991
    * - supply current over 0 and +-0.4 V input (mA)
      - stage_op
      - at most 3.6, stretch
-     - 2.36
-     - 2.18
-     - 2.54
+     - 2.37
+     - 2.17
+     - 2.56
    * - gain at 10 MHz, into a like stage (dB)
      - stage_ac
      - at least 6, stretch
-     - 8.25
-     - 8.09
-     - 8.60
+     - 8.47
+     - 8.47
+     - 8.70
    * - first -3 dB frequency, into a like stage (GHz)
      - stage_ac
      - at least 23.5, stretch (missed)
-     - 2.22
-     - 2.08
-     - 2.30
+     - 1.68
+     - 1.51
+     - 1.82
+   * - the same with the spirals shorted (GHz)
+     - stage_ac
+     - none
+     - 1.67
+     - 1.55
+     - 1.74
+   * - bw_ratio, into a like stage
+     - stage_ac
+     - at least 1.5, stretch (missed)
+     - 1.01
+     - 0.97
+     - 1.04
    * - peak-to-peak group delay to the -3 dB frequency, into a like stage (ps)
      - stage_ac
      - none
-     - 40.4
-     - 43.0
-     - 38.7
+     - 52.2
+     - 58.4
+     - 48.0
    * - gain at 10 MHz, into 50 fF (dB)
      - stage_ac_last
      - at least 6, stretch
-     - 8.25
-     - 8.09
-     - 8.60
+     - 8.47
+     - 8.47
+     - 8.70
    * - first -3 dB frequency, into 50 fF (GHz)
      - stage_ac_last
      - at least 23.5, stretch (missed)
-     - 5.55
-     - 5.06
-     - 5.99
+     - 4.81
+     - 4.03
+     - 5.72
+   * - the same with the spirals shorted (GHz)
+     - stage_ac_last
+     - none
+     - 4.17
+     - 3.75
+     - 4.57
+   * - bw_ratio, into 50 fF
+     - stage_ac_last
+     - at least 1.5, stretch (missed)
+     - 1.15
+     - 1.07
+     - 1.25
    * - peak-to-peak group delay to the -3 dB frequency, into 50 fF (ps)
      - stage_ac_last
      - none
-     - 14.6
-     - 16.0
-     - 13.6
+     - 17.0
+     - 20.3
+     - 14.1
    * - input capacitance per side at 1 GHz, into 50 fF (fF)
      - stage_ac_last
      - none
-     - 223
-     - 215
-     - 236
+     - 293
+     - 282
+     - 310
    * - ripple (dB)
      - stage_ac, stage_ac_last
-     - none
+     - at most 1.0, stretch
      - 0
      - 0
      - 0
 
-The stage misses its bandwidth rows in both loads. Without peaking the bandwidth is set by the load
-resistance against the next stage's input, which is mostly the Miller and overlap capacitance of its
-80 um pair. The input capacitance is no row of the specification (see the design notes).
+The shunt spiral of 1.664 nH barely peaks this stage. Shunt peaking wants an inductance of about
+0.4 R\ :sup:`2` C, several nH for the 242 ohm loads against the next stage's input, and the
+spiral's own capacitance on the load's top node takes back part of what it gives. Into a like
+stage at slow the peaked stage is 3 % slower than the shorted one. The bandwidth rows miss in both
+loads, as without peaking, and the choice of the spiral and of the pair width waits for the sizing.
+The input capacitance is no row of the specification (see the design notes).
 
-The wiring capacitances below come from ``signoff extract`` on the same layout, read by
-``tests/test_wiring.py`` (``python -m pytest -s tests/test_wiring.py`` at commit ff19e7f). Each
-figure is the sum over every capacitor on the net, to any other net.
+The wiring capacitances below are read from the stage's own netlist by ``tests/test_wiring.py``
+(``python -m pytest -s tests/test_wiring.py -m slow`` at commit 86146aa). Each figure is the sum
+over every capacitor on the net, to any other net.
 
 .. list-table::
    :header-rows: 1
@@ -225,18 +259,20 @@ figure is the sum over every capacitor on the net, to any other net.
    * - Net
      - Wiring capacitance (fF)
    * - inp
-     - 24.06
+     - 38.27
    * - inn
-     - 24.11
+     - 38.36
    * - outp
-     - 35.90
+     - 57.21
    * - outn
-     - 36.13
+     - 57.53
    * - between outp and outn
      - 0.161
 
-About 15 fF of each output's wiring is to vdd: the Metal3 rail over the plane, and the fingers and
-plane around each drain line. That is the price of keeping the outputs apart.
+About 21 fF of each output's wiring is to vdd: the Metal3 rail over the plane, and the fingers and
+plane around each drain line. The own extraction finds more capacitance to the substrate than
+``signoff``'s own extraction of the same unpeaked layout, 26.7 fF against 5.2 fF on outp, so these
+figures and the bandwidths above may be pessimistic (see the own extraction).
 
 Three figure kinds are checked against a second calculation on the schematic at tt. In
 ``tests/test_stage_bench.py`` the gain is held to gm of the pair against the load's resistance and
@@ -244,4 +280,12 @@ gds, and the input capacitance to the pair's capacitances with the Miller term, 
 ``stage_ac_last``. The tail margin is held within 15 mV to the tail's Vds less the knee of one tail
 unit's output characteristic at the bench's gate voltage (the Vds at which its gds has fallen to a
 tenth of its value at Vds = 0). The group-delay figure is checked against the closed form of one
-pole in ``tests/test_figures.py``.
+pole, and bw_ratio against two single poles, in ``tests/test_figures.py``.
+
+Spiral cell ``spiral``
+----------------------
+
+``spiral`` holds the specification's coil alone, between the ports LA, LB and sub, drawn by the
+project's own generator in the kit's inductor2 conventions. It passes drc, lvs (through the kit's
+KLayout deck) and pex (on its own netlist) under ``signoff run``, and measures 11,156 um2. Its
+model and the checks that hold the model are in the spiral model document.

@@ -112,13 +112,17 @@ the whole stage stay those of case A.
 Bias reference
 ~~~~~~~~~~~~~~
 
-The stage benches bias the tails from four diode-connected tail units fed with 0.48 mA, so the
-tails mirror them about five times. A reference of one unit at 0.12 mA holds the same current,
-but it is too soft for the 640 um of tail gate that a stage and its load stage present. The
-switching tails kick it, and the transient bench then reads 13.25 mV of residue late in a step at
-tt on the schematic (``python -m pytest -s tests/test_stage_bench.py -k soft`` at commit a392a87)
-instead of the 0.22 mV of the datasheet. The bias cell must hold ``vtail`` at least as stiffly as the
-four-unit reference.
+The stage benches bias the tails from eight diode-connected tail units fed with 0.96 mA, so the
+tails mirror them about two and a half times. The reference stands in for the bias cell, and its
+stiffness decides the ring row, because the switching tails kick the 640 um of tail gate that a
+stage and its load stage present, and the tails' current recovers only as fast as the reference
+holds their gates. Two runs show it. A reference of one unit at 0.12 mA leaves 13.70 mV of residue
+late in a step at tt on the schematic, and one of four units at 0.48 mA leaves 1.559 mV at slow on
+the extracted peaked stage, against the row's 1 mV (``python -m pytest -s tests/test_stage_bench.py
+-k "soft or four_unit"`` at commit c40c249). The bias cell must hold ``vtail`` at least as stiffly
+as the eight-unit reference. A 2 pF capacitor from ``vtail`` to vss beside the four-unit reference
+was tried once, in a scratch copy of the slow deck that the project does not keep, and left
+4.0 mV, because it slows the recovery.
 
 Interface to the CTLE
 ---------------------

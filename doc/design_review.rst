@@ -44,9 +44,10 @@ Findings of the plan review
        spiral sits on the vdd side of the load, and the B or C choice is made with that
        capacitance in the model.
      - ``tests/test_spiral_model.py`` holds each swept coil's capacitance to the 2-D solve within
-       10 %, and the spiral model document records Magic's value beside it. The stage part (the
-       peaked stage with its spiral's capacitance, and the sizing's recorded B and C comparison)
-       is not built yet.
+       10 %, and the spiral model document records Magic's value beside it. The peaked stage (case
+       B) carries its spirals' capacitance in its own netlist, with the shunt spiral on the vdd
+       side, and is benched at three corners under ``signoff run``. The sizing's recorded B and C
+       comparison is not built yet.
    * - R4
      - The offset budget left out the kit's length mismatch, which does not shrink with area.
      - high
@@ -63,9 +64,12 @@ Findings of the plan review
      - Magic drops the IND marker on reading GDS, so the own extraction could not find the
        spirals.
      - medium
-     - The spiral bodies are cut from a copy of the GDS with klayout.db before Magic reads it,
-       and the 2-pi elements are written between labelled stubs.
-     - Not built yet: it comes with the own extraction.
+     - The spiral bodies are cut from a copy of the GDS with klayout.db before Magic reads it, the
+       stubs are labelled with the schematic's nets, and each coil is written back from its 2-pi
+       model beside Magic's netlist.
+     - ``tests/test_extract.py`` holds the cut copy to keep every stub label and each written
+       element to the model, and refuses a coil without its marker and a marker without its coil.
+       The spiral cell and the peaked stage pass pex on the own netlist under ``signoff run``.
    * - R7
      - ngspice ``.pz`` returns only half of the poles of a peaked stage.
      - medium

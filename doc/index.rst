@@ -14,4 +14,5 @@ CTLE.
    technology
    spirals
    spiral_lvs
+   extraction
    design_review

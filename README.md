@@ -4,9 +4,10 @@ pember-peak sizes inductively peaked CML gain chains in IHP SG13G2 and writes ev
 cell: the SPICE subcircuit, the layout drawn with klayout.db from the kit's own PCells, and the
 benches that judge them. Its first product is `cml_la`, a three-stage differential CML limiting
 amplifier at 1.2 V that sits behind a wireline CTLE. Today the tool builds the chain's gain stage
-`cml_stage` (case A, no peaking) and the spiral cell `spiral` from `specs/cml_la.toml`, with the
-spiral's lumped model `models/inductor2.spice`. The stage is signed off after extraction at the
-three corners of the specification, and the spiral passes DRC and LVS through the kit's deck.
+`cml_stage` with its shunt spirals (case B) and the spiral cell `spiral` from `specs/cml_la.toml`,
+with the spiral's lumped model `models/inductor2.spice`. Both cells pass DRC and LVS (the spirals
+through the kit's KLayout deck) and are extracted on the project's own netlist, and the stage is
+benched after extraction at the three corners of the specification.
 
 ## Commands
 
@@ -14,7 +15,7 @@ Two commands do all set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: makes the virtual environment, builds the stage's schematic and layout, and runs `signoff run signoff/cml_la.toml` |
+| `make` | the main job: makes the virtual environment, builds every schematic, layout and own extracted netlist, and runs `signoff run signoff/cml_la.toml` |
 | `make check` | the tests: pytest, the build of every layout and netlist from source, the spiral's geometry check, a printout of `signoff/pending`, and `signoff run signoff/cml_la.toml` whole |
 
 `make views` writes the committed SPICE views in `cells/` and the model library in `models/`
