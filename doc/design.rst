@@ -84,6 +84,8 @@ stage. Nothing but each coil's own body lies inside its marker.
 The coil centres are 166.8 um apart, so the coils' outlines are 82.2 um apart and the markers
 62.2 um. The filament sum of the two coils as drawn gives a mutual inductance of 5.9 pH against
 1.643 nH each, a coupling of +0.0036, well under the 0.02 below which coupling is neglected. The
+figures are printed by ``python -m pytest -s tests/test_stage_layout_peaked.py -k coupling`` (run at
+commit 86146aa). The
 cell measures 271.4 um by 104.6 um (28,388 um2), almost all of it the two markers.
 
 The branches added by case B that come nearest their ratings at 3 mA are these. The vdd rail of
