@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pember_peak import cli, kit, ratings, spec, spiral_layout, spiral_model, stage, stage_layout, tech
+from pember_peak import cli, extract, kit, ratings, spec, spiral_layout, spiral_model, stage, stage_layout, tech
 from pember_peak.kit import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,17 +61,7 @@ def region(layout: db.Layout, layer) -> db.Region:
 
 
 def texts(layout: db.Layout, layer) -> list:
-    index = layout.find_layer(*layer)
-    found = []
-    if index is None:
-        return found
-    shapes = layout.top_cell().begin_shapes_rec(index)
-    while not shapes.at_end():
-        if shapes.shape().is_text():
-            text = shapes.shape().text.transformed(shapes.trans())
-            found.append((text.string, text.position()))
-        shapes.next()
-    return found
+    return extract.texts(layout, layout.top_cell(), layer)
 
 
 def coils(layout: db.Layout, coil, coil_rules) -> dict:

@@ -108,16 +108,7 @@ class Drawing:
         """Fill an area with as many square cuts as fit, centred, and return their number."""
         columns = max(1, int((area.width() + space + 1e-9) // (size + space)))
         rows = max(1, int((area.height() + space + 1e-9) // (size + space)))
-        span_x = columns * size + (columns - 1) * space
-        span_y = rows * size + (rows - 1) * space
-        x0 = snap(area.center().x - span_x / 2)
-        y0 = snap(area.center().y - span_y / 2)
-        for i in range(columns):
-            for j in range(rows):
-                x = x0 + i * (size + space)
-                y = y0 + j * (size + space)
-                self.box(layer, x, y, x + size, y + size)
-        return columns * rows
+        return self.array(layer, area.center(), columns, rows, size, space)
 
     def via1(self, x_center: float, y1: float, y2: float):
         """Via1 cuts between a vertical Metal1 stripe and a Metal2 rail spanning y1..y2."""
