@@ -12,7 +12,9 @@ voltage (the model's vdss), not as a fixed Vds. ``stage_op`` reads that voltage 
 copy of one tail unit in the bench, with its gate on the tail's gate net and its drain held at the
 tail node by a unity voltage source. The units inside the stage cannot be probed after extraction,
 because extraction renumbers them. The probe's source sits on ideal ground, so the drop along the
-extracted vss bus (about 2 mV at 2.2 mA) is not subtracted from the margin.
+extracted vss bus is not subtracted from the margin. By hand, the 3 um Metal1 bus of about
+45 um at 110 mohm/sq drops about 2 mV at 2.2 mA with the current spread along it, and at most
+4 mV if it all ran the full length; no run has measured it.
 
 The binding case is the slow corner with the input at the low end of a CTLE's output range
 (vdd - 0.38 V = 0.76 V). There the tail node sits at the input level less the pair's Vgs, and a

@@ -95,4 +95,5 @@ def test_extracted_stage_is_symmetric(tmp_path):
     found = wiring.read(project / "build/extracted/cml_stage.spice")
     assert wiring.faults(found) == []
     print({net: round(found.total(net), 3) for net in ("inp", "inn", "outp", "outn")},
-          round(found.coupling("outp", "outn"), 3))
+          round(found.coupling("outp", "outn"), 3),
+          {net: round(found.coupling(net, "vdd"), 3) for net in ("outp", "outn")})
