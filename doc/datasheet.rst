@@ -269,8 +269,9 @@ over every capacitor on the net, to any other net.
    * - between outp and outn
      - 0.161
 
-About 21 fF of each output's wiring is to vdd: the Metal3 rail over the plane, and the fingers and
-plane around each drain line. The own extraction finds more capacitance to the substrate than
+About 21 fF of each output's wiring is to vdd (21.10 fF on outp and 21.15 fF on outn, printed by
+the same test at commit b296ade): the Metal3 rail over the plane, and the fingers and plane around
+each drain line. The own extraction finds more capacitance to the substrate than
 ``signoff``'s own extraction of the same unpeaked layout, 26.7 fF against 5.2 fF on outp, so these
 figures and the bandwidths above may be pessimistic (see the own extraction).
 
