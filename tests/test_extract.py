@@ -1,4 +1,6 @@
+import os
 import re
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -123,17 +125,112 @@ def test_garbled_and_missing_inputs_fail(project, tmp_path):
 
 
 def test_a_node_that_only_capacitors_reach_becomes_its_star_mesh():
-    body = ["X1 a b vss rppd l=1u w=1u", "C1 body a 1f", "C2 body b 3f", "C3 body vss 4f", "C4 a vss 2f",
-            "R1 a vss 10"]
-    kept, removed = extract.eliminate_floating(body, ["a", "b", "vss"])
-    assert removed == ["body"]
-    mesh = {tuple(sorted(line.split()[1:3])): float(line.split()[3]) for line in kept if line.startswith("Cbody")}
-    assert mesh[("a", "b")] == pytest.approx(1e-15 * 3e-15 / 8e-15)
-    assert mesh[("a", "vss")] == pytest.approx(1e-15 * 4e-15 / 8e-15)
-    assert mesh[("b", "vss")] == pytest.approx(3e-15 * 4e-15 / 8e-15)
-    assert "C4 a vss 2f" in kept and not any(line.startswith(("C1 ", "C2 ", "C3 ")) for line in kept)
+    caps = {("a", "body"): 1e-15, ("b", "body"): 3e-15, ("body", "vss"): 4e-15, ("a", "vss"): 2e-15}
+    kept, attached, meshed = extract.attach_floating(caps, {"a", "b", "vss"}, {}, {})
+    assert (attached, meshed) == ([], ["body"])
+    assert kept[("a", "b")] == pytest.approx(1e-15 * 3e-15 / 8e-15)
+    assert kept[("a", "vss")] == pytest.approx(2e-15 + 1e-15 * 4e-15 / 8e-15)
+    assert kept[("b", "vss")] == pytest.approx(3e-15 * 4e-15 / 8e-15)
+    assert not any("body" in pair for pair in kept)
+
+
+@pytest.mark.parametrize("ends", [("top.t0", "out.t10"), ("out.t10", "top.t0")])
+def test_a_resistor_body_is_split_between_its_ends(ends):
+    caps = {("body", "out"): 0.3e-15, ("body", "top"): 0.4e-15, ("body", "vss"): 1.5e-15, ("out", "vss"): 5e-15}
+    joined = {"out", "out.t10", "top", "top.t0", "vss"}
+    kept, attached, meshed = extract.attach_floating(caps, joined, {"body": ("top", "out")},
+                                                     {("out", "top"): [ends]})
+    assert (attached, meshed) == (["body"], [])
+    assert kept[("top.t0", "vss")] == pytest.approx(0.75e-15)
+    assert kept[("out.t10", "vss")] == pytest.approx(0.75e-15)
+    assert kept[("out", "vss")] == pytest.approx(5e-15)
+    # the halves that land on the body's own end's net join nothing
+    assert kept[("out", "top.t0")] == pytest.approx(0.15e-15)
+    assert kept[("out.t10", "top")] == pytest.approx(0.2e-15)
+    assert sum(kept.values()) == pytest.approx(5e-15 + 1.5e-15 + 0.15e-15 + 0.2e-15)
+
+
+def test_a_body_without_its_resistor_fails():
+    caps = {("body", "vss"): 1.5e-15}
+    with pytest.raises(InputError, match="lies between out and top, where the netlist has no resistor left"):
+        extract.attach_floating(caps, {"vss"}, {"body": ("top", "out")}, {})
+
+
+def test_a_capacitor_between_two_floating_nodes_fails():
+    with pytest.raises(InputError, match="joins two nodes that nothing else reaches: one and two"):
+        extract.attach_floating({("one", "two"): 1e-15}, {"vss"}, {}, {})
+
+
+def test_resistor_bodies_are_read_from_magics_circuit():
+    circuit = "\n".join([
+        'node "outp" 49 5016.23 1616 6230 m3 0 0',
+        'device rsubckt rppd 10200 7496 10201 7497 w=800 l=693 "vss" "a_10200_7496#" 0 0 "topp" 800 68800,1772 '
+        '"outp" 800 68800,1772',
+        'device msubckt sg13_lv_nmos 170 0 171 1 l=26 w=800 "sub!" "a_170_n36#" 52 0 "a_94_0#" 800 30400,876',
+    ])
+    assert extract.resistor_bodies(circuit) == {"a_10200_7496#": ("topp", "outp")}
+    with pytest.raises(InputError, match="a resistor that the extraction does not read"):
+        extract.resistor_bodies('device rsubckt rppd 1 2 3 4 w=800 l=693 "vss" "body" 0 0 "topp" 800 1,2\n')
+
+
+def test_every_rppd_drops_the_body_capacitance_that_the_extraction_counts():
+    body = ["X7 topn.t0 outn.t10 vss.t145 rppd l=3.465u w=4u", "X2 outp inn tail vss sg13_lv_nmos w=4u l=0.13u",
+            "X9 a b vss rppd l=1u w=1u postsim=1", "R1 a b 1"]
+    assert extract.with_postsim(body) == [
+        "X7 topn.t0 outn.t10 vss.t145 rppd l=3.465u w=4u postsim=1", body[1], body[2], body[3]]
 
 
 def test_an_element_it_cannot_read_fails():
     with pytest.raises(InputError, match="does not read"):
-        extract.eliminate_floating(["D1 a b diode"], ["a", "b"])
+        extract.reached(["D1 a b diode"], ["a", "b"])
+
+
+def stand_in(folder: Path, script: str) -> str:
+    """A PATH whose magic is the given shell script."""
+    folder.mkdir(parents=True, exist_ok=True)
+    magic = folder / "magic"
+    magic.write_text("#!/bin/sh\n" + script)
+    magic.chmod(0o755)
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"
+
+
+def extract_spiral(project: Path, tmp_path: Path) -> Path:
+    return extract.extract("spiral", project / "build/gds/spiral.gds", project / "cells/spiral.spice",
+                           tmp_path / "own/spiral.spice", tmp_path / "scratch")
+
+
+def test_magic_that_exits_non_zero_fails(project, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", stand_in(tmp_path / "bin", "exit 1\n"))
+    with pytest.raises(InputError, match=r"Magic exited with 1 extracting spiral; see .*magic\.log"):
+        extract_spiral(project, tmp_path)
+    assert not (tmp_path / "own/spiral.spice").exists()
+
+
+@pytest.mark.slow
+def test_magic_that_writes_nothing_fails_over_an_earlier_run(project, tmp_path, monkeypatch):
+    earlier = extract_spiral(project, tmp_path)
+    assert earlier.is_file() and (tmp_path / "scratch/magic/spiral.typical.spice").is_file()
+
+    monkeypatch.setenv("PATH", stand_in(tmp_path / "bin", "exit 0\n"))
+    with pytest.raises(InputError, match=r"Magic wrote no typical netlist of spiral; see .*magic\.log"):
+        extract_spiral(project, tmp_path)
+    assert not earlier.exists()
+
+
+def test_magic_that_reports_an_error_fails(project, tmp_path, monkeypatch):
+    script = "".join(f"echo '* {which}' > spiral.{which}.spice\n" for which in ("typical", "worst", "best"))
+    script += "echo '' > spiral_flat.ext\necho 'Error parsing \"extract.tcl\": invalid command name \"bogus\"'\n"
+    monkeypatch.setenv("PATH", stand_in(tmp_path / "bin", script))
+    with pytest.raises(InputError, match=r"Magic reported an error extracting spiral \(Error parsing"):
+        extract_spiral(project, tmp_path)
+
+
+@pytest.mark.slow
+def test_scratch_folder_goes_unless_one_is_given(project, tmp_path, monkeypatch):
+    scratch = tmp_path / "temporary"
+    scratch.mkdir()
+    monkeypatch.setattr(tempfile, "tempdir", str(scratch))
+    extract.extract("spiral", project / "build/gds/spiral.gds", project / "cells/spiral.spice",
+                    tmp_path / "own/spiral.spice")
+    assert (tmp_path / "own/spiral.spice").is_file()
+    assert list(scratch.iterdir()) == []

@@ -11,6 +11,7 @@ from pember_peak.kit import InputError
 NEEDED = (
     "libs.tech/ngspice/models/cornerMOSlv.lib",
     "libs.tech/ngspice/models/cornerRES.lib",
+    "libs.tech/ngspice/models/cornerCAP.lib",
     "libs.tech/ngspice/models/resistors_mod.lib",
     "libs.tech/ngspice/models/resistors_mod_mismatch.lib",
     "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib",
@@ -107,6 +108,20 @@ def test_extraction_names_every_metal_and_orders_the_corners(record):
             assert getattr(best, field) <= getattr(typical, field) <= getattr(worst, field), (name, field)
 
 
+def test_capacitance_corners_follow_cornercap(record):
+    assert dict(record.cap_cpara) == {"typical": 1.0, "best": 0.9, "worst": 1.1}
+
+
+@pytest.mark.parametrize("best, worst", [("1.1", "0.9"), ("1.0", "1.1"), ("0.9", "1.0")])
+def test_capacitance_corners_out_of_order_fail(copied_kit, best, worst):
+    environ, root = copied_kit
+    path = root / "libs.tech/ngspice/models/cornerCAP.lib"
+    edit(path, ".param cap_cpara  = 0.9", f".param cap_cpara  = {best}")
+    edit(path, ".param cap_cpara  = 1.1", f".param cap_cpara  = {worst}")
+    with pytest.raises(InputError, match=r"cornerCAP\.lib: cap_cpara is .* at bcs, typ and wcs, not rising"):
+        tech.load(environ=environ)
+
+
 def test_topmetal2_matches_the_figures_the_plan_quotes(record):
     topmetal2 = record.extraction.typical.metal("TopMetal2")
     assert topmetal2.area_af_um2 == pytest.approx(3.2, abs=0.05)
@@ -200,6 +215,7 @@ def test_a_missing_file_fails_naming_it(copied_kit, name):
     ("cornerRES.lib", "res_typ_mismatch"),
     ("cornerMOSlv.lib", "mos_sf"),
     ("cornerMOSlv.lib", "mos_tt_mismatch"),
+    ("cornerCAP.lib", "cap_wcs"),
 ])
 def test_a_missing_section_fails_naming_it(copied_kit, file, section):
     environ, root = copied_kit
@@ -226,6 +242,8 @@ def test_a_section_without_its_end_fails(copied_kit):
      r"resistors_mod_mismatch\.lib: the rppd model has no parameter smm_rsh"),
     ("ngspice/models/sg13g2_moslv_mismatch.lib", ".param sg13g2_lv_nmos_delvto_mm  = 0.0039", "",
      r"sg13g2_moslv_mod_mismatch\.lib: sg13_lv_nmos's mismatch has no parameter sg13g2_lv_nmos_delvto_mm"),
+    ("ngspice/models/cornerCAP.lib", ".param cap_cpara  = 0.9", "",
+     r"cornerCAP\.lib: section cap_bcs has no parameter cap_cpara"),
     ("magic/ihp-sg13g2-extract.tech", " defaultperimeter   allm7 metal7 32.765", "",
      r"ihp-sg13g2-extract\.tech: variant \(hrhc\) has no defaultperimeter for allm7"),
     ("magic/ihp-sg13g2.tech", "include ihp-sg13g2-extract", "",
@@ -263,6 +281,8 @@ def test_a_missing_rule_fails_naming_file_and_rule(copied_kit):
      "delvto='agauss(0, sg13g2_lv_nmos_delvto_mm/sqrt(m*l*w*1e12)",
      "delvto='agauss(0, sg13g2_lv_nmos_delvto_mm",
      r"sg13_lv_nmos (elements do not all vary delvto alike|sets delvto)"),
+    ("ngspice/models/cornerCAP.lib", ".param cap_cpara  = 1.1", ".param cap_cpara  = 1.1x",
+     r"cornerCAP\.lib: cap_wcs cap_cpara = '1\.1x' is not a number"),
     ("magic/ihp-sg13g2-extract.tech", " defaultareacap     allm7 metal7 3.233",
      " defaultareacap     allm7 metal7 3.2x3",
      r"ihp-sg13g2-extract\.tech:\d+: defaultareacap allm7 value '3\.2x3' is not a number"),

@@ -59,6 +59,33 @@ def test_garbled_capacitor_fails():
         wiring.read(CASES / "garbled.spice")
 
 
+def test_blank_lines_are_skipped():
+    found = wiring.read(CASES / "blank_lines.spice")
+    assert found.total("inn") == pytest.approx(10.4)
+    assert found.total("outn") == pytest.approx(20.0)
+    assert sum(found.totals.values()) == pytest.approx(2 * (10 + 10.4 + 20 + 20))
+
+
+@pytest.mark.parametrize("corner, totals", [
+    ("typical", {"inp": 10.0, "inn": 10.0, "outp": 20.0, "outn": 20.0}),
+    ("worst", {"inp": 11.0, "inn": 10.5, "outp": 24.0, "outn": 20.0}),
+    ("best", {"inp": 9.0, "inn": 8.0, "outp": 19.0, "outn": 20.0}),
+])
+def test_each_corner_takes_its_styles_factor(corner, totals):
+    found = wiring.read(CASES / "scaled.spice", corner)
+    assert {net: found.total(net) for net in totals} == pytest.approx(totals)
+
+
+def test_a_garbled_scale_fails():
+    with pytest.raises(InputError, match=r"garbled_scale.spice:5: not a scale that the own extraction writes"):
+        wiring.read(CASES / "garbled_scale.spice", "worst")
+
+
+def test_an_unknown_corner_fails():
+    with pytest.raises(InputError, match="corner 'slow'"):
+        wiring.read(CASES / "scaled.spice", "slow")
+
+
 def test_missing_net_fails():
     with pytest.raises(InputError, match="no wiring capacitance on outn"):
         faults("no_outn")

@@ -10,6 +10,8 @@ from .kit import InputError
 MOS_SECTIONS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs", "mos_tt_mismatch")
 RES_CORNERS = {"typical": "res_typ", "best": "res_bcs", "worst": "res_wcs"}
 RES_MISMATCH_SECTION = "res_typ_mismatch"
+# the extraction corner that each section of cornerCAP.lib stands for
+CAP_CORNERS = {"typical": "cap_typ", "best": "cap_bcs", "worst": "cap_wcs"}
 MOS_MISMATCH_SECTION = "mos_tt_mismatch"
 NMOS = "sg13_lv_nmos"
 RPPD = "rppd"
@@ -199,6 +201,7 @@ class Technology:
     rppd: Rppd
     top_metal_rules: TopMetalRules
     extraction: Extraction
+    cap_cpara: dict
     nmos_mismatch: MosMismatch
     rppd_mismatch: RppdMismatch
 
@@ -215,6 +218,10 @@ def load(kit_name: str = kit.KIT_NAME, environ=None) -> Technology:
     res_sections = read_sections(res_path)
     require_sections(res_path, res_sections, (*RES_CORNERS.values(), RES_MISMATCH_SECTION))
 
+    cap_path = models / "cornerCAP.lib"
+    cap_sections = read_sections(cap_path)
+    require_sections(cap_path, cap_sections, CAP_CORNERS.values())
+
     return Technology(
         kit=kit_name,
         root=root,
@@ -223,6 +230,7 @@ def load(kit_name: str = kit.KIT_NAME, environ=None) -> Technology:
         rppd=read_rppd(res_path, res_sections),
         top_metal_rules=read_top_metal_rules(root),
         extraction=read_extraction(root),
+        cap_cpara=read_cap_cpara(cap_path, cap_sections),
         nmos_mismatch=read_mos_mismatch(mos_path, mos_sections[MOS_MISMATCH_SECTION], NMOS),
         rppd_mismatch=read_rppd_mismatch(res_path, res_sections[RES_MISMATCH_SECTION]),
     )
@@ -383,6 +391,18 @@ def required(params: dict, path: Path, name: str, where: str) -> str:
         return params[name.lower()]
     except KeyError:
         raise InputError(f"{path}: {where} has no parameter {name}") from None
+
+
+def read_cap_cpara(path: Path, sections: dict) -> dict:
+    """The capacitance factor cap_cpara that each corner section of cornerCAP.lib sets, by extraction corner."""
+    values = {}
+    for role, section in CAP_CORNERS.items():
+        text = required(section_params(sections[section]), path, "cap_cpara", f"section {section}")
+        values[role] = spice_number(text, path, f"{section} cap_cpara")
+    if not values["best"] < values["typical"] < values["worst"]:
+        raise InputError(f"{path}: cap_cpara is {values['best']:g}, {values['typical']:g} and {values['worst']:g} "
+                         "at bcs, typ and wcs, not rising")
+    return MappingProxyType(values)
 
 
 # rppd

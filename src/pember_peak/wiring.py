@@ -26,6 +26,9 @@ class Wiring:
         return self.between.get(tuple(sorted((first, second))), 0.0)
 
 
+CORNERS = ("typical", "worst", "best")
+_SCALE = re.compile(r"^scale=\{cap_style\(([^,()]+),([^,()]+)\)\}$")
+
 SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 _VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)$")
 
@@ -43,7 +46,19 @@ def farads(text: str) -> float:
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def read(path) -> Wiring:
+def scale(text: str, corner: str) -> float:
+    """The factor of the own extraction's scale={cap_style(worst,best)} at one extraction corner."""
+    match = _SCALE.match(text)
+    if not match:
+        raise ValueError(text)
+    worst, best = (float(value) for value in match.groups())
+    return {"typical": 1.0, "worst": worst, "best": best}[corner]
+
+
+def read(path, corner: str = "typical") -> Wiring:
+    """The wiring of a netlist, with each capacitor of the own extraction taken at the corner's style."""
+    if corner not in CORNERS:
+        raise InputError(f"corner {corner!r}: use one of {', '.join(CORNERS)}")
     path = Path(path)
     try:
         text = path.read_text()
@@ -52,15 +67,21 @@ def read(path) -> Wiring:
     totals, between = {}, {}
     found = 0
     for number, line in enumerate(text.splitlines(), start=1):
-        if not line[:1] in "Cc":
+        if not line[:1] or line[:1] not in "Cc":
             continue
-        fields = line.split()
-        if len(fields) != 4:
+        # Magic notes some capacitors to the substrate with a trailing **FLOATING
+        fields = re.sub(r"\s+\*\*.*$", "", line).split()
+        if len(fields) not in (4, 5):
             raise InputError(f"{path}:{number}: a capacitor line with {len(fields)} fields: {line.strip()[:60]!r}")
         try:
             value = farads(fields[3]) * 1e15
         except ValueError:
             raise InputError(f"{path}:{number}: not a capacitance: {fields[3]!r}") from None
+        if len(fields) == 5:
+            try:
+                value *= scale(fields[4], corner)
+            except ValueError:
+                raise InputError(f"{path}:{number}: not a scale that the own extraction writes: {fields[4]!r}") from None
         if not math.isfinite(value) or value < 0:
             raise InputError(f"{path}:{number}: capacitance {fields[3]} is not a finite positive value")
         found += 1

@@ -1,0 +1,200 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from pember_peak import cli, extract, ngspice, tech, wiring
+from pember_peak.kit import read_toml
+from pember_peak.ngspice import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs/cml_la.toml"
+PORTS = ("inp", "inn", "outp", "outn", "vdd")
+
+pytestmark = pytest.mark.slow
+
+
+def corner(name: str) -> ngspice.Corner:
+    return ngspice.load_corners(ROOT / "signoff/cml_la.limits.toml")[name]
+
+
+@pytest.fixture(scope="module")
+def stage(tmp_path_factory):
+    """The stage drawn from the specification, extracted with and without resistance, Magic's files kept."""
+    folder = tmp_path_factory.mktemp("stage")
+    cli.build(SPEC, folder)
+    gds, schematic = folder / "build/gds/cml_stage.gds", folder / "cells/cml_stage.spice"
+    rc = extract.extract("cml_stage", gds, schematic, folder / "own/rc.spice", folder / "scratch_rc", parasitics="rc")
+    c = extract.extract("cml_stage", gds, schematic, folder / "own/c.spice", folder / "scratch_c", parasitics="c")
+    return folder, rc, c
+
+
+def net_total(caps: dict, net: str) -> float:
+    """A net's capacitance in fF from capacitors keyed by node pairs, pieces of a net counted as the net."""
+    total = 0.0
+    for first, second in caps:
+        nets = {wiring.net_name(first), wiring.net_name(second)}
+        if net in nets and len(nets) == 2:
+            total += caps[(first, second)] * 1e15
+    return total
+
+
+def net_coupling(caps: dict, net: str, other: str) -> float:
+    return sum(value * 1e15 for (first, second), value in caps.items()
+               if {wiring.net_name(first), wiring.net_name(second)} == {net, other})
+
+
+def magic_pass(folder: Path, which: str) -> dict:
+    text = (folder / f"magic/cml_stage.{which}.spice").read_text()
+    return extract.capacitors(extract.body_lines(text), which)
+
+
+def test_resistance_pass_counts_each_capacitor_once(stage):
+    _, rc, c = stage
+    with_r, without_r = wiring.read(rc), wiring.read(c)
+    print({net: (round(with_r.total(net), 3), round(without_r.total(net), 3)) for net in PORTS})
+    assert set(with_r.totals) == set(without_r.totals)
+    for net, total in without_r.totals.items():
+        assert with_r.totals[net] == pytest.approx(total, rel=0.01), net
+    assert sum(1 for line in rc.read_text().splitlines() if line.startswith("R")) > 100
+
+
+@pytest.mark.parametrize("style", ["worst", "best"])
+def test_each_corner_scales_a_net_by_its_styles_ratio(stage, style):
+    folder, rc, _ = stage
+    typical, styled = magic_pass(folder / "scratch_rc", "typical"), magic_pass(folder / "scratch_rc", style)
+    print(style, {net: round(wiring.read(rc, style).total(net), 3) for net in PORTS})
+    for net in PORTS:
+        ratio = net_total(styled, net) / net_total(typical, net)
+        written = wiring.read(rc, style).total(net) / wiring.read(rc).total(net)
+        assert written == pytest.approx(ratio, rel=0.01), net
+        # the styles move area capacitance by 5 to 10 %, so a corner that kept the typical value fails here
+        assert abs(ratio - 1.0) > 0.04
+
+
+def capacitor_deck(netlist: Path, net: str, header: str) -> str:
+    """ngspice measures a net's capacitance: its pieces driven together at 1 GHz, every other node grounded."""
+    lines = ["* one net's wiring capacitance", header.rstrip()]
+    text = netlist.read_text()
+    lines += [line for line in text.splitlines() if line.startswith(".func")]
+    count = 0
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc":
+            continue
+        nets = [wiring.net_name(node) for node in fields[1:3]]
+        if (net in nets) == (nets[0] == nets[1]):
+            continue
+        nodes = ["probe" if name == net else "0" for name in nets]
+        lines.append(" ".join([fields[0], *nodes, *fields[3:]]))
+        count += 1
+    assert count > 0, f"no capacitor of {net}"
+    lines += [
+        "vprobe probe 0 dc 0 ac 1",
+        ".control",
+        "ac lin 1 1g 1g",
+        "let wiring_ff = -imag(i(vprobe))/(2*pi*1e9)*1e15",
+        "print wiring_ff",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def test_ngspice_reads_the_slow_capacitance_that_the_netlist_writes(stage, tmp_path):
+    _, rc, _ = stage
+    deck = capacitor_deck(rc, "outp", ngspice.header(corner("slow")))
+    run = ngspice.run(deck, expect=["wiring_ff"], folder=tmp_path / "run")
+    assert run.values["wiring_ff"] == pytest.approx(wiring.read(rc, "worst").total("outp"), rel=0.002)
+    assert run.values["wiring_ff"] > 1.04 * wiring.read(rc).total("outp")
+
+
+def test_a_netlist_without_cap_cpara_fails(stage, tmp_path):
+    _, rc, _ = stage
+    header = ngspice.header(corner("slow"))
+    without = "\n".join(line for line in header.splitlines() if "cornerCAP.lib" not in line)
+    assert without != header.rstrip()
+    deck = ngspice.bench_deck(ROOT / "benches/stage_op.sp", corner("slow"), [rc, ROOT / "models/inductor2.spice"])
+    deck = deck.replace(header, without + "\n", 1)
+    with pytest.raises(SimulationError):
+        ngspice.run(deck, folder=tmp_path / "run")
+
+
+def test_extracted_pair_devices_carry_their_own_areas(stage):
+    _, rc, _ = stage
+    areas = {"outp": [], "outn": []}
+    for line in rc.read_text().splitlines():
+        fields = line.split()
+        if " sg13_lv_nmos " not in line or wiring.net_name(fields[2]) not in ("inp", "inn"):
+            continue
+        values = dict(field.split("=", 1) for field in fields if "=" in field)
+        assert all(values[name] != "0" for name in ("as", "ad", "ps", "pd")), line
+        drain = [index for index in (1, 3) if wiring.net_name(fields[index]) in areas]
+        assert len(drain) == 1, line
+        which = "ad" if drain[0] == 1 else "as"
+        areas[wiring.net_name(fields[drain[0]])].append((values[which], values["pd" if which == "ad" else "ps"]))
+    assert len(areas["outp"]) == len(areas["outn"]) == 20
+    assert sorted(areas["outp"]) == sorted(areas["outn"])
+
+
+def case_a_project(folder: Path) -> Path:
+    """A copy of the project whose stage is drawn without spirals, extracted by signoff from its layout."""
+    spec = SPEC.read_text()
+    for old, new in (('case = "B"', 'case = "A"'), ('l_s = "1.664 nH"', 'l_s = "0 nH"')):
+        assert spec.count(old) == 1, old
+        spec = spec.replace(old, new)
+    (folder / "specs").mkdir(parents=True)
+    (folder / "specs/cml_la.toml").write_text(spec)
+    (folder / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff/cml_la.limits.toml", folder / "signoff")
+    config = (ROOT / "signoff/cml_la.toml").read_text()
+    own = 'name = "cml_stage"\nports = "inp inn outp outn vtail vdd vss"\nparasitics = "rc"\nextracted = "build/own/{cell}.spice"\n'
+    assert config.count(own) == 1
+    (folder / "signoff/cml_la.toml").write_text(config.replace(own, own.replace('extracted = "build/own/{cell}.spice"\n', "")))
+    cli.build(folder / "specs/cml_la.toml", folder)
+    return folder
+
+
+def attached_caps(text: str) -> dict:
+    """Capacitors of a netlist with each resistor body split between the ends of the resistor whose two nets it
+    couples to, as the own extraction attaches them; signoff's netlist leaves each body as a node of its own."""
+    ports = next(line.split()[2:] for line in text.splitlines() if line.lower().startswith(".subckt"))
+    lines = extract.body_lines(text)
+    body = extract.elements([line for line in lines if not line.startswith(".func")])
+    joined = extract.reached(body, ports)
+    caps = extract.capacitors(lines, "signoff")
+    ends = extract.resistor_ends(body)
+    bodies = {}
+    for node in {node for pair in caps for node in pair if node not in joined}:
+        neighbours = {wiring.net_name(other) for pair in caps if node in pair for other in pair if other != node}
+        found = [key for key in ends if set(key) <= neighbours]
+        if len(found) == 1:
+            bodies[node] = found[0]
+    kept, attached, _ = extract.attach_floating(caps, joined, bodies, ends)
+    assert attached, "no resistor body found"
+    return kept
+
+
+def test_case_a_wiring_agrees_with_signoffs_extraction(tmp_path):
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    project = case_a_project(tmp_path / "project")
+    result = subprocess.run(["signoff", "extract", "signoff/cml_la.toml", "cml_stage"], cwd=project,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    theirs = attached_caps((project / "build/extracted/cml_stage.spice").read_text())
+
+    own = extract.extract("cml_stage", project / "build/gds/cml_stage.gds", project / "cells/cml_stage.spice",
+                          project / "build/own/cml_stage.spice", parasitics="rc")
+    ours = wiring.read(own)
+    figures = {
+        "outp": (ours.total("outp"), net_total(theirs, "outp")),
+        "outp to vss": (ours.coupling("outp", "vss"), net_coupling(theirs, "outp", "vss")),
+        "outn": (ours.total("outn"), net_total(theirs, "outn")),
+    }
+    print({name: (round(a, 3), round(b, 3)) for name, (a, b) in figures.items()})
+    for name, (a, b) in figures.items():
+        assert a == pytest.approx(b, rel=0.02), name
