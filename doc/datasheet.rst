@@ -98,7 +98,7 @@ Figures
 
 The figures below are for the stage's own netlist with parasitics (see the own extraction), at
 the three corners. They were made by ``bash .ci/run`` with an empty HOME on a clean clone of commit
-86146aa, which runs ``signoff run signoff/cml_la.toml`` whole; the values are from its
+6d6e775, which runs ``signoff run signoff/cml_la.toml`` whole; the values are from its
 ``build/signoff/cml_la/spec/values.csv`` and the benches' logs. The tail is biased in the benches by
 eight diode-connected tail units fed with 0.96 mA from an ideal source, so the stage's current
 follows the corner. ``stage_ac`` and ``stage_tran`` drive a like stage whose outputs carry 50 fF,
@@ -118,123 +118,123 @@ stage is loaded. The shorted figures are the same netlist with both spirals shor
    * - tail margin over vdss, input at the output common mode (V)
      - stage_op
      - at least 0, binding
-     - 0.189
-     - 0.097
+     - 0.188
+     - 0.096
      - 0.283
    * - tail margin over vdss, input at vdd - 0.38 V (V)
      - stage_op
      - at least 0, binding
-     - 0.109
-     - 0.025
-     - 0.194
+     - 0.111
+     - 0.026
+     - 0.195
    * - tail margin over vdss, input at vdd - 0.27 V (V)
      - stage_op
      - at least 0, binding
-     - 0.196
+     - 0.198
      - 0.111
-     - 0.283
+     - 0.284
    * - tail Vds, input at the output common mode (V)
      - stage_op
      - at least 0.1, binding
      - 0.337
-     - 0.261
+     - 0.260
      - 0.413
    * - tail Vds, input at vdd - 0.38 V (V)
      - stage_op
      - at least 0.1, binding
-     - 0.258
-     - 0.190
-     - 0.323
+     - 0.259
+     - 0.191
+     - 0.324
    * - tail Vds, input at vdd - 0.27 V (V)
      - stage_op
      - at least 0.1, binding
-     - 0.345
-     - 0.275
-     - 0.412
+     - 0.346
+     - 0.276
+     - 0.414
    * - settling residue from a CTLE-like source, into a like stage (mV)
      - stage_tran
      - at most 1, binding
-     - 0.030
-     - 0.076
-     - 0.008
+     - 0.017
+     - 0.040
+     - 0.005
    * - output common mode (V)
      - stage_op
      - none
-     - 0.920
-     - 0.852
-     - 0.991
+     - 0.918
+     - 0.850
+     - 0.989
    * - supply current over 0 and +-0.4 V input (mA)
      - stage_op
      - at most 3.6, stretch
-     - 2.37
-     - 2.17
-     - 2.56
+     - 2.31
+     - 2.12
+     - 2.48
    * - gain at 10 MHz, into a like stage (dB)
      - stage_ac
      - at least 6, stretch
-     - 8.47
-     - 8.47
-     - 8.70
+     - 8.54
+     - 8.53
+     - 8.77
    * - first -3 dB frequency, into a like stage (GHz)
      - stage_ac
      - at least 23.5, stretch (missed)
-     - 1.68
-     - 1.51
      - 1.82
+     - 1.62
+     - 1.98
    * - the same with the spirals shorted (GHz)
      - stage_ac
      - none
-     - 1.67
-     - 1.55
-     - 1.74
+     - 1.80
+     - 1.66
+     - 1.88
    * - bw_ratio, into a like stage
      - stage_ac
      - at least 1.5, stretch (missed)
      - 1.01
      - 0.97
-     - 1.04
+     - 1.05
    * - peak-to-peak group delay to the -3 dB frequency, into a like stage (ps)
      - stage_ac
      - none
-     - 52.2
-     - 58.4
      - 48.0
+     - 53.8
+     - 43.8
    * - gain at 10 MHz, into 50 fF (dB)
      - stage_ac_last
      - at least 6, stretch
-     - 8.47
-     - 8.47
-     - 8.70
+     - 8.54
+     - 8.53
+     - 8.77
    * - first -3 dB frequency, into 50 fF (GHz)
      - stage_ac_last
      - at least 23.5, stretch (missed)
-     - 4.81
-     - 4.03
-     - 5.72
+     - 6.10
+     - 5.00
+     - 7.46
    * - the same with the spirals shorted (GHz)
      - stage_ac_last
      - none
-     - 4.17
-     - 3.75
-     - 4.57
+     - 5.06
+     - 4.51
+     - 5.59
    * - bw_ratio, into 50 fF
      - stage_ac_last
      - at least 1.5, stretch (missed)
-     - 1.15
-     - 1.07
-     - 1.25
+     - 1.21
+     - 1.11
+     - 1.33
    * - peak-to-peak group delay to the -3 dB frequency, into 50 fF (ps)
      - stage_ac_last
      - none
-     - 17.0
-     - 20.3
-     - 14.1
+     - 13.7
+     - 16.5
+     - 10.8
    * - input capacitance per side at 1 GHz, into 50 fF (fF)
      - stage_ac_last
      - none
-     - 293
      - 282
-     - 310
+     - 275
+     - 296
    * - ripple (dB)
      - stage_ac, stage_ac_last
      - at most 1.0, stretch
@@ -249,9 +249,10 @@ stage at slow the peaked stage is 3 % slower than the shorted one. The bandwidth
 loads, as without peaking, and the choice of the spiral and of the pair width waits for the sizing.
 The input capacitance is no row of the specification (see the design notes).
 
-The wiring capacitances below are read from the stage's own netlist by ``tests/test_wiring.py``
-(``python -m pytest -s tests/test_wiring.py -m slow`` at commit 86146aa). Each figure is the sum
-over every capacitor on the net, to any other net.
+The wiring capacitances below are read from the stage's own netlist at the typical style by
+``tests/test_wiring.py`` (``python -m pytest -s tests/test_wiring.py -m slow`` at commit
+6d6e775). Each figure is the sum over every capacitor on the net, to any other net. The own
+extraction document gives the same nets at the slow and fast corners' styles.
 
 .. list-table::
    :header-rows: 1
@@ -259,21 +260,18 @@ over every capacitor on the net, to any other net.
    * - Net
      - Wiring capacitance (fF)
    * - inp
-     - 38.27
+     - 24.06
    * - inn
-     - 38.36
+     - 24.11
    * - outp
-     - 57.21
+     - 36.73
    * - outn
-     - 57.53
+     - 36.96
    * - between outp and outn
      - 0.161
 
 About 21 fF of each output's wiring is to vdd (21.10 fF on outp and 21.15 fF on outn, printed by
-the same test at commit b296ade): the Metal3 rail over the plane, and the fingers and plane around
-each drain line. The own extraction finds more capacitance to the substrate than
-``signoff``'s own extraction of the same unpeaked layout, 26.7 fF against 5.2 fF on outp, so these
-figures and the bandwidths above may be pessimistic (see the own extraction).
+the same test): the Metal3 rail over the plane, and the fingers and plane around each drain line.
 
 Three figure kinds are checked against a second calculation on the schematic at tt. In
 ``tests/test_stage_bench.py`` the gain is held to gm of the pair against the load's resistance and

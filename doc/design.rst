@@ -12,7 +12,7 @@ voltage (the model's vdss), not as a fixed Vds. ``stage_op`` reads that voltage 
 copy of one tail unit in the bench, with its gate on the tail's gate net and its drain held at the
 tail node by a unity voltage source. The units inside the stage cannot be probed after extraction,
 because extraction renumbers them. The probe's source sits on ideal ground, so the drop along the
-extracted vss bus is not subtracted from the margin. By hand, the 3 um Metal1 bus of about
+extracted vss bus is not subtracted from the margin. From its sheet resistance, the 3 um Metal1 bus of about
 45 um at 110 mohm/sq drops about 2 mV at 2.2 mA with the current spread along it, and at most
 4 mV if it all ran the full length; no run has measured it.
 
@@ -28,10 +28,10 @@ the stage's current. It is made by ``python studies/stage_headroom.py``.
 .. include:: stage_headroom.inc
 
 The wider pair raises the slow corner's gain after extraction from 6.75 dB (the first sizing, by
-``bash .ci/run`` on commit cd0fd8c) to 8.09 dB (see the datasheet), and it costs bandwidth, because
-its input capacitance loads the stage before it. In the chain only the first stage sees the CTLE's
-levels. The later stages take their input from the stage before, whose output level lies about
-0.1 V higher at slow (0.865 V), so the optimiser may taper them to narrower pairs under the same
+``bash .ci/run`` on commit cd0fd8c) to the datasheet's figure, and it costs bandwidth, because its
+input capacitance loads the stage before it. In the chain only the first stage sees the CTLE's
+levels. The later stages take their input from the stage before, whose output common mode at slow
+(in the datasheet) lies about 0.09 V above the CTLE's low end, so the optimiser may taper them to narrower pairs under the same
 margin rule. The isolated p-well pair, which would gain about 35 mV of Vgs at slow, is not used yet.
 
 Layout
@@ -121,12 +121,13 @@ tails mirror them about two and a half times. The reference stands in for the bi
 stiffness decides the ring row, because the switching tails kick the 640 um of tail gate that a
 stage and its load stage present, and the tails' current recovers only as fast as the reference
 holds their gates. Two runs show it. A reference of one unit at 0.12 mA leaves 13.70 mV of residue
-late in a step at tt on the schematic, and one of four units at 0.48 mA leaves 1.559 mV at slow on
-the extracted peaked stage, against the row's 1 mV (``python -m pytest -s tests/test_stage_bench.py
--k "soft or four_unit"`` at commit c40c249). The bias cell must hold ``vtail`` at least as stiffly
-as the eight-unit reference. A 2 pF capacitor from ``vtail`` to vss beside the four-unit reference
-was tried once, in a scratch copy of the slow deck that the project does not keep, and left
-4.0 mV, because it slows the recovery.
+late in a step at tt on the schematic (``python -m pytest -s tests/test_stage_bench.py -k soft`` at
+commit c40c249), and one of four units at 0.48 mA leaves 1.281 mV at slow on the extracted peaked
+stage, against the row's 1 mV (``python -m pytest -s tests/test_stage_bench.py -k four_unit`` at
+commit 6d6e775). The bias cell must hold ``vtail`` at least as stiffly as the eight-unit reference.
+A 2 pF capacitor from ``vtail`` to vss beside the four-unit reference was tried once at commit
+6d6e775, in a scratch copy of the slow deck that the project does not keep, and left 3.66 mV,
+because it slows the recovery.
 
 Interface to the CTLE
 ---------------------

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The findings below were raised on the plan of ``cml_la`` before design work started, and on its
-later bias change. Each finding is listed with the fix that the design carries and the test or run that
+The findings below were raised on the plan of ``cml_la`` before design work started, on its later
+changes, and on the stages as they were built. Each finding is listed with the fix that the design carries and the test or run that
 covers it. A finding whose test belongs to a part that is not built yet says so, and that part
 stands in ``signoff/pending`` until it is built.
 
@@ -324,3 +324,54 @@ Findings on the spiral capacitance and the plan's second changes
      - Each stage bench drives the cell that follows it in the chain, loaded as in the chain.
      - Today's stages are not tapered, so ``stage_ac`` and ``stage_tran`` drive a like stage. The
        chain's stage benches are not built yet.
+
+Findings on the peaked stage and the plan's third changes
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R30
+     - The own extraction with resistance counted every coupling capacitor twice, once as written
+       and once as capacitance to vss (57.1 fF on outp of the case-A layout, 26.7 fF of it to vss,
+       against 35.9 fF from ``signoff extract``).
+     - high
+     - Every capacitor comes from a capacitance-only pass of the same extraction, and the
+       resistance pass contributes resistors and devices. Both run on the flattened layout, so the
+       device terminals sit on the resistor networks.
+     - ``tests/test_extract_stage.py`` holds every net's total in the rc netlist to the c
+       netlist's within 1 %, and outp and outn of the case-A layout to ``signoff extract``'s within
+       2 %. ``tests/test_drain_resistance.py`` finds every pair drain on its output net's network,
+       and one drain's resistance to its load within 20 % of a hand sum.
+   * - R31
+     - Extracted pair devices carried the model's default junction areas, and the two outputs
+       differed (27.3 and 46.9 fF of drain junction at slow).
+     - high
+     - The areas were lost where ext2spice wrote each net's lumped area on one finger of the
+       hierarchical read. On the flattened layout each finger carries its drawn area and perimeter.
+     - ``tests/test_junctions.py`` at the slow corner's operating point: 15.16 fF on outp and on
+       outn of the extracted stage, against 15.12 fF on the schematic (at commit 6d6e775).
+       ``signoff extract`` of a spiral-free cell was not found to lose areas, because it extracts
+       the flattened layout.
+   * - R32
+     - A failed Magic run passed as a fresh extraction.
+     - medium
+     - Every netlist of an earlier run is removed first. A non-zero exit, an error in Magic's log
+       or a netlist left unwritten fails the extraction with the log's path, and the scratch
+       folder is removed unless one is given.
+     - ``tests/test_extract.py`` with stand-in Magic commands that exit 1, that exit 0 and write
+       nothing over an earlier run, and that report an error.
+   * - R42
+     - The own extraction wrote nominal wiring capacitance at every corner.
+     - medium
+     - Each capacitor is written at its typical value with a scale that ``cap_cpara`` sets to the
+       hrhc or lrlc style's value, and each coil's capacitances follow TopMetal2's ratio.
+     - ``tests/test_extract_stage.py`` holds each port net's total at the worst and best styles to
+       its ratio in Magic's passes within 1 %, reads outp at slow in ngspice, and fails a netlist
+       simulated without ``cap_cpara``.

@@ -6,6 +6,8 @@ that holds a spiral is signed off on the project's own netlist with parasitics. 
 writes it to ``build/own/CELL.spice`` with ``python -m pember_peak.extract CELL``, and
 ``signoff/cml_la.toml`` names that file as the cell's ``extracted``. The spiral cell is extracted
 with capacitance, and the gain stage with capacitance and wire resistance (``--parasitics rc``).
+Magic's own files are written to a scratch folder, which is removed after the run unless
+``--scratch FOLDER`` names one to keep.
 
 Steps
 -----
@@ -17,12 +19,69 @@ Steps
    out, and each lead's stub outside the marker is labelled with the schematic's net (from the IND
    pins LA and LB). The coils are drawn in the top cell, and a subcell that draws those layers
    inside a marker also stops the extraction.
-3. Magic reads the copy with its hierarchy and extracts it. ext2spice writes a flat netlist, with
-   wire resistance where it is asked for.
-4. The netlist is wrapped in a subcircuit with the schematic's port order. A node that only
-   capacitors reach (Magic leaves the body of each rppd so) is removed by the star-mesh transform
-   of its capacitors, which is exact for such a node and gives ngspice an operating point.
-5. Each coil is written back from its 2-pi model at its geometry, as described below.
+3. One Magic run reads the copy and flattens it. It extracts the flat cell at the typical style
+   ``ngspice()`` and writes a netlist with capacitance only. For ``rc`` it then runs the
+   resistance pass on that same extraction (``ext2sim``, ``extresist``) and writes a second
+   netlist with the wire resistance. It extracts the cell again at the kit's ``ngspice(hrhc)`` and
+   ``ngspice(lrlc)`` styles and writes a capacitance-only netlist of each.
+4. The devices and resistors are taken from the resistance netlist (for ``c``, the devices from
+   the typical one). Every capacitor is taken from the capacitance-only netlists and placed on its
+   net's own node, which the resistance pass keeps as one piece of the net.
+5. The body of each rppd is a node that only capacitors reach. Its capacitors are split half to
+   each end of its resistor, and the resistor is written with ``postsim=1``. Any other node that
+   only capacitors reach is replaced by the star-mesh of its capacitors, which is exact for an
+   isolated conductor.
+6. Each capacitor is written at its typical value with a scale that ``cap_cpara`` selects, and
+   each coil is written back from its 2-pi model, as described below.
+
+Why the passes are separate
+---------------------------
+
+Magic's resistance pass adds each coupling capacitor of a net to the net's own capacitance, which
+ext2spice then writes as capacitance to the substrate while the coupling capacitor stays in the
+netlist. An upstream Magic report describes this (titled "extresist converts coupling capacitance
+to substrate capacitance and can double-count preserved coupling caps"). On the case-A layout the
+earlier flow, which took every capacitor from the resistance pass, found 57.1 fF on outp (26.7 fF
+of it to vss), where ``signoff extract`` finds 35.9 fF (5.2 fF). Writing the capacitors from a
+capacitance-only pass of the same extraction removes it, and the resistance pass contributes
+resistors and devices only.
+
+The resistance pass runs on the flattened layout because on the hierarchical read Magic's
+resistor networks do not reach the terminals of the kit's PCells. In the earlier rc netlist no
+device terminal sat on any of 360 resistor subnodes, so the resistors carried no current. On the
+flattened layout every pair drain terminal is a node of its output net's network.
+
+Flattening also gives each finger its drawn junctions. From the hierarchical read ext2spice writes
+a net's whole source and drain area on one finger and zero on the others, and the kit's model puts
+its default areas (about 1.36 um\ :sup:`2` a finger) on a finger written with zero, while it uses
+the given areas of a finger only where ``as`` is non-zero. On the flattened layout every finger
+carries its own area and perimeter (0.76 um\ :sup:`2` and 4.38 um on the shared drain strip of a
+4 um pair finger, 1.36 um\ :sup:`2` and 8.68 um on its outer source strip). Magic's ``-J hier``
+option was tried and does not serve, because Magic 8.3.629 stops with a double free after writing
+part of the netlist.
+
+The kit's rppd model carries its own body capacitance. With ``postsim=1`` it drops the part that
+an extraction counts (about 1.41 fF for the 4 by 3.465 um load), and Magic finds 1.52 fF from each
+load's body to vss. The body's capacitors are split between the resistor's ends because the body
+is joined to them through the resistor, as the model places its own.
+
+Corner styles
+-------------
+
+``signoff``'s corner includes set the kit's parameter ``cap_cpara`` to 1.1 at wcs, 0.9 at bcs and
+1.0 at typical (``cornerCAP.lib``), and the technology record reads those three values. The
+netlist defines one function inside the subcircuit, and every capacitor carries it as a scale.
+
+.. code-block:: spice
+
+   .func cap_style(worst, best) {cap_cpara >= 1 ? 1 + (cap_cpara - 1) / 0.1 * (worst - 1) : 1 + (1 - cap_cpara) / 0.1 * (best - 1)}
+   Cw18 outp vdd 2.12243e-14 scale={cap_style(1.11658,0.881156)}
+
+``worst`` and ``best`` are the capacitor's value at the hrhc and lrlc styles over its typical
+value, so each corner gets exactly its style's capacitance. A netlist simulated without
+``cap_cpara`` stops ngspice. The capacitor's own value is the typical one, which ``signoff``
+reads as the netlist's wiring. The styles move area capacitance by 5.5 % on Metal1 to 9.6 % on
+TopMetal2, and coupling capacitance by more.
 
 Written coils
 -------------
@@ -40,8 +99,11 @@ therefore written in two parts.
    * - L and R
      - parameters of the inductor2 instance: ``written_l``, and ``written_r``, ``written_r_best``
        and ``written_r_worst`` at the three metal corners, with ``caps_inside=0``
-   * - C across the coil, C to substrate at each end, R of the substrate and the silicon's C
-     - capacitors and resistors with their values, beside the instance
+   * - C across the coil and C to substrate at each end
+     - capacitors with their typical values, scaled by TopMetal2's area capacitance at the hrhc
+       and lrlc styles (1.096 and 0.904 of typical)
+   * - R of the substrate and the silicon's C
+     - resistors and capacitors with their values, the same at every corner
 
 The model library ``models/inductor2.spice`` uses the written L and R where an instance gives
 them. It picks the metal corner from the rppd sheet value that the kit's resistor corner sets
@@ -57,14 +119,118 @@ ends sit on the net of LA, which is vdd for the shunt spiral, so they load no si
 spiral (L_P of case C) joins two signal nodes, and its capacitances would stay on them. Case C is
 not drawn yet, and its shorted comparison must remove them another way.
 
+A failed run
+------------
+
+Every netlist and circuit file of an earlier run is removed from the scratch folder before Magic
+starts, and the cell's own netlist is removed before the extraction. The extraction then fails,
+naming Magic's log, where Magic exits non-zero, where its log reports an error, or where it leaves
+any of its netlists unwritten. The last check is the one that counts after a script error, since
+Magic exits 0 after one and writes nothing that follows it.
+
+Checks and figures
+------------------
+
+The figures below were printed by ``python -m pytest -s`` on the files named, at commit 6d6e775.
+Each wiring figure is the sum over every capacitor on the net, to any other net, with the pieces
+of a net counted as the net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - What it holds
+   * - ``tests/test_extract_stage.py``
+     - Every net's total in the rc netlist equals the c netlist's within 1 %. On the case-A layout
+       outp's and outn's totals and outp's capacitance to vss equal those of ``signoff extract``'s
+       netlist within 2 %, with each rppd body of that netlist attached as the own extraction
+       attaches it. At the worst and best styles each port net's total differs from typical by
+       its ratio in Magic's own passes within 1 %. ngspice reads outp's capacitance at the slow
+       corner within 0.2 % of the netlist's worst value, and a netlist simulated without
+       ``cap_cpara`` fails. Every pair finger carries non-zero areas, alike on both outputs.
+   * - ``tests/test_junctions.py``
+     - At the slow corner's operating point the drain junction capacitance (PSP's ``cjd`` or
+       ``cjs``, whichever its ``sdint`` gives to the netlist's terminal) summed over the pair on
+       outp and on outn agree within 3 %, and each is within 10 % of the schematic stage's.
+   * - ``tests/test_drain_resistance.py``
+     - Every pair drain terminal sits on its output net's resistor network and reaches the load's
+       terminal through resistors only. The resistance from the drain with the largest hand sum
+       to its load's terminal agrees within 20 % with a hand sum of the path's squares and cuts,
+       read from the layout.
+   * - ``tests/test_outp_substrate.py``
+     - A hand sum of outp's capacitance to the substrate from the layout and the kit's Magic
+       rules lies within a factor of 1.8 of Magic's.
+   * - ``tests/test_extract.py``
+     - A stand-in Magic that exits 1, one that exits 0 and writes nothing over an earlier run's
+       files, and one that reports an error all fail the extraction. Resistor bodies, the
+       star-mesh and ``postsim`` are held on small cases.
+
+.. list-table:: Wiring capacitance of the stage (fF)
+   :header-rows: 1
+
+   * - Net
+     - rc, typical
+     - c, typical
+     - worst style (slow)
+     - best style (fast)
+   * - outp
+     - 36.73
+     - 36.73
+     - 40.84
+     - 32.60
+   * - outn
+     - 36.96
+     - 36.96
+     - 41.08
+     - 32.81
+   * - inp
+     - 24.06
+     - 24.06
+     - 26.62
+     - 21.54
+   * - inn
+     - 24.11
+     - 24.11
+     - 26.68
+     - 21.59
+
+On the case-A layout (the same stage drawn without its spirals) the own netlist and ``signoff
+extract``'s both give 36.63 fF on outp, 5.951 fF of it to vss, and 36.86 fF on outn. Both flows
+run Magic with the kit's rules on the same flattened layout.
+
+At the slow corner the pair's drain junctions sum to 15.16 fF on outp and 15.16 fF on outn of the
+extracted stage, against 15.12 fF on each side of the schematic stage. The earlier flow's netlist
+gave 27.3 and 46.9 fF.
+
+The outp drain of XMB1, the unit farthest from its load's strap along the rail, reaches the load's
+terminal through 15.72 ohm of the extracted network. Its hand sum is 16.31 ohm: 1.55 ohm of drain
+contacts (11 in parallel), 3.15 ohm of Metal1 stripe (28.6 squares), 3.00 ohm each for the three
+Via1 and three Via2 cuts of its stack, 2.16 ohm of Metal3 rail (24.5 squares), 0.10 ohm of strap,
+1.00 ohm each for the head's nine Via2 and nine Via1 cuts, and 1.36 ohm for the head's contact bar.
+
+The hand sum of outp's capacitance to the substrate is made by ``tests/test_outp_substrate.py``
+from the GDS of a freshly built stage. The net is traced from its outp label with klayout.db
+through contacts and vias, and neither the channel under a gate nor the rppd body joins anything.
+On each layer the sum keeps only the part of outp that lies over field, away from active, poly and
+lower metal of any net. It takes that area at the layer's area capacitance and the outer edge there
+at its perimeter capacitance, both from the plain variant of the kit's Magic style. The parts are
+0.37 fF on the load's poly head, 5.43 fF on Metal1, 1.33 fF on Metal2 and 1.40 fF on Metal3, 8.53 fF
+in all, against Magic's 5.16 fF to vss. The sum leaves out the fringe that neighbours and lower
+shapes take from an edge over field, which Magic gives to them, and that is most of the
+difference. Because the fringe is nine tenths of the sum, the band of a factor of 1.8 either way is
+wide. It fails Magic's figure halved, but not doubled. The 2 % agreement with ``signoff extract``
+is the check that holds the wiring tightly.
+
 Known differences
 -----------------
 
-On the same case-A layout the own extraction finds 57.1 fF of wiring on outp where ``signoff``'s
-own extraction finds 35.9 fF. Nearly all of the difference is capacitance to the substrate (26.7
-against 5.2 fF), and its cause is not found. Both netlists were read with ``pember_peak.wiring``:
-``signoff``'s is the ``build/signoff/cml_la/netlists/cml_stage.spice`` of ``bash .ci/run`` on a
-clean clone of commit bb13d87, and the own one was made from the same layout, drawn as case A, by
-``pember_peak.extract`` at commit c40c249 in a one-off run that the project does not keep. The figures of the peaked stage may therefore be
-pessimistic, and the case stands in ``signoff/pending`` as
-``pember-peak-miss:own_extraction_capacitance``.
+Magic's resistance pass joins outp's labelled corner to the strap's end of the rail through one
+0.61 ohm resistor, across 42.9 um of 1.5 um Metal3 that the sheet resistance gives 2.52 ohm. The
+resistor stands in Magic's own ``.res.ext`` at extresist tolerances of 1, 10 and 100. It pulls the
+drains far from the strap about 1.5 ohm low, so every outp drain solves to 15.4 to 15.8 ohm while
+their hand sums fall from 16.3 to 14.6 ohm toward the strap. On outn the labelled corner lies at
+the strap's end and the same effect spans 4 um. Against a 242 ohm load this moves no figure of the
+stage by more than about 0.6 %.
+
+The capacitors are written at three styles, but the resistors at the typical style only. The
+styles' sheet resistances differ by up to 23 % on Metal1, a few ohms on a path of 16 ohm.

@@ -102,17 +102,9 @@ def load_terminal(lines: list, output: str) -> str:
 # solver
 
 def reach(network: list, start: str) -> set:
-    joined = {}
-    for _, first, second, _ in network:
-        joined.setdefault(first, set()).add(second)
-        joined.setdefault(second, set()).add(first)
-    found, stack = {start}, [start]
-    while stack:
-        for other in joined.get(stack.pop(), ()):
-            if other not in found:
-                found.add(other)
-                stack.append(other)
-    return found
+    """The nodes that resistors alone join to start."""
+    return extract.reached([f"R{index} {first} {second} {ohm}" for index, (_, first, second, ohm)
+                            in enumerate(network)], [start])
 
 
 def resistance(network: list, start: str, end: str) -> float:
