@@ -198,3 +198,77 @@ def test_case_a_wiring_agrees_with_signoffs_extraction(tmp_path):
     print({name: (round(a, 3), round(b, 3)) for name, (a, b) in figures.items()})
     for name, (a, b) in figures.items():
         assert a == pytest.approx(b, rel=0.02), name
+
+
+# the stage's two coils as the netlist writes them
+
+COILS = {"XLSA": ("vdd", "topn", "vss"), "XLSB": ("vdd", "topp", "vss")}
+
+
+def coil_lines(netlist: Path, tag: str) -> dict:
+    """Every line that the extraction writes for one coil, by its element name."""
+    found = {}
+    for line in netlist.read_text().splitlines():
+        name = line.split()[0] if line.strip() else ""
+        if name == tag or name.startswith((f"C{tag}_", f"R{tag}_")):
+            found[name] = line.split()
+    return found
+
+
+@pytest.mark.parametrize("tag", sorted(COILS))
+def test_each_coil_is_written_between_its_own_nets(stage, tag):
+    _, rc, _ = stage
+    found = coil_lines(rc, tag)
+    la, lb, sub = COILS[tag]
+    end_a, end_b = f"{tag}_enda", f"{tag}_endb"
+    nodes = {name: tuple(fields[1:4] if name == tag else fields[1:3]) for name, fields in found.items()}
+    assert nodes == {
+        tag: (la, lb, sub),
+        f"C{tag}_across": (la, lb),
+        f"C{tag}_a": (la, end_a),
+        f"C{tag}_b": (lb, end_b),
+        f"R{tag}_a": (end_a, sub),
+        f"R{tag}_b": (end_b, sub),
+        f"C{tag}_si_a": (end_a, sub),
+        f"C{tag}_si_b": (end_b, sub),
+    }
+
+
+def impedance_deck(netlist: Path, tag: str, header: str) -> str:
+    """The coil as written, and the model library's inductor2 of the same geometry with its own capacitances,
+    each driven at LA with LB open and then shorted."""
+    found = coil_lines(netlist, tag)
+    function = next(line for line in netlist.read_text().splitlines() if line.startswith(".func"))
+    la, lb, sub = COILS[tag]
+    rename = {la: "la", lb: "lb", sub: "0"}
+    written = []
+    for name, fields in found.items():
+        count = 3 if name == tag else 2
+        nodes = [rename.get(node, node) for node in fields[1:1 + count]]
+        written.append(" ".join([name, *nodes, *fields[1 + count:]]))
+    geometry = " ".join(field for field in found[tag] if field.split("=")[0] in ("w", "s", "d", "nr_r"))
+    lines = ["* the written coil against the library's", header.rstrip(),
+             f".include {ROOT / 'models/inductor2.spice'}",
+             ".subckt written la lb", function, *written, ".ends",
+             ".param shorted=0",
+             "xwritten a1 b1 written", f"xlibrary a2 b2 0 inductor2 {geometry}",
+             "rshort1 b1 0 {1/(shorted+1e-12)}", "rshort2 b2 0 {1/(shorted+1e-12)}",
+             "i1 0 a1 dc 0 ac 1", "i2 0 a2 dc 0 ac 1",
+             ".control"]
+    for state in (0, 1):
+        lines += [f"alterparam shorted={state}", "reset", "ac lin 5 1g 41g",
+                  f"let worst{state} = vecmax(mag(v(a1)/v(a2) - 1))",
+                  f"print worst{state}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("tag", sorted(COILS))
+def test_each_written_coil_has_the_librarys_impedance(stage, tag, tmp_path):
+    _, rc, _ = stage
+    run = ngspice.run(impedance_deck(rc, tag, ngspice.header(corner("tt"))), expect=["worst0", "worst1"],
+                      folder=tmp_path / "run")
+    print(f"{tag}: worst relative difference {run.values['worst0']:.2e} with LB open, "
+          f"{run.values['worst1']:.2e} with LB shorted, 1 to 41 GHz")
+    assert run.values["worst0"] < 1e-4
+    assert run.values["worst1"] < 1e-4

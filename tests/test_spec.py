@@ -165,8 +165,21 @@ def test_bad_spec_writes_nothing(tmp_path, capsys, changes, message):
     assert not out.exists()
 
 
-def test_l_s_within_one_percent_of_the_coil_builds(tmp_path):
+def coil_nh() -> float:
+    from pember_peak import spiral_model, tech
+
+    values = spiral_model.coefficients(tech.load())
+    return spiral_model.inductance(spec.load(SPEC).spiral, values) * 1e9
+
+
+@pytest.mark.parametrize("factor, builds", [(0.9899, False), (0.9901, True), (1.0099, True), (1.0101, False)])
+def test_l_s_within_one_percent_of_the_coil_builds(tmp_path, capsys, factor, builds):
+    l_s = f"{coil_nh() * factor:.5f} nH"
+    text = SPEC.read_text()
+    assert text.count('l_s = "1.664 nH"') == 1
     path = tmp_path / "spec.toml"
-    path.write_text(SPEC.read_text().replace('l_s = "1.664 nH"', 'l_s = "1.68 nH"'))
-    written = cli.build(path, tmp_path / "project")
-    assert any(item.name == "cml_stage.gds" for item in written)
+    path.write_text(text.replace('l_s = "1.664 nH"', f'l_s = "{l_s}"'))
+    code = cli.main(["build", str(path), "--out", str(tmp_path / "project")])
+    assert code == (0 if builds else 2), l_s
+    if not builds:
+        assert "(they must agree within 1 %)" in capsys.readouterr().err

@@ -141,13 +141,27 @@ def test_geometry_that_does_not_parse_fails(text, message):
         spiral_model.parse_geometry(text)
 
 
-def test_across_capacitance_sums_every_gap(values):
-    coil = Spiral(w=2.0, s=2.1, d=56.0, turns=5)
-    side = values.sidewall_af / (coil.s + values.sidewall_offset_um)
-    gaps = sum(spiral_model.OCTAGON_PERIMETER * (coil.d + 2 * coil.w + coil.s + 2 * k * (coil.w + coil.s))
-               * ((k + 1) / coil.turns) ** 2 for k in range(coil.turns - 1))
-    overlap = (coil.turns - 1) * coil.w ** 2 * field2d.EPSILON0_AF_UM * values.gap_permittivity / values.gap
-    assert spiral_model.across_capacitance(coil, values) == pytest.approx((side * gaps + overlap) * 1e-18, rel=1e-12)
+@pytest.mark.parametrize("coil", [SPEC_COIL, Spiral(w=3.0, s=2.1, d=120.0, turns=5)], ids=["spec", "wide"])
+def test_across_capacitance_agrees_with_the_2d_solve(values, coil):
+    model = spiral_model.across_capacitance(coil, values)
+    solved = spiral_model.solved_across_capacitance(coil, values)
+    print(f"\n{coil}: across {model * 1e15:.2f} fF, with the 2-D solve's couplings {solved * 1e15:.2f} fF "
+          f"({model / solved - 1:+.1%})")
+    assert model == pytest.approx(solved, rel=0.10)
+
+
+def test_a_single_turn_has_no_capacitance_across(values):
+    coil = Spiral(w=2.0, s=2.1, d=56.0, turns=1)
+    assert spiral_model.across_capacitance(coil, values) == 0.0
+    assert spiral_model.solved_across_capacitance(coil, values) == 0.0
+
+
+def test_sidewall_fit_passes_through_both_solves(values, record):
+    rules = record.top_metal_rules
+    for space in (rules.topmetal2_space_um, 2 * rules.topmetal2_space_um):
+        solved = spiral_model.line_coupling(values.stack, values.height, values.thickness,
+                                            rules.topmetal2_width_um, space)
+        assert values.sidewall_af / (space + values.sidewall_offset_um) == pytest.approx(solved, rel=1e-9)
 
 
 # inductance against the filament sum
@@ -162,12 +176,41 @@ def test_filament_mutual_matches_grover_for_parallel_filaments():
     assert (spiral_model.filament_inductance(pair) - 2 * alone) / 2 == pytest.approx(grover, rel=1e-6)
 
 
-def test_model_inductance_matches_the_filament_sum(values):
-    model = spiral_model.inductance(SPEC_COIL, values)
-    filaments = spiral_model.filament_inductance(spiral_model.centre_line(SPEC_COIL, values))
-    print(f"\nspec coil: model {model * 1e9:.3f} nH, filament sum {filaments * 1e9:.3f} nH, "
-          f"{model / filaments - 1:+.1%}")
-    assert model == pytest.approx(filaments, rel=0.10)
+@pytest.mark.parametrize("coil", spiral_model.SWEEP, ids=str)
+def test_model_inductance_matches_the_filament_sum(values, coil):
+    model = spiral_model.inductance(coil, values)
+    filaments = spiral_model.filament_inductance(spiral_model.centre_line(coil, values))
+    print(f"\n{coil}: model {model * 1e9:.3f} nH, filament sum {filaments * 1e9:.3f} nH, {model / filaments - 1:+.1%}")
+    assert model == pytest.approx(filaments, rel=0.05)
+
+
+@pytest.mark.parametrize("coil", spiral_model.SWEEP, ids=str)
+def test_filament_sum_agrees_with_the_volume_sum(values, coil):
+    segments = spiral_model.centre_line(coil, values)
+    filaments = spiral_model.filament_inductance(segments)
+    volume = spiral_model.volume_inductance(segments, across=2, through=3)
+    print(f"\n{coil}: filament sum {filaments * 1e9:.3f} nH, volume sum {volume * 1e9:.3f} nH, "
+          f"{filaments / volume - 1:+.1%}")
+    assert filaments == pytest.approx(volume, rel=0.05)
+
+
+def test_volume_sum_of_one_bar_is_its_self_inductance():
+    bar = [spiral_model.Segment((0, 0, 0), (50.0, 0, 0), 2.0, 3.0)]
+    size = 5.0
+    ruehli = 2e-13 * 50.0 * (math.log(2 * 50.0 / size) + 0.5 + 0.2235 * size / 50.0)
+    assert spiral_model.volume_inductance(bar, across=8, through=12) == pytest.approx(ruehli, rel=0.01)
+    assert spiral_model.volume_inductance(bar) == pytest.approx(ruehli, rel=0.01)
+
+
+def test_volume_sum_of_two_filaments_far_apart_is_grover():
+    length, distance, size = 50.0, 4.1, 1e-3
+    pair = [spiral_model.Segment((0, 0, 0), (length, 0, 0), size, size),
+            spiral_model.Segment((0, distance, 0), (length, distance, 0), size, size)]
+    alone = spiral_model.volume_inductance(pair[:1], across=1, through=1)
+    ratio = length / distance
+    grover = 2e-13 * length * (math.asinh(ratio) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
+    assert (spiral_model.volume_inductance(pair, across=1, through=1) - 2 * alone) / 2 == pytest.approx(
+        grover, rel=1e-6)
 
 
 def test_current_sheet_matches_the_filament_sum_of_flat_strips(values):
@@ -282,16 +325,87 @@ print reactive
     assert run.values["reactive"] == pytest.approx((1 / admittance).imag, rel=1e-5)
 
 
-# the kit pcell's estimate, recorded without a bar
+# the kit pcells' stated estimates
 
-def test_pcell_estimate_is_read_and_compared(record, values):
-    coil, inductance, resistance = spiral_model.pcell_estimate(record.root, "inductor3")
-    assert coil == Spiral(w=2.0, s=2.1, d=25.84, turns=2)
-    model = spiral_model.elements(coil, values)
-    print(f"\ninductor3 default: lEstim {inductance * 1e12:.1f} pH, model {model.inductance * 1e12:.1f} pH "
-          f"({model.inductance / inductance - 1:+.1%}); rEstim {resistance:.3f} ohm, "
-          f"model {model.resistance:.3f} ohm ({model.resistance / resistance - 1:+.1%})")
-    assert inductance > 0 and resistance > 0
+KIT_CELLS = ("inductor2", "inductor3")
+
+
+@pytest.mark.xfail(strict=True, reason="the kit's stated lEstim is that of metal without thickness: the model, whose "
+                   "3 um TopMetal2 lines 2 um wide the volume sum holds within 11 %, gives 24.6 pH against 33.3 pH "
+                   "(inductor2) and 174 pH against 221.5 pH (inductor3)")
+@pytest.mark.parametrize("cell", KIT_CELLS)
+def test_model_inductance_agrees_with_the_kit_estimate(record, values, cell):
+    coil, stated, _ = spiral_model.pcell_estimate(record.root, cell)
+    model = spiral_model.inductance(coil, values)
+    print(f"\n{cell} default {coil}: lEstim {stated * 1e12:.1f} pH, model {model * 1e12:.1f} pH "
+          f"({model / stated - 1:+.1%})")
+    assert model == pytest.approx(stated, rel=0.10)
+
+
+@pytest.mark.parametrize("cell", KIT_CELLS)
+def test_kit_inductance_estimate_is_that_of_metal_without_thickness(record, values, cell):
+    coil, stated, _ = spiral_model.pcell_estimate(record.root, cell)
+    segments = spiral_model.centre_line(coil, values)
+    thick = spiral_model.volume_inductance(segments)
+    thin = spiral_model.volume_inductance([dataclasses.replace(segment, thickness=0.01) for segment in segments],
+                                          across=8, through=1)
+    print(f"\n{cell} default: lEstim {stated * 1e12:.1f} pH, volume sum {thick * 1e12:.1f} pH with the metal's "
+          f"thickness and {thin * 1e12:.1f} pH without, model {spiral_model.inductance(coil, values) * 1e12:.1f} pH")
+    assert stated == pytest.approx(thin, rel=0.10)
+    assert stated > 1.2 * thick
+
+
+def drawn_region(layout, cell, layer) -> "db.Region":
+    import klayout.db as db
+
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+@pytest.mark.parametrize("cell", KIT_CELLS)
+def test_kit_resistance_estimate_is_its_drawn_topmetal2(record, values, cell):
+    import klayout.db as db
+
+    from pember_peak import kit
+
+    coil, _, stated = spiral_model.pcell_estimate(record.root, cell)
+    kit.pcell_library(record.root)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    pcell = layout.create_cell(cell, "SG13_dev", {})
+    top, under, cut = values.corner("typical")
+    squares = drawn_region(layout, pcell, (134, 0)).area() * 1e-6 / coil.w ** 2
+    underpass = drawn_region(layout, pcell, (126, 0)).area() * 1e-6 / coil.w ** 2
+    cuts = drawn_region(layout, pcell, (133, 0)).count()
+    model = spiral_model.resistance(coil, values)
+    print(f"\n{cell} default: rEstim {stated:.3f} ohm; drawn TopMetal2 {squares:.1f} sq, {squares * top:.3f} ohm; "
+          f"TopMetal1 {underpass * under:.3f} ohm and {cuts} TopVia2 cuts {cuts * cut:.2f} ohm left out; "
+          f"model {model:.3f} ohm for the coil between its ports")
+    assert stated == pytest.approx(squares * top, rel=0.15)
+
+
+def test_resistance_agrees_with_a_hand_sum_of_the_drawn_coil(record, values):
+    from pember_peak import kit, spiral_layout
+
+    rules = spiral_layout.coil_rules(record, kit.drc_rules(record.root))
+    drawn = spiral_layout.draw(SPEC_COIL, rules)
+    layout = drawn.layout
+    cell = layout.cell(spiral_layout.CELL)
+    marker = drawn_region(layout, cell, spiral_layout.LAYERS["IND"])
+    top, under, cut = values.corner("typical")
+    width = SPEC_COIL.w
+    track = (drawn_region(layout, cell, (134, 0)) & marker).area() * 1e-6 / width
+    underpass = (drawn_region(layout, cell, (126, 0)) & marker).area() * 1e-6 / width
+    cuts = drawn_region(layout, cell, (133, 0)).count()
+    junctions = 2 * (SPEC_COIL.turns - 1)
+    assert cuts % junctions == 0
+    parts = {"TopMetal2": top * track / width, "TopMetal1": under * underpass / width,
+             "TopVia2": junctions * cut / (cuts // junctions)}
+    hand = sum(parts.values())
+    model = spiral_model.resistance(SPEC_COIL, values)
+    print(f"\nspec coil: {', '.join(f'{name} {ohm:.2f} ohm' for name, ohm in parts.items())}; hand sum {hand:.2f} ohm, "
+          f"model {model:.2f} ohm ({model / hand - 1:+.1%})")
+    assert model == pytest.approx(hand, rel=0.10)
 
 
 # magic's value, recorded and not held

@@ -268,6 +268,30 @@ class Coefficients:
         return self.sheet_ohm_sq[name] + (self.cut_ohm[name],)
 
 
+_SIDEWALLS = {}
+
+
+def solved_sidewall(stack: Stack, height: float, thickness: float, width: float, space: float) -> tuple:
+    """The coupling of two TopMetal2 lines as a / (s + b) aF per um, through 2-D solves at s and 2 s.
+
+    Magic's sidewall term (227.3 aF over s + 1.893 um) reads about 35 % below the 2-D solve of the kit's
+    stack at the least spacing, because it leaves out the nitride and the fringe above and below the lines.
+    The two solves take the least width, and wider lines couple up to 5 % more.
+    """
+    key = (str(stack.path), height, thickness, width, space)
+    if key not in _SIDEWALLS:
+        near, far = (line_coupling(stack, height, thickness, width, gap) for gap in (space, 2 * space))
+        offset = (far * 2 * space - near * space) / (near - far)
+        _SIDEWALLS[key] = (near * (space + offset), offset)
+    return _SIDEWALLS[key]
+
+
+def line_coupling(stack: Stack, height: float, thickness: float, width: float, space: float) -> float:
+    """The 2-D solve of the capacitance between two lines side by side over the substrate, in aF per um."""
+    lines = field2d.bundle(2, width, space, height, thickness)
+    return -field2d.charges(stack.layers(), lines, [1.0, 0.0])[1]
+
+
 def coefficients(technology: tech.Technology) -> Coefficients:
     root = technology.root
     stack = read_stack(stack_path(root))
@@ -287,7 +311,9 @@ def coefficients(technology: tech.Technology) -> Coefficients:
         sheets[name] = (corner.metal(TOP).sheet_ohm_sq, corner.metal(UNDER).sheet_ohm_sq)
         cuts[name] = cut_values[corner.variant]
 
-    sidewall = technology.extraction.typical.metal(TOP)
+    rules = technology.top_metal_rules
+    sidewall_af, sidewall_offset_um = solved_sidewall(
+        stack, top.bottom, top.thickness, rules.topmetal2_width_um, rules.topmetal2_space_um)
     return Coefficients(
         root=root,
         stack=stack,
@@ -301,8 +327,8 @@ def coefficients(technology: tech.Technology) -> Coefficients:
         sheet_ohm_sq=MappingProxyType(sheets),
         cut_ohm=MappingProxyType(cuts),
         cut_grid=read_cut_grid(tech.magic_include(magic_tech, "ihp-sg13g2-cifout"), cut),
-        sidewall_af=sidewall.sidewall_af,
-        sidewall_offset_um=sidewall.sidewall_offset_um,
+        sidewall_af=sidewall_af,
+        sidewall_offset_um=sidewall_offset_um,
         substrate_ohm_um=SUBSTRATE_OHM_CM * 1e4,
     )
 
@@ -663,7 +689,59 @@ def filament_inductance(segments, order: int = 16, pieces: int = 6) -> float:
     return total
 
 
+def volume_inductance(segments, across: int = 4, through: int = 6, order: int = 12) -> float:
+    """The DC inductance of the segments as bars, each cut into across by through filaments of equal current, in H.
+
+    It rests on no mean distance of a bar's section, so it checks how the metal's thickness enters the model.
+    """
+    filaments = []
+    for segment in segments:
+        start, end = np.array(segment.start, dtype=float), np.array(segment.end, dtype=float)
+        direction = (end - start) / np.linalg.norm(end - start)
+        side = np.cross(direction, (0.0, 0.0, 1.0))
+        side /= np.linalg.norm(side)
+        for i in range(across):
+            for k in range(through):
+                shift = (side * ((i + 0.5) / across - 0.5) * segment.width
+                         + np.array((0.0, 0.0, 1.0)) * ((k + 0.5) / through - 0.5) * segment.thickness)
+                filaments.append((start + shift, end + shift, segment.width / across + segment.thickness / through))
+    starts = np.array([filament[0] for filament in filaments])
+    ends = np.array([filament[1] for filament in filaments])
+    lengths = np.linalg.norm(ends - starts, axis=1)
+    directions = (ends - starts) / lengths[:, None]
+    nodes, weights = np.polynomial.legendre.leggauss(order)
+    fractions, shares = (nodes + 1) / 2, weights / 2
+
+    total = 0.0
+    for i, (_, _, size) in enumerate(filaments):
+        length = lengths[i]
+        total += 2 * MU0_H_UM / (4 * math.pi) * length * (math.log(2 * length / size) + 0.5 + 0.2235 * size / length)
+        cosines = directions @ directions[i]
+        others = np.nonzero(np.abs(cosines) > 1e-12)[0]
+        others = others[others != i]
+        points = starts[i] + fractions[:, None] * (ends[i] - starts[i])
+        offset = points[None, :, :] - starts[others][:, None, :]
+        along = np.einsum("jpk,jk->jp", offset, directions[others])
+        apart = np.maximum(np.sqrt(np.maximum((offset * offset).sum(axis=-1) - along ** 2, 0.0)), 1e-9)
+        integral = np.arcsinh((lengths[others][:, None] - along) / apart) + np.arcsinh(along / apart)
+        total += MU0_H_UM / (4 * math.pi) * length * float((cosines[others] * (integral @ shares)).sum())
+    return total / (across * through) ** 2
+
+
 # second calculations of the capacitance
+
+def solved_across_capacitance(coil: Spiral, values: Coefficients) -> float:
+    """C_x with each gap's coupling from the 2-D solve of the coil's whole bundle, in F."""
+    turns, pitch = coil.turns, coil.w + coil.s
+    overlap = (turns - 1) * coil.w ** 2 * EPSILON0_AF_UM * values.gap_permittivity / values.gap
+    lines = field2d.bundle(turns, coil.w, coil.s, values.height, values.thickness)
+    gaps = 0.0
+    for k in range(turns - 1):
+        coupling = -field2d.charges(values.stack.layers(), lines, [1.0 if i == k else 0.0 for i in range(turns)])[k + 1]
+        length = OCTAGON_PERIMETER * (coil.d + 2 * coil.w + coil.s + 2 * k * pitch)
+        gaps += coupling * length * ((k + 1) / turns) ** 2
+    return (overlap + gaps) * 1e-18
+
 
 def solved_bundle_capacitance(count: int, width: float, space: float, values: Coefficients,
                               grid: field2d.Grid = field2d.Grid()) -> float:
@@ -831,10 +909,12 @@ def sweep_rows(technology: tech.Technology, magic_folder: Path | None = None) ->
             "sheet_nh": sheet_inductance(coil) * 1e9,
             "model_nh": inductance(coil, values) * 1e9,
             "filament_nh": filament_inductance(centre_line(coil, values)) * 1e9,
+            "volume_nh": volume_inductance(centre_line(coil, values), across=2, through=3) * 1e9,
             "ohm": tuple(resistance(coil, values, name) for name in CORNERS),
             "model_ff": substrate_capacitance(coil, values) * 1e15,
             "solved_ff": solved_substrate_capacitance(coil, values) * 1e15,
             "across_ff": across_capacitance(coil, values) * 1e15,
+            "solved_across_ff": solved_across_capacitance(coil, values) * 1e15,
             "track_um": track(coil).topmetal2,
             "substrate_ohm": substrate_resistance(coil, values),
         }
@@ -850,10 +930,12 @@ def print_sweep(rows, stream=sys.stdout) -> None:
         magic = row.get("magic_ff")
         magic_text = f"{magic:.1f} ({magic * 1000 / row['track_um']:.1f})" if magic is not None else "not run"
         print(f"w {coil.w:g} s {coil.s:g} d {coil.d:g} turns {coil.turns}: "
-              f"L {row['model_nh']:.3f} nH (sheet {row['sheet_nh']:.3f}, filaments {row['filament_nh']:.3f}), "
+              f"L {row['model_nh']:.3f} nH (sheet {row['sheet_nh']:.3f}, filaments {row['filament_nh']:.3f}, "
+              f"volume {row['volume_nh']:.3f}), "
               f"R {' / '.join(f'{ohm:.2f}' for ohm in row['ohm'])} ohm, "
               f"C {row['model_ff']:.2f} fF (2-D {row['solved_ff']:.2f}, Magic {magic_text}), "
-              f"across {row['across_ff']:.2f} fF, substrate {row['substrate_ohm']:.0f} ohm per end", file=stream)
+              f"across {row['across_ff']:.2f} fF (2-D {row['solved_across_ff']:.2f}), "
+              f"substrate {row['substrate_ohm']:.0f} ohm per end", file=stream)
 
 
 def main(argv=None) -> int:
