@@ -98,7 +98,7 @@ Figures
 
 The figures below are for the stage's own netlist with parasitics (see the own extraction), at
 the three corners. They were made by ``bash .ci/run`` with an empty HOME on a clean clone of commit
-6d6e775, which runs ``signoff run signoff/cml_la.toml`` whole; the values are from its
+b881a47, which runs ``signoff run signoff/cml_la.toml`` whole; the values are from its
 ``build/signoff/cml_la/spec/values.csv`` and the benches' logs. The tail is biased in the benches by
 eight diode-connected tail units fed with 0.96 mA from an ideal source, so the stage's current
 follows the corner. ``stage_ac`` and ``stage_tran`` drive a like stage whose outputs carry 50 fF,
@@ -208,9 +208,9 @@ stage is loaded. The shorted figures are the same netlist with both spirals shor
    * - first -3 dB frequency, into 50 fF (GHz)
      - stage_ac_last
      - at least 23.5, stretch (missed)
-     - 6.10
-     - 5.00
-     - 7.46
+     - 6.13
+     - 5.01
+     - 7.52
    * - the same with the spirals shorted (GHz)
      - stage_ac_last
      - none
@@ -222,11 +222,11 @@ stage is loaded. The shorted figures are the same netlist with both spirals shor
      - at least 1.5, stretch (missed)
      - 1.21
      - 1.11
-     - 1.33
+     - 1.35
    * - peak-to-peak group delay to the -3 dB frequency, into 50 fF (ps)
      - stage_ac_last
      - none
-     - 13.7
+     - 13.6
      - 16.5
      - 10.8
    * - input capacitance per side at 1 GHz, into 50 fF (fF)

@@ -22,13 +22,13 @@ Findings of the plan review
      - At ss, wcs, 85 C and 1.14 V the planning point leaves 0.030 V across the tail, so a loop
        that holds tail current cannot add current.
      - high
-     - The current-holding loop is dropped. The first stage sizing (48/0.13 um pair, 40/0.26 um
-       tail, 2/1.6 um rppd loads) leaves at least 0.1 V across the tail with the input at the
-       output common mode, in the common p-substrate.
-     - The binding row ``stage_tail_vds`` (``stage_op.tail_vds`` of at least 0.1 V) on the
-       extracted stage at tt, slow and fast under ``signoff run``. The sizing test that rejects a
-       point breaking the headroom sum comes with the optimiser, and the slow-cold crossing run
-       with the crossings study; neither is built yet.
+     - The current-holding loop is dropped. The stage (80/0.13 um pair, 320/0.2 um tail, 4 by
+       3.465 um rppd loads) keeps its tail above its own vdss at every corner, in the common
+       p-substrate (see R17).
+     - The binding margin rows ``stage_tail_margin``, ``_ctle_lo`` and ``_ctle_hi`` and the Vds
+       rows on the extracted stage at tt, slow and fast under ``signoff run``. The sizing test that
+       rejects a point breaking the headroom sum comes with the optimiser, and the slow-cold
+       crossing run with the crossings study; neither is built yet.
    * - R2
      - The bandwidth figure took the highest -3 dB crossing, which lands on the series spiral's
        resonance.
@@ -150,8 +150,8 @@ Cases from the second review
 ----------------------------
 
 A second review of the plan, made by reading only, raised three cases at the CTLE interface.
-Each was run on the stage at the three corners after extraction, with ``signoff run
-signoff/cml_la.toml``.
+Each was run on the stage's own netlist at the three corners by ``bash .ci/run`` on a clean clone
+of commit b881a47, which runs ``signoff run signoff/cml_la.toml`` whole.
 
 .. list-table::
    :header-rows: 1
@@ -162,25 +162,26 @@ signoff/cml_la.toml``.
      - Where it stands
    * - The input capacitance is not bounded, so offset can grow the first pair until the CTLE
        cannot drive it.
-     - The case holds. The 48/0.13 um pair presents 119 to 132 fF per side at 1 GHz, mostly
-       Miller and overlap capacitance, against the 50 fF per side that a like CTLE stage is
-       sized to drive.
-     - Open. The bound is the stretch row ``stage_cin`` on the stage, and it becomes a sizing
-       constraint on the chain's first stage with the optimiser. The case is listed in
-       ``signoff/pending``.
+     - The case holds. The 80/0.13 um pair presents 275 to 296 fF per side at 1 GHz into 50 fF
+       (``stage_ac_last``), mostly Miller and overlap capacitance.
+     - Open. The input capacitance is a datasheet figure of the stage. Once the chain exists it
+       is bounded by the sizing's hard constraint of 150 fF per side on the first stage (R43) and
+       judged by the plan's stretch row ``bw_from_ctle``, which stands in ``signoff/pending``
+       until the chain's bench is built.
    * - The benches take the input common mode from the chain's own output, which a CTLE with
        a fixed tail current does not track.
-     - The stage keeps its tail at 0.162 V or more at the slow corner with the input at
-       vdd - 0.38 V, the low end of a CTLE's output range (a 0.325 V drop with 16 % resistor
-       spread).
-     - Met on the stage by the binding rows ``stage_tail_vds_ctle_lo`` and ``_hi``. The chain's
-       benches at both ends come with the chain and are listed in ``signoff/pending``.
+     - With the input at vdd - 0.38 V, the low end of a CTLE's output range, the stage's tail
+       sits at 0.191 V at the slow corner, 0.026 V above its own vdss.
+     - Met on the stage by the binding rows ``stage_tail_vds_ctle_lo``, ``_hi`` and the margin
+       rows. The chain's benches at both ends come with the chain and are listed in
+       ``signoff/pending``.
    * - A chain that oscillates in common mode passes every differential row.
-     - The stage driven from a CTLE-like source (240 ohm and 1.8 nH loads) settles to under
-       1 uV peak-to-peak late in each full-scale and common-mode step. The stage's pair sits in
-       the common p-substrate, so no isolated-well junction is left out of its netlist. The same
-       bench with a cross-coupled pair and a 2 nH tank added across the outputs reads 1.2 V
-       (``tests/test_stage_bench.py``), so it does fail on a stage that oscillates.
+     - The stage driven from a CTLE-like source (240 ohm and 1.8 nH loads) settles to 5 to 40 uV
+       peak-to-peak late in each full-scale and common-mode step (``stage_ring``). The stage's
+       pair sits in the common p-substrate, so no isolated-well junction is left out of its
+       netlist. The same bench with a cross-coupled pair and a 2 nH tank added across the outputs
+       fails the ring row (``tests/test_stage_bench.py``), so it does fail on a stage that
+       oscillates.
      - Met on the stage by the binding row ``stage_ring``. The chain with its spirals, at every
        corner and crossing, is listed in ``signoff/pending``.
 
@@ -292,8 +293,8 @@ Findings on the spiral capacitance and the plan's second changes
        The half-of-Magic floor is ``signoff``'s, on a cell's whole netlist.
      - The spiral model tests and the spiral model document, where the model is 0.54 of Magic's
        value at the specification's coil and 0.48 to 0.50 at six turns and w 2 um. The peaked
-       stage's pex under ``signoff``, where the floor applies, comes with the own extraction and
-       is not built yet.
+       stage and the spiral cell pass pex on their own netlists under ``signoff run``, where the
+       floor applies to each cell's whole netlist.
    * - R25
      - The feasibility conclusion came from a point that breaks the ripple bound at the crossings,
        and a compact layout makes that worse.
@@ -375,3 +376,15 @@ Findings on the peaked stage and the plan's third changes
      - ``tests/test_extract_stage.py`` holds each port net's total at the worst and best styles to
        its ratio in Magic's passes within 1 %, reads outp at slow in ngspice, and fails a netlist
        simulated without ``cap_cpara``.
+   * - R37
+     - The spiral's inductance read 21 to 26 % below the kit PCells' stated estimates, and about
+       8 % below a filament sum of the drawn centre line at the specification's coil.
+     - high
+     - The cause is the metal's thickness: the model takes the partial self inductance of 3 um
+       TopMetal2 bars 2 um wide, where the kit's figures and that filament sum count the metal as
+       a sheet. A volume sum that cuts every bar into filaments of equal current agrees with the
+       model, and the model keeps its thickness term.
+     - ``tests/test_spiral_model.py`` holds the model to the project's filament sum within 5 %
+       over the sweep, that sum to the volume sum within 5 %, and the kit's estimates to the volume
+       sum without thickness within 10 %. The model against the kit's estimates within 10 % stays
+       as the listed miss ``pember-peak-miss:spiral_kit_inductance`` (-26 % and -21 %).

@@ -31,8 +31,11 @@ names the file and the line.
      - a ``Spiral`` from instance parameters such as ``w=2u s=2.1u d=56u nr_r=4``
    * - ``filament_inductance(centre_line(coil, values))``
      - the filament sum of the drawn coil
-   * - ``solved_substrate_capacitance(coil, values)``
-     - the 2-D finite-difference solve of the coil's cross-section (``pember_peak.field2d``)
+   * - ``volume_inductance(centre_line(coil, values))``
+     - the DC inductance of the drawn coil with each bar cut into filaments of equal current
+   * - ``solved_substrate_capacitance(coil, values)``, ``solved_across_capacitance(coil, values)``
+     - C\ :sub:`sub` and C\ :sub:`x` from 2-D finite-difference solves of the coil's cross-section
+       (``pember_peak.field2d``)
    * - ``magic_capacitance(coil, values, folder)``
      - Magic's capacitance to substrate of the coil drawn as plain metal
 
@@ -69,6 +72,23 @@ no thickness, and the second term corrects it. A bar of thickness t has the part
 inductance of a strip whose mean distance is 0.2235 (w + t) instead of 0.2235 w, and the term
 applies that to the TopMetal2 length l2 (t2 = 3.0 um) and the TopMetal1 length l1 (t1 = 2.0 um)
 below. At the specification's coil it takes 0.173 nH (9.4 %) off the sheet's 1.837 nH.
+
+The correction is large because the kit's TopMetal2 is 3 um thick and the coil's lines are 2 um
+wide. A second calculation that uses no mean distance of a bar's section confirms it: each straight
+piece of the drawn coil is cut into a grid of filaments that share its current equally, and the DC
+inductance is summed over every pair of filaments. With the metal's thickness that volume sum lies
+1.3 % to 8.6 % below the model over the sweep, the most for one turn. With the thickness set to
+zero it lies 1.6 % below Mohan's sheet at the specification's coil. Skin effect at 10 GHz (about 0.9 um in TopMetal2) moves
+the current to the surface of each bar and lowers the inductance a little further, which the model
+does not count.
+
+The kit's PCells state 33.3 pH and 221.5 pH for their default inductor2 and inductor3, where the
+model gives 24.6 pH and 174.4 pH. Those figures lie within 6 % and 7 % of the volume sum of the same
+coils without thickness (31.5 pH and 206.6 pH), and 50 % and 31 % above it with the thickness
+(22.2 pH and 168.6 pH). The kit's estimates therefore count the metal as a sheet, and the model
+keeps its thickness term. The comparison with the kit stays in the tests as a listed miss. The
+design review's filament sum of the drawn centre line, which gave 0.213 nH and 0.035 nH, matches
+the volume sum without thickness as well.
 
 Resistance
 ~~~~~~~~~~
@@ -113,7 +133,19 @@ the same 1.1 ohm for one TopVia2 cut, at typical only.
      - 2.2 ohm
 
 At w = 2 um an array has one cut, so the vias carry 6.6 ohm of the specification's coil's
-11.9 ohm at typical. Skin and proximity effects are not modelled.
+11.9 ohm at typical. A hand sum of the drawn coil, its TopMetal2 and TopMetal1 inside the marker
+counted in squares and its six cuts at 1.1 ohm, gives 5.14, 0.36 and 6.60 ohm, 12.11 ohm in all,
+1.9 % above the model. Where the underpass and the TopMetal2 over it are widened to 4 um at each
+crossing, each array holds two by two cuts, and the six arrays carry 1.65 ohm instead of 6.6 ohm.
+That would take the specification's coil from 11.9 ohm to about 7 ohm at typical, at the cost of
+the wider pads' capacitance, which the model does not count yet. Skin and proximity effects are
+not modelled.
+
+The kit's PCells state 0.578 ohm for inductor2 and 1.386 ohm for inductor3. Each lies within 11 %
+of the PCell's own drawn TopMetal2 at 11 mohm/sq (0.648 ohm and 1.275 ohm), leads included. Neither
+counts TopMetal1 or a TopVia2 cut, which for inductor3 add 0.78 ohm and four cuts of 1.1 ohm. The
+model counts the coil between its ports, so it gives 0.319 ohm for inductor2, without the PCell's
+leads, and 3.416 ohm for inductor3, with its two arrays of one cut.
 
 The library carries the typical values as the defaults of the instance parameters ``rsh_tm2``,
 ``rsh_tm1`` and ``rcut_tv2``, and its second comment line lists the best and worst values to set
@@ -158,9 +190,13 @@ of that share, so that C\ :sub:`x` stores the coil's energy at low frequency.
    C_x = (n - 1)\,w^2\frac{\varepsilon_0\varepsilon_g}{t_g}
        + c_{side}\sum_{k=0}^{n-2} 8\tan\frac{\pi}{8}\bigl(d + 2w + s + 2k(w + s)\bigr)\left(\frac{k + 1}{n}\right)^2
 
-The coupling per um, c\ :sub:`side` = 227.3 aF / (s + 1.893 um), is the TopMetal2 sidewall term
-of Magic's typical rules. The 2-D solve of two lines of the kit's stack at w = 2 um and s = 2.1 um
-gives 86.3 aF/um where this gives 56.9 aF/um, so C\ :sub:`x` may be up to 1.5 times low.
+The coupling per um takes the form c\ :sub:`side` = a / (s + b) of Magic's sidewall term, with a
+and b fitted through two 2-D solves of two lines of the kit's stack at TopMetal2's least width
+(2 um) and at its least spacing and twice that (2 and 4 um). That gives a = 221.6 aF and
+b = 0.464 um, 86.4 aF/um at s = 2.1 um. Wider lines couple up to 5 % more at w = 4 um. Magic's own
+term (227.3 aF over s + 1.893 um) gives 56.9 aF/um there, because it leaves out the nitride and the
+field above and below the lines. The whole coil's C\ :sub:`x` is compared with the same sum whose
+gap couplings come from a 2-D solve of the coil's own bundle of n lines, within 10 %.
 
 Substrate resistance
 ~~~~~~~~~~~~~~~~~~~~
@@ -184,8 +220,8 @@ Checks
 ------
 
 Each check is a test in ``tests/test_spiral_model.py``. The figures were printed by
-``python -m pytest -q -s tests/test_spiral_model.py`` at commit efe053f. The whole file takes about
-15 s.
+``python -m pytest -q -s tests/test_spiral_model.py`` at commit b881a47. The whole file takes about
+25 s.
 
 .. list-table::
    :header-rows: 1
@@ -193,12 +229,31 @@ Each check is a test in ``tests/test_spiral_model.py``. The figures were printed
    * - Check
      - Bound
      - Result
-   * - model inductance against a filament sum over the drawn segments, specification's coil
-     - 10 %
-     - 1.664 nH against 1.643 nH, +1.3 %
+   * - model inductance against the filament sum over the drawn segments, every swept coil
+     - 5 %
+     - +0.6 % to +4.7 %
+   * - filament sum against the volume sum, every swept coil
+     - 5 %
+     - -0.3 % to +4.1 %
    * - Mohan's sheet against the filament sum with flat strips, specification's coil
      - 5 %
      - 1.837 nH against 1.807 nH, +1.7 %
+   * - model inductance against the kit's stated estimate, inductor2 and inductor3 defaults
+     - 10 %
+     - -26 % and -21 %, listed as a miss (see Inductance)
+   * - the kit's estimate against the volume sum without thickness
+     - 10 %
+     - +5.7 % and +7.2 %
+   * - model resistance against a hand sum of the drawn coil's squares and cuts, specification's coil
+     - 10 %
+     - 11.88 ohm against 12.11 ohm, -1.9 %
+   * - the kit's stated resistance against its PCell's drawn TopMetal2
+     - 15 %
+     - -11 % and +8.7 %
+   * - C\ :sub:`x` against the sum with the 2-D solve's gap couplings, specification's coil and a
+       five-turn coil at w = 3 um
+     - 10 %
+     - +4.9 % and +2.2 %
    * - bundle expression against the 2-D solve, w = s = 2 um, 1, 2, 4 and 6 lines
      - 10 %
      - +0.5 %, -0.2 %, +1.6 %, +3.4 %
@@ -220,7 +275,10 @@ with the partial self inductance of Ruehli's expression and each pair of pieces 
 mutual inductance is the Neumann integral, computed along one piece in closed form and along the
 other by Gauss-Legendre quadrature. A test holds the mutual of two parallel filaments to Grover's
 expression. Over the sweep the model lies 0.6 % to 4.7 % above the filament sum, and Mohan's sheet
-alone lies 7 % to 45 % above it, the most for one turn.
+alone lies 7 % to 45 % above it, the most for one turn. The volume sum cuts each piece into two by
+three filaments (four by six in the kit comparison) and takes the same Neumann integral between
+every two of them, so it depends on no mean distance of a bar's section. A test holds it to
+Ruehli's expression for one bar within 1 %.
 
 The 2-D solve is a finite-volume Laplace solve on a graded grid (0.1 um at every edge and
 interface), the substrate held at 0 V at height zero, the lines at 1 V, and the walls 200 um from
@@ -261,7 +319,7 @@ The table gives the model and its second calculations for twelve coils, all at s
 given at typical, best and worst. Magic's column is its extraction of the same coil drawn as plain
 TopMetal2, TopMetal1 and TopVia2 without the IND marker, and the ratio is the model's C\ :sub:`sub`
 over it. The figures were printed by ``python -m pember_peak.spiral_model sweep --magic FOLDER``
-at commit efe053f, in about 15 s.
+at commit b881a47, in about 30 s.
 
 .. list-table::
    :header-rows: 1
@@ -269,6 +327,7 @@ at commit efe053f, in about 15 s.
    * - Turns, w, s, d (um)
      - L, nH
      - L, filaments
+     - L, volume
      - R, ohm
      - C\ :sub:`sub`, fF
      - 2-D, fF
@@ -278,6 +337,7 @@ at commit efe053f, in about 15 s.
    * - 1, 2, 2.1, 20
      - 0.034
      - 0.033
+     - 0.032
      - 0.40 / 0.26 / 0.55
      - 4.7
      - 4.7
@@ -287,6 +347,7 @@ at commit efe053f, in about 15 s.
    * - 1, 4, 2.1, 60
      - 0.131
      - 0.126
+     - 0.125
      - 0.58 / 0.37 / 0.80
      - 15.3
      - 15.4
@@ -296,93 +357,103 @@ at commit efe053f, in about 15 s.
    * - 2, 2, 2.1, 30
      - 0.209
      - 0.206
+     - 0.202
      - 3.57 / 1.88 / 6.26
      - 9.5
      - 9.6
      - 14.0
      - 0.68
-     - 1.8
+     - 2.6
    * - 2, 3, 2.1, 80
      - 0.680
      - 0.662
+     - 0.660
      - 4.38 / 2.40 / 7.37
      - 25.4
      - 25.4
      - 35.0
      - 0.73
-     - 4.3
+     - 6.4
    * - 3, 2, 2.1, 50
      - 0.839
      - 0.827
+     - 0.820
      - 7.80 / 4.18 / 13.41
      - 18.9
      - 18.8
      - 31.8
      - 0.59
-     - 6.7
+     - 10.1
    * - 3, 4, 2.1, 100
      - 1.840
      - 1.789
+     - 1.794
      - 4.35 / 2.59 / 6.62
      - 44.9
      - 44.1
      - 68.3
      - 0.66
-     - 13.0
+     - 19.5
    * - 4, 2, 2.1, 56 (specification)
      - 1.664
      - 1.643
+     - 1.631
      - 11.88 / 6.39 / 20.37
      - 25.6
      - 25.1
      - 47.2
      - 0.54
-     - 12.5
+     - 18.9
    * - 4, 4, 2.1, 150
      - 5.073
      - 4.949
+     - 4.961
      - 8.05 / 4.84 / 12.00
      - 79.4
      - 77.0
      - 128.2
      - 0.62
-     - 30.2
+     - 45.5
    * - 5, 2, 2.1, 60
      - 2.774
      - 2.745
+     - 2.728
      - 16.15 / 8.72 / 27.59
      - 32.4
      - 31.6
      - 63.8
      - 0.51
-     - 19.5
+     - 29.5
    * - 5, 3, 2.1, 120
      - 6.046
      - 5.928
+     - 5.923
      - 17.68 / 9.69 / 29.68
      - 68.0
      - 65.7
      - 122.4
      - 0.56
-     - 34.9
+     - 52.7
    * - 6, 2, 2.1, 50
      - 3.271
      - 3.252
+     - 3.232
      - 19.19 / 10.26 / 33.12
      - 33.6
      - 32.4
      - 70.0
      - 0.48
-     - 23.7
+     - 35.9
    * - 6, 2, 2.1, 150
      - 11.344
      - 11.182
+     - 11.140
      - 30.12 / 17.22 / 48.03
      - 79.9
      - 77.1
      - 159.5
      - 0.50
-     - 52.6
+     - 79.6
 
 Magic's value
 -------------
@@ -408,8 +479,8 @@ applies to a cell's whole netlist.
 Kit PCell estimate
 ------------------
 
-The kit's PCells state an estimate for their default geometry. It is compared here without a bar,
-and the test prints it.
+The kit's PCells state an estimate for their default geometry. The tests compare it with the model
+and with the volume sum, and print both.
 
 .. list-table::
    :header-rows: 1
@@ -427,7 +498,8 @@ and the test prints it.
      - 24.6 pH, 0.319 ohm
      - -26 %, -45 %
 
-Mohan's sheet alone gives 214.0 pH and 35.2 pH, within 4 % and 6 % of the kit's figures, so the
-kit's estimate appears to leave out the metal's thickness as well. The kit's PCells also draw 30 um
-leads inside their marker, which this model does not count. Without its two TopVia2 arrays the
-model gives 1.216 ohm for inductor3, so the kit's estimate appears to leave out the vias.
+The inductance differs because the kit's figures count the metal as a sheet, and the resistance
+because the kit's figures are its drawn TopMetal2 alone, leads included (see Inductance and
+Resistance). The inductance comparison is ``pember-peak-miss:spiral_kit_inductance`` in
+``signoff/pending``. The specification's coil keeps its drawn geometry, since the model's
+inductance did not change, and l_s stays 1.664 nH.
