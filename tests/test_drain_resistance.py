@@ -212,12 +212,14 @@ class Drain:
     x: int
     metal1: db.Region
     contacts: int
-    via1: int
-    via2: int
     stripe: tuple
     stripe_length: int
-    rail: tuple
-    rail_length: int
+    via1: int
+    strap: tuple
+    strap_length: int
+    via2: int
+    bus: tuple | None
+    bus_length: int
 
 
 @dataclass
@@ -228,6 +230,14 @@ class Head:
     via1: int
     contacts: int
     poly: db.Box
+
+
+@dataclass
+class Bus:
+    pin: db.Box
+    metal3: db.Region
+    strap: db.Region
+    foot: db.Box
 
 
 class Drawn:
@@ -271,36 +281,41 @@ class Drawn:
             raise ValueError(f"{found.count()} {layer} shapes make {what}, not one")
         return found
 
-    def rail(self, output: str) -> db.Box:
+    def pin(self, output: str) -> db.Box:
         points = [point for name, point in extract.texts(self.layout, self.top, LAYERS["Metal3.text"])
                   if name == output]
         pins = [polygon.bbox() for polygon in self["Metal3.pin"].each()
                 if any(polygon.bbox().contains(point) for point in points)]
         if len(pins) != 1:
             raise ValueError(f"{len(pins)} Metal3 pins carry the text {output}, not one")
-        rail = pins[0]
-        if not (db.Region(rail) - self["Metal3"]).is_empty() or rail.width() <= rail.height():
-            raise ValueError(f"the {output} pin {rail} does not lie on a horizontal Metal3 rail")
-        return rail
+        pin = pins[0]
+        if not (db.Region(pin) - self["Metal3"]).is_empty() or pin.width() <= pin.height():
+            raise ValueError(f"the {output} pin {pin} does not lie on a horizontal Metal3 bus")
+        return pin
 
-    def strap(self, output: str) -> tuple:
-        """The output's rail, its Metal3 net and the one strap that rises from the rail's upper edge."""
-        rail = self.rail(output)
-        net = self["Metal3"].interacting(db.Region(rail))
-        pieces = list((net - db.Region(rail)).each())
-        if len(pieces) != 1:
-            raise ValueError(f"the {output} rail has {len(pieces)} Metal3 pieces off it, not one strap")
-        strap = db.Region(pieces[0])
-        if strap.bbox().bottom != rail.top:
-            raise ValueError(f"the {output} strap does not rise from its rail's upper edge")
-        return rail, net, strap
+    def bus(self, output: str) -> Bus:
+        """The output's bus, taken as its Metal3 at the pin's height, and the one load strap that rises from it."""
+        pin = self.pin(output)
+        net = self["Metal3"].interacting(db.Region(pin))
+        frame = net.bbox()
+        metal3 = net & db.Region(db.Box(frame.left, pin.bottom, frame.right, pin.top))
+        strap = net & db.Region(db.Box(frame.left, pin.top, frame.right, frame.top))
+        if metal3.count() != 1:
+            raise ValueError(f"the {output} bus is {metal3.count()} Metal3 pieces, not one")
+        if strap.count() != 1:
+            raise ValueError(f"the {output} bus has {strap.count()} Metal3 pieces above it, not one load strap")
+        if not (net - metal3 - strap).is_empty():
+            raise ValueError(f"the {output} bus has Metal3 below it")
+        foot = (strap & db.Region(db.Box(frame.left, pin.top, frame.right, pin.top + 1))).bbox()
+        if foot.empty():
+            raise ValueError(f"the {output} load strap does not rise from its bus's upper edge")
+        return Bus(pin, metal3, strap, foot)
 
     def head(self, output: str) -> Head:
-        rail, net, strap = self.strap(output)
-
-        via2 = self["Via2"].inside(strap)
+        bus = self.bus(output)
+        via2 = self["Via2"].inside(bus.strap)
         if via2.is_empty():
-            raise ValueError(f"no Via2 cut under the {output} strap")
+            raise ValueError(f"no Via2 cut under the {output} load strap")
         via1 = self["Via1"].inside(self.one("Metal2", via2, f"the {output} head's Metal2"))
         metal1 = self.one("Metal1", via1, f"the {output} head's Metal1")
         contacts = self["Cont"].inside(metal1)
@@ -309,39 +324,46 @@ class Drawn:
             raise ValueError(f"the {output} head's contacts do not all lie on poly")
 
         bottom = via2.bbox().bottom
-        return Head(squares(net & db.Region(strap.bbox()), "y", rail.top, bottom), bottom - rail.top,
+        return Head(squares(bus.strap, "y", bus.pin.top, bottom), bottom - bus.pin.top,
                     self.cut_count("Via2", via2), self.cut_count("Via1", via1),
                     self.cut_count("Cont", contacts), self["GatPoly"].interacting(contacts).bbox())
 
     def drains(self, output: str) -> list:
-        rail, net, strap = self.strap(output)
-        strap = strap.bbox()
+        bus = self.bus(output)
+        landings = self["Via2"] & bus.metal3
         found = []
-        for pad in self["Metal2"].interacting(self["Via2"].inside(db.Region(rail))).each():
-            pad = db.Region(pad)
-            via2 = self["Via2"].inside(pad) & db.Region(rail)
-            via1 = self["Via1"].inside(pad)
-            metal1 = self.one("Metal1", via1, f"the drain under the {output} stack at {pad.bbox()}")
+        for polygon in self["Metal2"].interacting(landings).each():
+            metal2 = db.Region(polygon)
+            where = f"the {output} drain strap at {polygon.bbox()}"
+            via2 = landings.inside(metal2)
+            via1 = self["Via1"].inside(metal2)
+            metal1 = self.one("Metal1", via1, f"the drain under {where}")
             contacts = self["Cont"].inside(metal1)
             if contacts.is_empty() or not (contacts - self["Activ"]).is_empty():
-                raise ValueError(f"the drain under the {output} stack at {pad.bbox()} has no contacts on Activ alone")
+                raise ValueError(f"the drain under {where} has no contacts on Activ alone")
 
-            x = via2.bbox().center().x
+            # a drain strapped along its stripe has its Via1 among its contacts and fails here
             top = contacts.bbox().top
-            bottom = via1.bbox().bottom
-            if bottom <= top:
-                raise ValueError(f"the {output} stack at {pad.bbox()} does not lie above its drain's contacts")
-            if x < strap.left:
-                span = (x, strap.left)
-            elif x > strap.right:
-                span = (strap.right, x)
+            low, high = via1.bbox(), via2.bbox()
+            if not top < low.bottom < low.top < high.bottom:
+                raise ValueError(f"{where} does not climb from its contacts through a pad's Via1 to the bus")
+
+            # a drain under the load strap feeds it without running along the bus
+            x = high.center().x
+            if x < bus.foot.left:
+                span = (x, bus.foot.left)
+            elif x > bus.foot.right:
+                span = (bus.foot.right, x)
             else:
-                raise ValueError(f"the {output} stack at {pad.bbox()} lies under its strap")
-            found.append(Drain(output, x, metal1, self.cut_count("Cont", contacts), self.cut_count("Via1", via1),
-                               self.cut_count("Via2", via2), squares(metal1, "y", top, bottom), bottom - top,
-                               squares(net & db.Region(rail), "x", *span), span[1] - span[0]))
+                span = (x, x)
+            found.append(Drain(output, x, metal1, self.cut_count("Cont", contacts),
+                               squares(metal1, "y", top, low.bottom), low.bottom - top,
+                               self.cut_count("Via1", via1),
+                               squares(metal2, "y", low.top, high.bottom), high.bottom - low.top,
+                               self.cut_count("Via2", via2),
+                               squares(bus.metal3, "x", *span) if span[1] > span[0] else None, span[1] - span[0]))
         if not found:
-            raise ValueError(f"no stack rises to the {output} rail")
+            raise ValueError(f"no drain strap lands on the {output} bus")
         return sorted(found, key=lambda drain: drain.x)
 
 
@@ -349,20 +371,26 @@ def parts(drawn: Drawn, drain: Drain, head: Head, sheets: dict, cuts: dict) -> l
     """The drain's path from its contacts to its load's poly head, in the order the current takes.
 
     The contacts count in parallel as one node, so the stripe starts at their top and the finger's own length of
-    Metal1 is left out; each conductor ends where the cuts that take its current begin, and the rail at the
-    strap's near edge.
+    Metal1 is left out. Each conductor runs from the cuts that feed it to where the cuts that take its current
+    begin; the bus runs from the strap's Via2 to the load strap's near edge, and the load strap from the bus's
+    upper edge.
     """
     um = drawn.um
-    return [
+    found = [
         cut_part("drain contacts", cuts[DRAIN_CONTACT], drain.contacts),
         metal_part("Metal1 stripe", sheets["Metal1"], drain.stripe[0],
                    f"{um(drain.stripe_length):.3f} um, {um(drain.stripe[1]):.3f} um wide at least"),
-        cut_part("stack Via1", cuts["via1"], drain.via1),
-        cut_part("stack Via2", cuts["via2"], drain.via2),
-        metal_part("Metal3 rail", sheets["Metal3"], drain.rail[0],
-                   f"{um(drain.rail_length):.3f} um, {um(drain.rail[1]):.3f} um wide"),
-        metal_part("Metal3 strap", sheets["Metal3"], head.strap[0],
-                   f"{um(head.strap_length):.3f} um, {um(head.strap[1]):.3f} um wide"),
+        cut_part("pad Via1", cuts["via1"], drain.via1),
+        metal_part("Metal2 strap", sheets["Metal2"], drain.strap[0],
+                   f"{um(drain.strap_length):.3f} um, {um(drain.strap[1]):.3f} um wide at least"),
+        cut_part("strap Via2", cuts["via2"], drain.via2),
+    ]
+    if drain.bus is not None:
+        found.append(metal_part("Metal3 bus", sheets["Metal3"], drain.bus[0],
+                                f"{um(drain.bus_length):.3f} um, {um(drain.bus[1]):.3f} um wide"))
+    return found + [
+        metal_part("Metal3 load strap", sheets["Metal3"], head.strap[0],
+                   f"{um(head.strap_length):.3f} um, {um(head.strap[1]):.3f} um wide at least"),
         cut_part("head Via2", cuts["via2"], head.via2),
         cut_part("head Via1", cuts["via1"], head.via1),
         cut_part("head contacts", cuts[HEAD_CONTACT], head.contacts),
@@ -412,19 +440,19 @@ def schematic(built: Extracted) -> list:
     return element_lines((built.project / "cells/cml_stage.spice").read_text())
 
 
-def placed(drawn: Drawn, stacks: list, nodes: list, points: dict) -> dict:
-    """Each stack's terminal, by the stack's x: the one node that Magic placed on the stack's drain."""
+def placed(drawn: Drawn, drains: list, nodes: list, points: dict) -> dict:
+    """Each drain's terminal, by the drain's x: the one node that Magic placed on the drain's Metal1."""
     found = {}
     for node in nodes:
         if node not in points:
             pytest.fail(f"Magic's resistance pass gives no place for {node}")
         point = points[node].to_itype(drawn.dbu)
         probe = db.Region(db.Box(point, point).enlarged(5, 5))
-        under = [stack.x for stack in stacks if not stack.metal1.interacting(probe).is_empty()]
-        assert len(under) == 1, f"{node} lies on {len(under)} of the stacks' drains, not one"
+        under = [drain.x for drain in drains if not drain.metal1.interacting(probe).is_empty()]
+        assert len(under) == 1, f"{node} lies on {len(under)} of the drawn drains, not one"
         assert under[0] not in found, f"{node} and {found.get(under[0])} lie on one drain"
         found[under[0]] = node
-    assert len(found) == len(stacks), f"{len(stacks)} stacks for {len(found)} drain terminals"
+    assert len(found) == len(drains), f"{len(drains)} drawn drains for {len(found)} drain terminals"
     return found
 
 
@@ -459,7 +487,7 @@ def test_a_node_without_a_resistor_fails_by_name():
 
 def test_a_doubled_hand_sum_fails_the_comparison():
     path = [cut_part("contacts", 17.0, 11), metal_part("stripe", 0.11, 28.0, "stripe"),
-            cut_part("Via1", 9.0, 3), metal_part("rail", 0.088, 24.5, "rail")]
+            cut_part("Via1", 9.0, 3), metal_part("bus", 0.088, 24.5, "bus")]
     network = [(f"R{i}", f"n{i}", f"n{i + 1}", part.ohms) for i, part in enumerate(path)]
     solved = resistance(network, "n0", f"n{len(path)}")
     assert solved == pytest.approx(hand_sum(path), rel=1e-12)
@@ -504,42 +532,53 @@ def test_worst_drain_resistance_matches_its_hand_sum(built):
     root = kit.kit_root()
     drawn = Drawn(built.project / "build/gds/cml_stage.gds", kit.drc_rules(root))
     extraction = tech.load().extraction.typical
-    sheets = {name: extraction.metal(name).sheet_ohm_sq for name in ("Metal1", "Metal3")}
+    sheets = {name: extraction.metal(name).sheet_ohm_sq for name in ("Metal1", "Metal2", "Metal3")}
     cuts = cut_ohms(root)
     missing = [name for name in (DRAIN_CONTACT, HEAD_CONTACT, "via1", "via2") if name not in cuts]
     assert not missing, f"the kit's extract style gives no typical resistance for {', '.join(missing)}"
 
     # every drain's path is summed; the cuts are alike on all, so the largest sum has the most metal in it
     heads = {output: drawn.head(output) for output in OUTPUTS}
-    paths = [(drain, parts(drawn, drain, heads[output], sheets, cuts))
-             for output in OUTPUTS for drain in drawn.drains(output)]
-    drain, chosen = max(paths, key=lambda path: hand_sum(path[1]))
+    laid = {output: drawn.drains(output) for output in OUTPUTS}
+    paths = [(drain, parts(drawn, drain, heads[output], sheets, cuts)) for output in OUTPUTS for drain in laid[output]]
+    largest = max(hand_sum(path) for _, path in paths)
 
     # path ends
     drains = pair_drains(built.own)
-    on_output = sorted({node for node in drains.values() if wiring.net_name(node) == drain.output})
-    stacks = drawn.drains(drain.output)
-    start = placed(drawn, stacks, on_output, built.points)[drain.x]
-    end = load_terminal(built.own, drain.output)
-    if end not in built.points:
-        pytest.fail(f"Magic's resistance pass gives no place for {end}")
-    assert heads[drain.output].poly.enlarged(5, 5).contains(built.points[end].to_itype(drawn.dbu)), \
-        f"the load terminal {end} does not lie on the poly head whose contacts are summed"
+    starts, ends = {}, {}
+    for output in OUTPUTS:
+        on_output = sorted({node for node in drains.values() if wiring.net_name(node) == output})
+        starts[output] = placed(drawn, laid[output], on_output, built.points)
+        ends[output] = load_terminal(built.own, output)
+        if ends[output] not in built.points:
+            pytest.fail(f"Magic's resistance pass gives no place for {ends[output]}")
+        assert heads[output].poly.enlarged(5, 5).contains(built.points[ends[output]].to_itype(drawn.dbu)), \
+            f"the load terminal {ends[output]} does not lie on the poly head whose contacts are summed"
 
-    # solve and compare
-    solved = resistance(built.network, start, end)
+    # drains as far from the load strap on either side tie on the sum; the one that solves highest is compared
+    tied = [(resistance(built.network, starts[drain.output][drain.x], ends[drain.output]), drain, path)
+            for drain, path in paths if hand_sum(path) > largest - 1e-6]
+    solved, drain, chosen = max(tied, key=lambda each: each[0])
+    start, end = starts[drain.output][drain.x], ends[drain.output]
+
+    # report and compare
     total = hand_sum(chosen)
     fingers = sorted(name for name, node in drains.items() if node == start)
     units = [name for name, nodes, _ in subcircuits(schematic(built), tech.NMOS)
              if nodes[0] == drain.output and nodes[1] in PAIR_GATES]
-    unit = units[[stack.x for stack in stacks].index(drain.x)]
+    unit = units[[each.x for each in laid[drain.output]].index(drain.x)]
+    others = ", ".join(f"{each.output} at {drawn.um(each.x):.3f} um {ohm:.3f} ohm" for ohm, each, _ in tied
+                       if each is not drain)
     print(f"\n{drain.output} drain of {unit}, the units drawn left to right in the schematic's order: the largest "
-          f"hand sum of {len(paths)} pair drains")
-    print(f"  stack at x {drawn.um(drain.x):.3f} um, fingers {' and '.join(fingers)} on {start}, load terminal {end}")
+          f"hand sum of {len(paths)} pair drains, and the highest solved of the {len(tied)} that share it")
+    if others:
+        print(f"  tied on the hand sum: {others}")
+    print(f"  drain strap at x {drawn.um(drain.x):.3f} um, fingers {' and '.join(fingers)} on {start}, "
+          f"load terminal {end}")
     for part in chosen:
-        print(f"  {part.name:15s} {part.ohms:7.3f} ohm  {part.detail}")
-    print(f"  {'hand sum':15s} {total:7.3f} ohm")
-    print(f"  {'solved':15s} {solved:7.3f} ohm  ({100 * (solved / total - 1):+.1f} % of the hand sum)")
+        print(f"  {part.name:18s} {part.ohms:7.3f} ohm  {part.detail}")
+    print(f"  {'hand sum':18s} {total:7.3f} ohm")
+    print(f"  {'solved':18s} {solved:7.3f} ohm  ({100 * (solved / total - 1):+.1f} % of the hand sum)")
     print(f"  build and extraction took {built.seconds:.1f} s")
     assert agrees(solved, chosen), \
         f"{start} to {end}: {solved:.3f} ohm solved against a hand sum of {total:.3f} ohm, beyond {BOUND:.0%}"

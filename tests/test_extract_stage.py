@@ -67,9 +67,13 @@ def test_each_corner_scales_a_net_by_its_styles_ratio(stage, style):
     folder, rc, _ = stage
     typical, styled = magic_pass(folder / "scratch_rc", "typical"), magic_pass(folder / "scratch_rc", style)
     print(style, {net: round(wiring.read(rc, style).total(net), 3) for net in PORTS})
+
+    # the coils' own capacitors follow TopMetal2's ratio, so only Magic's wiring is compared here
+    wires = folder / "own/wires.spice"
+    wires.write_text("\n".join(line for line in rc.read_text().splitlines() if not line.startswith("CXL")) + "\n")
     for net in PORTS:
         ratio = net_total(styled, net) / net_total(typical, net)
-        written = wiring.read(rc, style).total(net) / wiring.read(rc).total(net)
+        written = wiring.read(wires, style).total(net) / wiring.read(wires).total(net)
         assert written == pytest.approx(ratio, rel=0.01), net
         # the styles move area capacitance by 5 to 10 %, so a corner that kept the typical value fails here
         assert abs(ratio - 1.0) > 0.04

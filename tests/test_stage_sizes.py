@@ -101,9 +101,10 @@ def test_refuses_garbled_size(field, value):
         sizes_with(**{field: value})
 
 
-def test_refuses_pair_fingers_not_in_fours(rules):
-    with pytest.raises(InputError, match=r"stage\.pair_fingers.*multiple of 4"):
-        stage.check_sizes(sizes_with(pair_w="40u", pair_fingers=10), rules)
+def test_refuses_pair_fingers_not_in_twos(rules):
+    with pytest.raises(InputError, match=r"stage\.pair_fingers: 9 per side; the pair is drawn in two-finger units"):
+        stage.check_sizes(sizes_with(pair_w="45u", pair_fingers=9), rules)
+    stage.check_sizes(sizes_with(pair_w="40u", pair_fingers=10), rules)
 
 
 def test_refuses_missing_and_unknown_size():

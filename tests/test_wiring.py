@@ -103,6 +103,46 @@ def test_netlist_without_capacitors_fails(tmp_path):
         wiring.read(path)
 
 
+def test_node_just_past_its_bound_fails():
+    found = wiring.node_faults(wiring.read(CASES / "node_past.spice"))
+    assert found == ["the node of outp and inp carries 10.010 fF of wiring (at most 10 fF)"]
+
+
+@pytest.mark.parametrize("name, larger", [("nodes_apart_p", "outp"), ("nodes_apart_n", "outn")])
+def test_node_sides_just_past_2_percent_fail_in_both_orders(name, larger):
+    found = wiring.node_faults(wiring.read(CASES / f"{name}.spice"))
+    assert len(found) == 1
+    assert "2.2 % apart" in found[0]
+    assert found[0].startswith("the nodes of outp and outn carry 6.130 and 6.000" if larger == "outp"
+                               else "the nodes of outp and outn carry 6.000 and 6.130")
+
+
+def test_node_sets_the_stripe_coupling_apart():
+    found = wiring.read(CASES / "node_past.spice")
+    assert wiring.node_wiring(found, "outp", "inp") == pytest.approx((10.01, 5.0))
+    assert wiring.node_wiring(found, "outn", "inn") == pytest.approx((10.0, 5.0))
+
+
+@pytest.mark.slow
+def test_nodes_between_stages_meet_their_bound(tmp_path):
+    """The stage's own netlist: each output and the next stage's input of its side form one node of the chain."""
+    project = tmp_path / "project"
+    cli.build(ROOT / "specs/cml_la.toml", project)
+    own = extract.extract("cml_stage", project / "build/gds/cml_stage.gds", project / "cells/cml_stage.spice",
+                          project / "build/own/cml_stage.spice", tmp_path / "scratch", parasitics="rc")
+    found = wiring.read(own)
+    for net in ("outp", "outn", "inp", "inn"):
+        parts = {other: round(value, 3) for (first, second), value in found.between.items()
+                 if net in (first, second) for other in (first, second) if other != net}
+        print(f"{net}: {found.total(net):.3f} fF, {found.coupling(net, wiring.STRIPE_NET):.3f} fF of it to "
+              f"{wiring.STRIPE_NET} inside the fingers; {dict(sorted(parts.items(), key=lambda item: -item[1]))}")
+    for output, input_ in wiring.NODES:
+        value, stripes = wiring.node_wiring(found, output, input_)
+        print(f"node of {output} and {input_}: {value:.3f} fF (at most {wiring.NODE_BOUND_FF:g}, aim "
+              f"{wiring.NODE_AIM_FF:g}), {stripes:.3f} fF of stripe coupling set apart")
+    assert wiring.node_faults(found) == []
+
+
 @pytest.mark.slow
 def test_extracted_stage_is_symmetric(tmp_path):
     """signoff extract on a copy of the project holding the freshly drawn stage and its own netlist."""

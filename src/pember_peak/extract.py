@@ -451,30 +451,33 @@ def attach_floating(caps: dict, joined: set, bodies: dict, ends: dict) -> tuple:
         key = tuple(sorted((first, second)))
         kept[key] = kept.get(key, 0.0) + value
 
-    for (first, second), value in caps.items():
-        floating = [node for node in (first, second) if node not in joined]
-        if not floating:
-            add(first, second, value)
-        elif len(floating) == 1:
-            other = second if floating[0] == first else first
-            arms.setdefault(floating[0], []).append((other, value))
-        else:
-            raise InputError(f"a capacitor joins two nodes that nothing else reaches: {first} and {second}")
-
-    attached, meshed = [], []
+    # each body stands for half of its capacitance at each end of its own resistor
+    halves, attached = {}, []
     claimed = {key: list(found) for key, found in ends.items()}
+    for node in sorted({node for pair in caps for node in pair if node in bodies and node not in joined}):
+        key = tuple(sorted(bodies[node]))
+        if not claimed.get(key):
+            raise InputError(f"the resistor body {node} lies between {key[0]} and {key[1]}, where the netlist "
+                             "has no resistor left")
+        end_a, end_b = claimed[key].pop(0)
+        halves[node] = ((end_a, 0.5), (end_b, 0.5))
+        attached.append(node)
+
+    for (first, second), value in caps.items():
+        for a, share_a in halves.get(first, ((first, 1.0),)):
+            for b, share_b in halves.get(second, ((second, 1.0),)):
+                part = value * share_a * share_b
+                floating = [node for node in (a, b) if node not in joined]
+                if not floating:
+                    add(a, b, part)
+                elif len(floating) == 1:
+                    other = b if floating[0] == a else a
+                    arms.setdefault(floating[0], []).append((other, part))
+                else:
+                    raise InputError(f"a capacitor joins two nodes that nothing else reaches: {a} and {b}")
+
+    meshed = []
     for node, its in sorted(arms.items()):
-        if node in bodies:
-            key = tuple(sorted(bodies[node]))
-            if not claimed.get(key):
-                raise InputError(f"the resistor body {node} lies between {key[0]} and {key[1]}, where the netlist "
-                                 "has no resistor left")
-            end_a, end_b = claimed[key].pop(0)
-            for other, value in its:
-                add(end_a, other, value / 2)
-                add(end_b, other, value / 2)
-            attached.append(node)
-            continue
         total = sum(value for _, value in its)
         for i in range(len(its)):
             for j in range(i + 1, len(its)):

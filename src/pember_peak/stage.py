@@ -141,9 +141,8 @@ def check_sizes(sizes: StageSizes, rules: dict) -> None:
         if getattr(sizes, name) <= 0:
             raise InputError(f"stage.{name}: must be more than zero")
 
-    if sizes.pair_fingers % 4:
-        raise InputError(
-            f"stage.pair_fingers: {sizes.pair_fingers} per side; the common-centroid pair needs a multiple of 4")
+    if sizes.pair_fingers % 2:
+        raise InputError(f"stage.pair_fingers: {sizes.pair_fingers} per side; the pair is drawn in two-finger units")
     if sizes.tail_fingers % 2:
         raise InputError(f"stage.tail_fingers: {sizes.tail_fingers}; the tail is drawn in two-finger units")
 
@@ -177,8 +176,8 @@ def check_sizes(sizes: StageSizes, rules: dict) -> None:
 
 
 def pair_pattern(units_per_side: int) -> str:
-    """Common-centroid order of the pair's two-finger units, A driven by inp and B by inn."""
-    return "ABBA" * (units_per_side // 2)
+    """Left-to-right order of the pair's two-finger units, A driven by inp and B by inn, each side in its own half."""
+    return "A" * units_per_side + "B" * units_per_side
 
 
 def check_peaking(choice: Peaking, coil: Spiral | None) -> None:

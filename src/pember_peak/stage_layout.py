@@ -44,11 +44,14 @@ DROP = (("TopMetal2", "TopVia2"), ("TopMetal1", "TopVia1"), ("Metal5", "Via4"), 
 UNIT_GAP = 0.42
 RAIL_GAP = 0.42
 TAP_WIDTH = 0.62
-SHIELD_WIDTH = 0.4
-OUTPUT_GAP = 0.5
-PLANE_MARGIN = 0.5
-HOLE_MARGIN = 0.3
-STRAP_CLEARANCE = 1.5
+RING_MARGIN = 1.0
+LOAD_GAP = 1.5
+# a gate contact's Metal1 pad, square, with room for one Via1 and the kit's least Metal1 area
+PAD = 0.3
+# the input rails and the vtail rail carry no current and take the pads' Via1
+RAIL_WIDTH = 0.3
+# how far above its active's bottom a strapped drain starts
+STRAP_LIFT = 0.2
 # each spiral's stubs reach the stage's edge, so that nothing of the stage lies nearer its marker than this
 LEAD_OUT_UM = spiral_layout.LEAD_OUT_UM
 
@@ -139,6 +142,22 @@ class Drawing:
     def put(self, layer: str, box: db.DBox):
         return self.box(layer, box.left, box.bottom, box.right, box.top)
 
+    def twin(self, layer: str, x1, y1, x2, y2) -> db.DBox:
+        """A box on the left and its mirror image about x = 0."""
+        box = self.box(layer, x1, y1, x2, y2)
+        self.put(layer, mirror(box))
+        return box
+
+    def twin_cuts(self, layer: str, area: db.DBox, size: float, space: float) -> int:
+        count = self.cuts(layer, area, size, space)
+        self.cuts(layer, mirror(area), size, space)
+        return count
+
+    def twin_label(self, layer: str, names: tuple, box: db.DBox):
+        """The left box's net name on it, and the right one's on its mirror image."""
+        self.label(layer, names[0], box)
+        self.label(layer, names[1], mirror(box))
+
     def array(self, layer: str, centre: db.DPoint, columns: int, rows: int, size: float, space: float) -> int:
         x0 = snap(centre.x - (columns * size + (columns - 1) * space) / 2)
         y0 = snap(centre.y - (rows * size + (rows - 1) * space) / 2)
@@ -171,6 +190,10 @@ class Drawing:
         """A text without a pin, which names an inner net for extraction and for probes."""
         text = db.DText(name, db.DTrans(box.center().x, box.center().y))
         self.cell.shapes(self.index[f"{layer}.text"]).insert(text)
+
+
+def mirror(box: db.DBox) -> db.DBox:
+    return db.DBox(-box.right, box.bottom, -box.left, box.top)
 
 
 def cut_rules(rules: Rules, cut: str, columns: int, rows: int) -> tuple:
@@ -230,54 +253,72 @@ def read_unit(layout: db.Layout, width: float, length: float) -> Unit:
     return Unit(cell, active, stripes, gates, contacts)
 
 
-class Row:
-    """A row of two-finger units with a dummy at each end, gates contacted below."""
+class HalfRow:
+    """Two-finger units in two mirrored halves about x = 0, count in each half and a dummy at each end.
 
-    def __init__(self, drawing: Drawing, unit: Unit, roles: list, x0: float, y0: float):
+    With centre set, one more unit straddles the axis. Unit k of the left half counts outwards from the axis,
+    and k = count is its dummy; the right half is the left's mirror image.
+    """
+
+    def __init__(self, drawing: Drawing, unit: Unit, count: int, centre: bool, y0: float):
         self.drawing = drawing
         self.unit = unit
-        self.roles = roles
-        self.pitch = snap(unit.width + UNIT_GAP)
-        self.x0 = x0
+        self.count = count
+        self.centre = centre
         self.y0 = y0
-        for k in range(len(roles)):
-            origin = db.DVector(self.x(k), y0)
-            drawing.cell.insert(db.DCellInstArray(unit.cell.cell_index(), db.DTrans(origin)))
+        self.pitch = snap(unit.width + UNIT_GAP)
+        index = unit.cell.cell_index()
+        for k in range(count + 1):
+            offset = self.origin(k)
+            drawing.cell.insert(db.DCellInstArray(index, db.DTrans(db.DVector(offset, y0))))
+            drawing.cell.insert(db.DCellInstArray(index, db.DTrans(db.DTrans.M90, db.DVector(-offset, y0))))
+        if centre:
+            drawing.cell.insert(db.DCellInstArray(index, db.DTrans(db.DVector(self.centre_origin, y0))))
 
-    def x(self, k: int) -> float:
-        return snap(self.x0 + k * self.pitch - self.unit.active.left)
+    def origin(self, k: int) -> float:
+        """The x of left unit k's own frame."""
+        inner = self.unit.width / 2 + UNIT_GAP if self.centre else UNIT_GAP / 2
+        return snap(-(inner + k * self.pitch + self.unit.width) - self.unit.active.left)
 
     @property
-    def left(self) -> float:
-        return self.x(0) + self.unit.active.left
+    def centre_origin(self) -> float:
+        return snap(-self.unit.width / 2 - self.unit.active.left)
+
+    def stripe_x(self, k: int, which: int) -> float:
+        return self.origin(k) + self.unit.stripes[which].center().x
 
     @property
-    def right(self) -> float:
-        return self.x(len(self.roles) - 1) + self.unit.active.right
+    def outer(self) -> float:
+        """The x of the left dummy's outer edge."""
+        return self.origin(self.count) + self.unit.active.left
+
+    @property
+    def bottom(self) -> float:
+        return self.y0 + self.unit.active.bottom
 
     @property
     def top(self) -> float:
         return self.y0 + self.unit.active.top
 
-    def stripe_x(self, k: int, which: int) -> float:
-        return self.x(k) + self.unit.stripes[which].center().x
 
-    def gate_bar(self, k: int) -> db.DBox:
-        """Poly bar joining both fingers below the active, with its contact and a Metal1 pad."""
-        d, r, u = self.drawing, self.drawing.rules, self.unit
-        x = self.x(k)
-        bottom_end = min(g.bottom for g in u.gates)
-        bar_h = r.Cnt_a + 2 * (r.Cnt_d + 0.01)
-        y_top = self.y0 + bottom_end
-        d.box("GatPoly", x + u.gates[0].left, y_top - bar_h, x + u.gates[1].right, y_top + 0.001)
-        cx = self.stripe_x(k, 1)
-        cy = y_top - bar_h / 2
-        half = r.Cnt_a / 2
-        d.box("Cont", cx - half, cy - half, cx + half, cy + half)
-        pad = half + r.M1_c1
-        return d.box("Metal1", cx - pad, cy - pad, cx + pad, cy + pad)
+def bar_depth(rules: Rules) -> float:
+    """How far below its active a unit's gate bar and contact reach."""
+    return rules.Gat_c + rules.Cnt_a + 2 * (rules.Cnt_d + 0.01)
 
 
+def gate_bar(d: Drawing, unit: Unit, origin: float, y0: float, twin: bool = True) -> db.DBox:
+    """Poly bar joining a unit's fingers below its active, with its contact and a Metal1 pad."""
+    r = d.rules
+    draw = d.twin if twin else d.box
+    bottom_end = min(g.bottom for g in unit.gates)
+    bar_h = r.Cnt_a + 2 * (r.Cnt_d + 0.01)
+    y_top = y0 + bottom_end
+    draw("GatPoly", origin + unit.gates[0].left, y_top - bar_h, origin + unit.gates[1].right, y_top + 0.001)
+    cx = origin + unit.stripes[1].center().x
+    cy = y_top - bar_h / 2
+    half = r.Cnt_a / 2
+    draw("Cont", cx - half, cy - half, cx + half, cy + half)
+    return draw("Metal1", cx - PAD / 2, cy - PAD / 2, cx + PAD / 2, cy + PAD / 2)
 
 
 @dataclass
@@ -310,11 +351,27 @@ def read_load(layout: db.Layout, sizes: StageSizes, rules) -> Load:
     return Load(cell, heads[0], heads[1], cuts, cell.dbbox())
 
 
+def fixed_rating_ma(sizes: StageSizes, root: Path, rules_values: dict) -> float:
+    """The most current that the kit PCells' fixed parts allow through one side: the rppd body and its heads' contacts.
+
+    Every other conductor of the stage is drawn for whatever rated current it is given, so this bounds it.
+    """
+    kit.pcell_library(root)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    load = read_load(layout, sizes, Rules(rules_values))
+    return min(ratings.capacity_ma("rppd", sizes.load_w), ratings.capacity_ma("Cont", load.contact_cuts))
+
+
 def draw(sizes: StageSizes, root: Path, rules_values: dict, coil: Spiral | None = None,
-         coil_rules: spiral_layout.CoilRules | None = None):
+         coil_rules: spiral_layout.CoilRules | None = None, name: str = stage.CELL):
     """The stage's layout, and every branch of its current path with the share of the rated current it carries.
 
-    With a coil, the stage is drawn as case B: a shunt spiral beside each side, between vdd and the load's top head.
+    The pair is drawn in two halves mirrored about x = 0: the units driven by inp, their drains on outn, on the
+    left, and those driven by inn, on outp, on the right. Each half collects its drains on its own bus, with its
+    load above the bus's middle, so that no output or input runs beside the other. With a coil, the stage is
+    drawn as case B: a shunt spiral beside each side, between vdd and the load's top head.
     """
     if coil is not None and coil_rules is None:
         raise kit.InputError("spiral: the shunt spirals need the kit's top-metal rules to be drawn")
@@ -323,85 +380,50 @@ def draw(sizes: StageSizes, root: Path, rules_values: dict, coil: Spiral | None 
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    top = layout.create_cell(stage.CELL)
+    top = layout.create_cell(name)
     d = Drawing(layout, top, rules)
     rated = sizes.rated_current
-    side_units = sizes.pair_units
     branches = []
 
     pair_unit = read_unit(layout, 2 * sizes.pair_finger_w, sizes.pair_l)
     tail_unit = read_unit(layout, 2 * sizes.tail_finger_w, sizes.tail_l)
     load = read_load(layout, sizes, rules)
-    pair_roles = ["D"] + list(stage.pair_pattern(sizes.pair_units)) + ["D"]
-    tail_roles = ["D"] + ["T"] * sizes.tail_units + ["D"]
-
-    pair_pitch = snap(pair_unit.width + UNIT_GAP)
-    tail_pitch = snap(tail_unit.width + UNIT_GAP)
-    pair_span = (len(pair_roles) - 1) * pair_pitch + pair_unit.width
-    tail_span = (len(tail_roles) - 1) * tail_pitch + tail_unit.width
-    span = max(pair_span, tail_span)
+    side_units = sizes.pair_units
+    tail_units = sizes.tail_units
 
     # rated widths of the shared conductors
     bus_h = ratings.width_for_ma("Metal1", rated, rules.grid)
     bar_h = ratings.width_for_ma("Metal1", rated, rules.grid)
-    out_h = max(ratings.width_for_ma("Metal3", rated, rules.grid), 0.6)
-    vdd_h = max(ratings.width_for_ma("Metal2", rated, rules.grid), 1.0)
-    strap_w = snap(load.low.width())
+    depth = bar_depth(rules)
 
     # vertical plan, bottom up
-    ring_margin = 1.0
-    rail = 0.6
-    bar_depth = rules.Gat_c + rules.Cnt_a + 2 * (rules.Cnt_d + 0.01)
     y = 0.0
-    ring_bottom = (y, y + TAP_WIDTH)
+    ring_bottom = (y, TAP_WIDTH)
     y += TAP_WIDTH + RAIL_GAP
     vss_bus = (y, snap(y + bus_h))
-    y = vss_bus[1] + RAIL_GAP
-    vtail_rail = (y, y + rail)
-    y += rail + RAIL_GAP + bar_depth + 0.3
-    tail_y0 = snap(y)
-    y = tail_y0 + tail_unit.active.height() + rules.Gat_c + RAIL_GAP
-    tail_bar = (snap(y), snap(y + bar_h))
-    y = tail_bar[1] + RAIL_GAP
-    shield_low = (y, y + SHIELD_WIDTH)
-    y += SHIELD_WIDTH + RAIL_GAP
-    inn_rail = (y, y + rail)
-    y += rail + RAIL_GAP
-    inp_rail = (y, y + rail)
-    y += rail + RAIL_GAP
-    shield_high = (y, y + SHIELD_WIDTH)
-    y += SHIELD_WIDTH + RAIL_GAP + bar_depth + 0.3
-    pair_y0 = snap(y)
-    y = pair_y0 + pair_unit.active.height() + 0.35 + RAIL_GAP
-    plane = [snap(y), None]
-    y = plane[0] + PLANE_MARGIN
-    outn_rail = (snap(y), snap(y + out_h))
-    y = outn_rail[1] + OUTPUT_GAP
-    shield_out = (snap(y), snap(y + rail))
-    y = shield_out[1] + OUTPUT_GAP
-    outp_rail = (snap(y), snap(y + out_h))
-    plane[1] = snap(outp_rail[1] + PLANE_MARGIN)
-    y = plane[1] + ring_margin
-    ring_top = (snap(y), snap(y + TAP_WIDTH))
+    tail_y0 = snap(vss_bus[1] + RAIL_GAP + depth + 0.1)
+    tail = HalfRow(d, tail_unit, tail_units // 2, tail_units % 2 == 1, tail_y0)
+    tail_straps = strap_plan(rules, tail_unit, rated / tail_units)
+    pair_straps = strap_plan(rules, pair_unit, rated / side_units)
+    above_tail = max(rules.Gat_c, tail_straps.reach if tail_straps.heavy else 0.0)
+    tail_bar = (snap(tail.top + above_tail + RAIL_GAP), snap(tail.top + above_tail + RAIL_GAP + bar_h))
+    pair_y0 = snap(tail_bar[1] + RAIL_GAP + depth + 0.1)
+    pair = HalfRow(d, pair_unit, side_units, False, pair_y0)
 
-    # horizontal plan: a strap bay on each side of the rows for the loads' straps
-    bay = snap(strap_w + 2 * STRAP_CLEARANCE)
-    x_left = 0.0
-    inner_left = snap(x_left + TAP_WIDTH + ring_margin + bay)
-    inner_right = snap(inner_left + span)
-    x_right = snap(inner_right + bay + ring_margin + TAP_WIDTH)
+    # horizontal plan: the dummies' outer edges, the ring beyond them
+    x_rows = snap(max(-pair.outer, -tail.outer))
+    x_ring = snap(x_rows + RING_MARGIN + TAP_WIDTH)
 
-    pair = Row(d, pair_unit, pair_roles, snap(inner_left + (span - pair_span) / 2), pair_y0)
-    tail = Row(d, tail_unit, tail_roles, snap(inner_left + (span - tail_span) / 2), tail_y0)
-    rows_left = snap(min(pair.left, tail.left) - 0.5)
-    rows_right = snap(max(pair.right, tail.right) + 0.5)
+    draw_tail(d, tail, vss_bus, tail_bar, x_ring, tail_straps, branches)
+    bus = draw_pair(d, pair, tail_bar, x_ring, rated, pair_straps, branches)
+    ring_top = (snap(bus.top + RING_MARGIN), snap(bus.top + RING_MARGIN + TAP_WIDTH))
 
     # substrate ring, which carries no current
     ring = [
-        db.DBox(x_left, ring_bottom[0], x_right, ring_bottom[1]),
-        db.DBox(x_left, ring_top[0], x_right, ring_top[1]),
-        db.DBox(x_left, ring_bottom[0], x_left + TAP_WIDTH, ring_top[1]),
-        db.DBox(x_right - TAP_WIDTH, ring_bottom[0], x_right, ring_top[1]),
+        db.DBox(-x_ring, ring_bottom[0], x_ring, ring_bottom[1]),
+        db.DBox(-x_ring, ring_top[0], x_ring, ring_top[1]),
+        db.DBox(-x_ring, ring_bottom[0], -x_ring + TAP_WIDTH, ring_top[1]),
+        db.DBox(x_ring - TAP_WIDTH, ring_bottom[0], x_ring, ring_top[1]),
     ]
     enclosure = rules.pSD_c1 + 0.02
     for number, part in enumerate(ring):
@@ -416,198 +438,379 @@ def draw(sizes: StageSizes, root: Path, rules_values: dict, coil: Spiral | None 
         d.cuts("Cont", inner, rules.Cnt_a, rules.Cnt_b1)
 
     # vss bus, joined to the ring at one end only so that the ring carries no current
-    bus = d.box("Metal1", rows_left, vss_bus[0], rows_right, vss_bus[1])
-    d.label("Metal1", "vss", bus)
-    d.box("Metal1", rows_left, ring_bottom[1] - 0.01, rows_left + 1.0, vss_bus[0] + 0.01)
+    inside = x_ring - TAP_WIDTH - 0.5
+    bus_box = d.box("Metal1", -inside, vss_bus[0], inside, vss_bus[1])
+    d.label("Metal1", "vss", bus_box)
+    d.box("Metal1", -x_ring + TAP_WIDTH - 0.01, vss_bus[0], -inside + 0.01, vss_bus[1])
+    if tail_straps.heavy:
+        bar_layers(d, bus_box, ("Metal2",))
     branches.append(Branch("vss bus", "Metal1", bus_h, 1.0))
 
-    # input rails between vss shields, so that inp and inn see like neighbours
-    for span_y, name in ((vtail_rail, "vtail"), (inn_rail, "inn"), (inp_rail, "inp")):
-        d.label("Metal2", name, d.box("Metal2", rows_left, span_y[0], rows_right, span_y[1]))
-    for span_y in (shield_low, shield_high):
-        d.box("Metal2", x_left, span_y[0], x_right, span_y[1])
-        for side in (ring[2], ring[3]):
-            d.box("Metal1", side.left, span_y[0], side.right, span_y[1])
-            d.cuts("Via1", db.DBox(side.left + 0.05, span_y[0] + 0.05, side.right - 0.05, span_y[1] - 0.05),
-                   rules.V1_a, rules.V1_b)
-
-    # tail bar joining the pair's sources to the tail's drains
-    d.name("Metal1", "tail", d.box("Metal1", rows_left, tail_bar[0], rows_right, tail_bar[1]))
+    # tail bar joining the pair's sources to the tail's drains, doubled where strapped units land on it
+    bar_box = d.box("Metal1", -inside, tail_bar[0], inside, tail_bar[1])
+    d.name("Metal1", "tail", bar_box)
+    if tail_straps.heavy:
+        bar_layers(d, bar_box, ("Metal2", "Metal3"))
+    elif pair_straps.heavy:
+        bar_layers(d, bar_box, ("Metal2",))
     branches.append(Branch("tail bar", "Metal1", bar_h, 1.0))
 
-    draw_pair(d, pair, pair_roles, inn_rail, inp_rail, tail_bar, outn_rail, outp_rail, x_left, x_right, branches,
-              side_units)
-    draw_fingers(d, pair, pair_roles, plane, shield_out)
-    draw_tail(d, tail, tail_roles, vtail_rail, vss_bus, tail_bar, x_left, x_right, branches, sizes.tail_units)
-
-    # vdd plane under both output rails, holed around each drain's stack
-    holes = db.Region()
-    for k, role in enumerate(pair_roles):
-        if role == "D":
-            continue
-        rail_y = outn_rail if role == "A" else outp_rail
-        x = pair.stripe_x(k, 1)
-        half = rules.V1_a / 2 + rules.V1_c1 + HOLE_MARGIN
-        holes.insert(db.Box(db.DBox(x - half, rail_y[0] - HOLE_MARGIN, x + half, rail_y[1] + HOLE_MARGIN)
-                            .to_itype(layout.dbu)))
-    plane_box = db.DBox(rows_left, plane[0], rows_right, plane[1])
-    d.region("Metal2", db.Region(plane_box.to_itype(layout.dbu)) - holes)
-
-    # output rails on Metal3 with a vdd line between; each reaches its own strap bay
-    outn_x = (snap(inner_left - bay + STRAP_CLEARANCE), rows_right)
-    outp_x = (rows_left, snap(inner_right + bay - STRAP_CLEARANCE))
-    d.label("Metal3", "outn", d.box("Metal3", outn_x[0], outn_rail[0], outn_x[1], outn_rail[1]))
-    d.label("Metal3", "outp", d.box("Metal3", outp_x[0], outp_rail[0], outp_x[1], outp_rail[1]))
-    branches.append(Branch("outn rail", "Metal3", out_h, 1.0))
-    branches.append(Branch("outp rail", "Metal3", out_h, 1.0))
-    d.box("Metal3", rows_left, shield_out[0], rows_right, shield_out[1])
-    d.cuts("Via2", db.DBox(rows_left + 0.05, shield_out[0] + 0.05, rows_right - 0.05, shield_out[1] - 0.05),
-           rules.Vn_a, rules.Vn_b)
-
-    highs, top_cuts = draw_loads(d, load, sizes, (outn_x[0], outn_rail[0]), (outp_x[1] - strap_w, outp_rail[0]),
-                                 ring_top[1], branches)
+    # each load keeps clear of its mirror image, and of the other side's drop where a coil lands on it
+    clear = load.high.width() / 2 + rules.Mn_b / 2
+    if coil is not None:
+        side, _ = drop_plan(rules, rated, spiral_layout.Geometry(coil, coil_rules).w / 1000)
+        clear = max(clear, side / 2 + max(rules.TM1_b, rules.TM2_b) / 2 + rules.grid)
+    highs, top_cuts = draw_loads(d, load, sizes, bus, ring_top[1], rated, snap(clear), pair, branches)
     if coil is None:
-        draw_rail(d, highs, top_cuts, plane[1], vdd_h, branches)
+        draw_rail(d, highs, top_cuts, rated, branches)
     else:
-        draw_shunt(d, coil, coil_rules, highs, top_cuts, plane[1], rated, branches)
+        draw_shunt(d, coil, coil_rules, highs, top_cuts, rated, branches)
     return layout, branches
 
 
-def draw_pair(d: Drawing, pair: Row, roles, inn_rail, inp_rail, tail_bar, outn_rail, outp_rail, x_left, x_right,
-              branches, side_units):
-    rules = d.rules
-    unit = pair.unit
-    stripe_w = unit.stripes[1].width()
-    half = stripe_w / 2
-    drain_cuts = None
-    for k, role in enumerate(roles):
-        stripes = [pair.stripe_x(k, i) for i in range(3)]
-        pad = pair.gate_bar(k)
-        if role == "D":
-            tie_dummy(d, pair, k, pad, x_left, x_right, stripes, half)
-            continue
+@dataclass(frozen=True)
+class Straps:
+    """How a row's units carry their current: on the stripes' Metal1 alone, or, heavy, strapped along the stripes.
 
-        # every gate line crosses both input rails, so that each input sees the other's lines equally
-        gate_rail = inp_rail if role == "A" else inn_rail
-        d.box("Metal1", pad.left, inn_rail[0], pad.right, pad.top)
-        d.via1(stripes[1], gate_rail[0], gate_rail[1])
+    A heavy unit's drain runs on Metal1, Metal2 and Metal3 and each source on Metal1 and Metal2, with a column of
+    cuts along each stripe; its gate rail then lies on Metal3, above the source straps.
+    """
 
-        # every drain line runs under both output rails; it rises to its own rail through a stack
-        out_rail = outn_rail if role == "A" else outp_rail
-        d.box("Metal1", stripes[1] - half, pair.top - 0.01, stripes[1] + half, outp_rail[1])
-        cuts = d.stack(stripes[1], out_rail[0], out_rail[1])
-        drain_cuts = cuts if drain_cuts is None else tuple(min(a, b) for a, b in zip(drain_cuts, cuts))
+    heavy: bool
+    width: float
+    unit_ma: float
+    # the drain's Via1 cuts on a pad above the gates' ends, which a short strapped finger needs as well
+    above: int
+    reach: float
 
-        for sx in (stripes[0], stripes[2]):
-            d.box("Metal1", sx - half, tail_bar[0], sx + half, pair.y0 + 0.01)
 
-    share = 1.0 / side_units
-    branches += [
-        Branch("pair drain stripe", "Metal1", stripe_w, share),
-        Branch("pair drain contacts", "Cont", unit.contacts[1], share),
-        Branch("pair source stripe", "Metal1", unit.stripes[0].width(), share / 2),
-        Branch("pair source contacts", "Cont", min(unit.contacts[0], unit.contacts[2]), share / 2),
-        Branch("pair drain Via1", "Via1", drain_cuts[0], share),
-        Branch("pair drain Via2", "Via2", drain_cuts[1], share),
+def strap_plan(rules: Rules, unit: Unit, unit_ma: float) -> Straps:
+    heavy = unit_ma > ratings.capacity_ma("Metal1", unit.stripes[1].width())
+    pitch = unit.stripes[1].center().x - unit.stripes[0].center().x
+    most = math.floor((pitch - rules.Mn_b) / rules.grid + 1e-9) * rules.grid
+    least = snap(rules.V1_a + 2 * rules.Vn_c1)
+    # a drain's Metal2 and Metal3 each carry half of the unit, and so does each source's Metal2
+    width = max(least, min(round(most, 4), ratings.width_for_ma("Metal2", unit_ma / 2, rules.grid)))
+    needed = ratings.cuts_for_ma("Via1", unit_ma)
+    along = 0
+    if heavy:
+        span = unit.active.height() - STRAP_LIFT - 2 * rules.V1_c1
+        along = max(0, int((span + rules.V1_b + 1e-9) // (rules.V1_a + rules.V1_b)))
+    above = max(0, needed - along)
+    reach = 0.0
+    if above:
+        reach = snap(rules.Gat_c + 0.05 + above * rules.V1_a + (above - 1) * rules.V1_b + 2 * rules.V1_c1)
+    return Straps(heavy, width, unit_ma, above, reach)
+
+
+def drain_pad(d: Drawing, unit: Unit, x: float, top: float, straps: Straps, draw, draw_cuts) -> int:
+    """The drain's stripe carried above the gates' ends to a pad with the cuts that the strap plan puts there."""
+    r = d.rules
+    if not straps.above:
+        return 0
+    half = unit.stripes[1].width() / 2
+    m1 = r.V1_a / 2 + r.V1_c
+    pad_y = snap(top + r.Gat_c + 0.05)
+    pad_top = snap(top + straps.reach)
+    draw("Metal1", x - half, top - 0.01, x + half, pad_y + 0.01)
+    draw("Metal1", x - m1, pad_y, x + m1, pad_top)
+    return draw_cuts("Via1", db.DBox(x - r.V1_a / 2, pad_y + r.V1_c1, x + r.V1_a / 2, pad_top - r.V1_c1),
+                     r.V1_a, r.V1_b)
+
+
+def strap_branches(name: str, unit: Unit, straps: Straps, cuts: dict, share: float) -> list:
+    if not straps.heavy:
+        return [
+            Branch(f"{name} drain stripe", "Metal1", unit.stripes[1].width(), share),
+            Branch(f"{name} source stripe", "Metal1", unit.stripes[0].width(), share / 2),
+        ]
+    return [
+        Branch(f"{name} drain Metal2 strap", "Metal2", straps.width, share / 2),
+        Branch(f"{name} drain Metal3 strap", "Metal3", straps.width, share / 2),
+        Branch(f"{name} drain Via1", "Via1", cuts["drain Via1"], share),
+        Branch(f"{name} drain Via2", "Via2", cuts["drain Via2"], share / 2),
+        Branch(f"{name} source Metal2 strap", "Metal2", straps.width, share / 2),
+        Branch(f"{name} source Via1", "Via1", cuts["source Via1"], share / 2),
     ]
 
 
-def draw_fingers(d: Drawing, pair: Row, roles, plane, shield_out):
-    """A vdd line between every two neighbouring drain lines, so that outp and outn never face each other."""
+def strap_stripes(d: Drawing, unit: Unit, origin: float, y0: float, straps: Straps, drain_end: float,
+                  source_end: float, twin: bool) -> dict:
+    """A heavy unit's straps along its stripes, the drain's up to drain_end and the sources' down to source_end.
+
+    Returns the fewest cuts on a drain or a source.
+    """
+    r = d.rules
+    draw = d.twin if twin else d.box
+    draw_cuts = d.twin_cuts if twin else d.cuts
+    top = y0 + unit.active.top
+    bottom = y0 + unit.active.bottom
+    m1 = r.V1_a / 2 + r.V1_c
+    half = straps.width / 2
+    # the drain's straps start clear of the gate rail and its landings under the unit
+    start = bottom + STRAP_LIFT
+    found = {}
+    for which, stripe in enumerate(unit.stripes):
+        x = origin + stripe.center().x
+        draw("Metal1", x - m1, bottom, x + m1, top)
+        low = start if which == 1 else bottom
+        along = db.DBox(x - r.V1_a / 2, low + r.V1_c1, x + r.V1_a / 2, top - r.V1_c1)
+        via1 = draw_cuts("Via1", along, r.V1_a, r.V1_b)
+        if which == 1:
+            draw("Metal2", x - half, start, x + half, drain_end)
+            draw("Metal3", x - half, start, x + half, drain_end)
+            via2 = draw_cuts("Via2", db.DBox(x - r.Vn_a / 2, start + r.Vn_c1, x + r.Vn_a / 2, top - r.Vn_c1),
+                             r.Vn_a, r.Vn_b)
+            via1 += drain_pad(d, unit, x, top, straps, draw, draw_cuts)
+            found["drain Via1"], found["drain Via2"] = via1, via2
+        else:
+            draw("Metal2", x - half, source_end, x + half, top)
+            found["source Via1"] = min(found.get("source Via1", via1), via1)
+    return found
+
+
+def rail_stack(d: Drawing, pad: db.DBox, layer: str, twin: bool = True):
+    """Join a gate pad to a rail over it on Metal2, or on Metal3 through a Metal2 landing."""
+    r = d.rules
+    draw = d.twin if twin else d.box
+    draw_cuts = d.twin_cuts if twin else d.cuts
+    centre = pad.center()
+    draw_cuts("Via1", db.DBox(centre.x - r.V1_a / 2, centre.y - r.V1_a / 2, centre.x + r.V1_a / 2,
+                              centre.y + r.V1_a / 2), r.V1_a, r.V1_b)
+    if layer == "Metal3":
+        # the landing is narrow to clear the source straps, and tall to meet the least Metal2 area
+        width = snap(r.V1_a + 2 * r.Vn_c1)
+        height = snap(max(width, r.Mn_d / width + r.grid))
+        draw("Metal2", centre.x - width / 2, centre.y - height / 2, centre.x + width / 2, centre.y + height / 2)
+        draw_cuts("Via2", db.DBox(centre.x - r.Vn_a / 2, centre.y - r.Vn_a / 2, centre.x + r.Vn_a / 2,
+                                  centre.y + r.Vn_a / 2), r.Vn_a, r.Vn_b)
+
+
+def bar_layers(d: Drawing, box: db.DBox, layers) -> None:
+    """The bar's Metal1 doubled on the layers given, joined to it by cut arrays along its length."""
+    r = d.rules
+    below = "Metal1"
+    for layer in layers:
+        d.put(layer, box)
+        cut = "Via1" if below == "Metal1" else "Via2"
+        d.cuts(cut, box.enlarged(-r.V1_c1, -r.V1_c1), r.Vn_a, r.Vn_b1)
+        below = layer
+
+
+def draw_tail(d: Drawing, tail: HalfRow, vss_bus, tail_bar, x_ring: float, straps: Straps, branches):
+    """The tail's units with their gates on the vtail rail, sources down to the vss bus and drains up to the bar."""
     rules = d.rules
-    width = rules.M1_a
-    for k in range(len(roles) - 1):
-        x = snap(pair.x(k) + pair.unit.active.right + (pair.pitch - pair.unit.width) / 2)
-        d.box("Metal1", x - width / 2, pair.top + 0.2, x + width / 2, plane[1] - 0.1)
-        half = rules.V1_a / 2 + rules.V1_c1
-        d.box("Metal1", x - half, shield_out[0], x + half, shield_out[1])
-        d.cuts("Via1", db.DBox(x - rules.V1_a / 2, shield_out[0] + rules.V1_c1, x + rules.V1_a / 2,
-                               shield_out[1] - rules.V1_c1), rules.V1_a, rules.V1_b)
-
-
-def draw_tail(d: Drawing, tail: Row, roles, vtail_rail, vss_bus, tail_bar, x_left, x_right, branches, units):
     unit = tail.unit
     half = unit.stripes[1].width() / 2
-    for k, role in enumerate(roles):
-        stripes = [tail.stripe_x(k, i) for i in range(3)]
-        pad = tail.gate_bar(k)
-        if role == "D":
-            tie_dummy(d, tail, k, pad, x_left, x_right, stripes, half)
-            continue
-        d.box("Metal1", pad.left, vtail_rail[0], pad.right, pad.top)
-        d.via1(stripes[1], vtail_rail[0], vtail_rail[1])
-        d.box("Metal1", stripes[1] - half, tail.top - 0.01, stripes[1] + half, tail_bar[0] + 0.01)
-        for sx in (stripes[0], stripes[2]):
-            d.box("Metal1", sx - half, vss_bus[1] - 0.01, sx + half, tail.y0 + 0.01)
+    rail_layer = "Metal3" if straps.heavy else "Metal2"
+    pads, cuts = [], None
 
-    share = 1.0 / units
+    def wire(origin: float, twin: bool):
+        nonlocal cuts
+        draw = d.twin if twin else d.box
+        pads.append((gate_bar(d, unit, origin, tail.y0, twin), twin))
+        stripes = [origin + stripe.center().x for stripe in unit.stripes]
+        if straps.heavy:
+            found = strap_stripes(d, unit, origin, tail.y0, straps, tail_bar[0] + 0.01, vss_bus[1] - 0.01, twin)
+            cuts = found if cuts is None else {key: min(cuts[key], found[key]) for key in found}
+            return
+        draw("Metal1", stripes[1] - half, tail.top - 0.01, stripes[1] + half, tail_bar[0] + 0.01)
+        for sx in (stripes[0], stripes[2]):
+            draw("Metal1", sx - half, vss_bus[1] - 0.01, sx + half, tail.y0 + 0.01)
+
+    for k in range(tail.count):
+        wire(tail.origin(k), True)
+    if tail.centre:
+        wire(tail.centre_origin, False)
+    tie_dummy(d, tail, x_ring)
+
+    # the vtail rail lies on the gate pads
+    pad = pads[0][0]
+    reach = max(abs(box.left) for box, _ in pads)
+    d.label(rail_layer, "vtail", d.box(rail_layer, -reach, pad.center().y - RAIL_WIDTH / 2, reach,
+                                       pad.center().y + RAIL_WIDTH / 2))
+    for box, twin in pads:
+        rail_stack(d, box, rail_layer, twin)
+
+    share = 1.0 / (2 * tail.count + (1 if tail.centre else 0))
+    branches += strap_branches("tail", unit, straps, cuts, share)
     branches += [
-        Branch("tail drain stripe", "Metal1", unit.stripes[1].width(), share),
         Branch("tail drain contacts", "Cont", unit.contacts[1], share),
-        Branch("tail source stripe", "Metal1", unit.stripes[0].width(), share / 2),
         Branch("tail source contacts", "Cont", min(unit.contacts[0], unit.contacts[2]), share / 2),
     ]
 
 
-def tie_dummy(d: Drawing, row: Row, k: int, pad: db.DBox, x_left: float, x_right: float, stripes, half):
-    """Tie a dummy's gate, source and drain to the substrate ring beside it."""
-    to_left = k == 0
-    ring_edge = x_left + TAP_WIDTH if to_left else x_right - TAP_WIDTH
+def draw_pair(d: Drawing, pair: HalfRow, tail_bar, x_ring: float, rated: float, straps: Straps,
+              branches) -> db.DBox:
+    """The pair's units, inputs on a rail under their gate pads, drains strapped up to each half's output bus.
+
+    Returns the left half's bus.
+    """
+    rules = d.rules
+    unit = pair.unit
+    half = unit.stripes[0].width() / 2
+    share = 1.0 / pair.count
+    rail_layer = "Metal3" if straps.heavy else "Metal2"
+
+    # a light drain takes its Via1 on a pad above the gates' ends, so that no strap runs along the fingers
+    # beside the gates
+    unit_ma = straps.unit_ma
+    drain_w = max(snap(rules.V1_a + 2 * rules.Vn_c1), ratings.width_for_ma("Metal2", unit_ma, rules.grid))
+    pad_y = snap(pair.top + rules.Gat_c + 0.05)
+    pad_top = snap(pair.top + straps.reach)
+    bus_share = math.ceil(pair.count / 2) / pair.count
+    bus_w = max(snap(rules.Vn_a + 2 * rules.Vn_c1), ratings.width_for_ma("Metal3", rated * bus_share, rules.grid))
+    if pair.count == 1:
+        bus_w = max(bus_w, ratings.width_for_ma("Metal3", rated, rules.grid))
+    bus_y = snap(max(pad_top + rules.Vn_b, pair.top + rules.Gat_c + 0.3))
+    bus = (bus_y, snap(bus_y + bus_w))
+
+    pads, via1, via2, cuts = [], None, None, None
+    for k in range(pair.count):
+        origin = pair.origin(k)
+        pads.append(gate_bar(d, unit, origin, pair.y0))
+        stripes = [origin + stripe.center().x for stripe in unit.stripes]
+        x = stripes[1]
+        if straps.heavy:
+            found = strap_stripes(d, unit, origin, pair.y0, straps, bus[1], tail_bar[1] - 0.01, True)
+            cuts = found if cuts is None else {key: min(cuts[key], found[key]) for key in found}
+            continue
+
+        # sources down to the tail bar, past the gate pads and under the input rail
+        for sx in (stripes[0], stripes[2]):
+            d.twin("Metal1", sx - half, tail_bar[1] - 0.01, sx + half, pair.y0 + 0.01)
+
+        # drain up to the bus on Metal2
+        cuts1 = drain_pad(d, unit, x, pair.top, straps, d.twin, d.twin_cuts)
+        d.twin("Metal2", x - drain_w / 2, pad_y, x + drain_w / 2, bus[1])
+        cuts2 = d.twin_cuts("Via2", db.DBox(x - drain_w / 2 + rules.Vn_c1, bus[0] + rules.Vn_c1,
+                                            x + drain_w / 2 - rules.Vn_c1, bus[1] - rules.Vn_c1), rules.Vn_a,
+                            rules.Vn_b)
+        via1 = cuts1 if via1 is None else min(via1, cuts1)
+        via2 = cuts2 if via2 is None else min(via2, cuts2)
+    tie_dummy(d, pair, x_ring)
+
+    # the input rails lie on the gate pads, inp's on the left and inn's on the right
+    inner_x = max(box.right for box in pads)
+    reach = max(max(-box.left for box in pads), snap(rules.Mn_d / RAIL_WIDTH - inner_x + rules.grid))
+    centre_y = pads[0].center().y
+    rail = d.box(rail_layer, -reach, centre_y - RAIL_WIDTH / 2, inner_x, centre_y + RAIL_WIDTH / 2)
+    d.put(rail_layer, mirror(rail))
+    d.twin_label(rail_layer, ("inp", "inn"), rail)
+    for box in pads:
+        rail_stack(d, box, rail_layer)
+
+    # each half's bus on Metal3 over its drains, outn's on the left and outp's on the right
+    xs = [pair.stripe_x(k, 1) for k in range(pair.count)]
+    reach_bus = max(drain_w, straps.width, rules.Mn_d / bus_w + rules.grid) / 2
+    left = d.box("Metal3", min(xs) - reach_bus, bus[0], max(xs) + reach_bus, bus[1])
+    d.put("Metal3", mirror(left))
+    d.twin_label("Metal3", ("outn", "outp"), left)
+
+    branches += strap_branches("pair", unit, straps, cuts, share)
+    branches += [
+        Branch("pair drain contacts", "Cont", unit.contacts[1], share),
+        Branch("pair source contacts", "Cont", min(unit.contacts[0], unit.contacts[2]), share / 2),
+    ]
+    if not straps.heavy:
+        branches += [
+            Branch("pair drain strap", "Metal2", drain_w, share),
+            Branch("pair drain Via1", "Via1", via1, share),
+            Branch("pair drain Via2", "Via2", via2, share),
+        ]
+    return left
+
+
+def tie_dummy(d: Drawing, row: HalfRow, x_ring: float):
+    """Tie each end dummy's gate, source and drain to the substrate ring beside it."""
+    unit = row.unit
+    origin = row.origin(row.count)
+    pad = gate_bar(d, unit, origin, row.y0)
+    half = unit.stripes[0].width() / 2
+    stripes = [origin + stripe.center().x for stripe in unit.stripes]
+    ring_edge = -x_ring + TAP_WIDTH
     top = row.top + 0.05
     for x in stripes:
-        d.box("Metal1", x - half, row.y0, x + half, top + 0.3)
-    strap_x = (ring_edge - 0.01, stripes[2] + half) if to_left else (stripes[0] - half, ring_edge + 0.01)
-    d.box("Metal1", strap_x[0], top, strap_x[1], top + 0.3)
-    low_x = (ring_edge - 0.01, pad.right) if to_left else (pad.left, ring_edge + 0.01)
-    d.box("Metal1", low_x[0], pad.bottom, low_x[1], pad.top)
+        d.twin("Metal1", x - half, row.y0, x + half, top + 0.3)
+    d.twin("Metal1", ring_edge - 0.01, top, stripes[2] + half, top + 0.3)
+    d.twin("Metal1", ring_edge - 0.01, pad.bottom, pad.right, pad.top)
 
 
-def draw_loads(d: Drawing, load: Load, sizes: StageSizes, outn_foot, outp_foot, ring_top: float, branches) -> tuple:
-    """Each load above the ring over its strap bay, its strap down to its output rail on Metal3.
+def draw_loads(d: Drawing, load: Load, sizes: StageSizes, bus: db.DBox, ring_top: float, rated: float,
+               clear: float, pair: HalfRow, branches) -> tuple:
+    """Each load above the ring over the middle of its half's bus, a Metal3 strap from the bus up to its low head.
 
+    A load whose middle would lie nearer the axis than clear moves out, and its bus reaches under it.
     Returns the top heads, outn's first, and the fewest Via1 cuts on either of them.
     """
     rules = d.rules
-    y0 = snap(ring_top + 1.5 - load.bbox.bottom + 0.6)
-    highs = []
-    head_cuts = []
-    for foot_x, foot_y in (outn_foot, outp_foot):
-        x = snap(foot_x - load.low.left)
-        d.cell.insert(db.DCellInstArray(load.cell.cell_index(), db.DTrans(db.DVector(x, y0))))
-        low = load.low.moved(db.DVector(x, y0))
-        high = load.high.moved(db.DVector(x, y0))
+    tap = min(snap(bus.center().x), -clear)
+    if tap < bus.left + rules.grid:
+        extension = d.box("Metal3", tap - bus.height() / 2, bus.bottom, bus.left + 0.01, bus.top)
+        d.put("Metal3", mirror(extension))
+    x = snap(tap - load.low.center().x)
+    y0 = snap(ring_top + LOAD_GAP - load.bbox.bottom)
+    index = load.cell.cell_index()
+    d.cell.insert(db.DCellInstArray(index, db.DTrans(db.DVector(x, y0))))
+    d.cell.insert(db.DCellInstArray(index, db.DTrans(db.DTrans.M90, db.DVector(-x, y0))))
+    low = load.low.moved(db.DVector(x, y0))
+    high = load.high.moved(db.DVector(x, y0))
 
-        via1 = d.cuts("Via1", low.enlarged(-0.06, -0.05), rules.V1_a, rules.V1_b)
-        via2 = d.via2(low.left, low.right, low.bottom, low.top)
-        d.box("Metal3", low.left, foot_y, low.right, low.top)
-        top_via1 = d.cuts("Via1", high.enlarged(-0.06, -0.05), rules.V1_a, rules.V1_b)
-        head_cuts.append((via1, via2, top_via1))
-        highs.append(high)
+    # each head's pad grows away from the resistor by as many rows of cuts as the current needs
+    low_pad, rows = head_pad(d, low, rated, downward=True)
+    via1 = d.twin_cuts("Via1", low_pad.enlarged(-0.06, -0.05), rules.V1_a, rules.V1_b)
+    d.twin("Metal2", low_pad.left, low_pad.bottom, low_pad.right, low_pad.top)
+    d.twin("Metal3", low_pad.left, low_pad.bottom, low_pad.right, low_pad.top)
+    via2 = d.twin_cuts("Via2", db.DBox(low_pad.left + rules.Vn_c1, low_pad.bottom + rules.Vn_c1,
+                                       low_pad.right - rules.Vn_c1, low_pad.top - rules.Vn_c1), rules.Vn_a,
+                       rules.Vn_b1 if rows > rules.Vn_b1_nr else rules.Vn_b)
+    strap_w = ratings.width_for_ma("Metal3", rated, rules.grid)
+    d.twin("Metal3", tap - strap_w / 2, bus.bottom, tap + strap_w / 2, low_pad.top)
+    high_pad, _ = head_pad(d, high, rated, downward=False)
+    top_via1 = d.twin_cuts("Via1", high_pad.enlarged(-0.06, -0.05), rules.V1_a, rules.V1_b)
 
+    # the bus carries, on each side of the tap, the current of the units beyond it
+    drains = [pair.stripe_x(k, 1) for k in range(pair.count)]
+    beyond = max(sum(1 for x_drain in drains if x_drain < tap), sum(1 for x_drain in drains if x_drain > tap))
+    branches.append(Branch("output bus", "Metal3", bus.height(), beyond / pair.count))
     branches += [
-        Branch("load strap", "Metal3", snap(load.low.width()), 1.0),
-        Branch("load head Via1", "Via1", min(cuts[0] for cuts in head_cuts), 1.0),
-        Branch("load head Via2", "Via2", min(cuts[1] for cuts in head_cuts), 1.0),
+        Branch("load strap", "Metal3", strap_w, 1.0),
+        Branch("load head Via1", "Via1", via1, 1.0),
+        Branch("load head Via2", "Via2", via2, 1.0),
         Branch("load head contact", "Cont", load.contact_cuts, 1.0),
         Branch("rppd body", "rppd", sizes.load_w, 1.0),
     ]
-    return highs, min(cuts[2] for cuts in head_cuts)
+    return [high_pad, mirror(high_pad)], top_via1
 
 
-def draw_rail(d: Drawing, highs, top_cuts: int, plane_top: float, vdd_h: float, branches):
+def head_pad(d: Drawing, head: db.DBox, rated: float, downward: bool) -> tuple:
+    """The head's Metal1, and beyond it on the side away from the resistor as many more rows as the cuts need.
+
+    Returns the pad and its rows of cuts.
+    """
+    r = d.rules
+    pitch = r.V1_a + r.V1_b
+    per_row = max(1, int((head.width() - 0.12 + r.V1_b + 1e-9) // pitch))
+    rows = math.ceil(ratings.cuts_for_ma("Via1", rated) / per_row - 1e-9)
+    grow = snap((rows - 1) * pitch)
+    if not grow:
+        return head, rows
+    pad = db.DBox(head.left, head.bottom - grow, head.right, head.top) if downward else \
+        db.DBox(head.left, head.bottom, head.right, head.top + grow)
+    d.twin("Metal1", pad.left, pad.bottom, pad.right, pad.top)
+    return pad, rows
+
+
+def draw_rail(d: Drawing, highs, top_cuts: int, rated: float, branches):
     """A vdd rail on Metal2 over both top heads."""
+    rules = d.rules
     high = highs[0]
-    vdd_y = (high.bottom, snap(high.bottom + max(vdd_h, high.height() + 1.0)))
-    box = d.box("Metal2", highs[0].left, vdd_y[0], highs[1].right, vdd_y[1])
+    vdd_h = max(ratings.width_for_ma("Metal2", rated, rules.grid), high.height())
+    box = d.box("Metal2", highs[0].left, high.bottom, highs[1].right, snap(high.bottom + vdd_h))
     d.label("Metal2", "vdd", box)
-
-    # the plane under the output rails reaches vdd between the loads
-    centre = (highs[0].left + highs[1].right) / 2
-    d.box("Metal2", centre - 0.5, plane_top - 0.01, centre + 0.5, vdd_y[0] + 0.01)
-
     branches += [
         Branch("vdd head Via1", "Via1", top_cuts, 1.0),
-        Branch("vdd rail", "Metal2", vdd_y[1] - vdd_y[0], 1.0),
+        Branch("vdd rail", "Metal2", box.height(), 1.0),
     ]
 
 
@@ -616,7 +819,7 @@ def mirrored(box: db.DBox, axis: float) -> db.DBox:
 
 
 def draw_shunt(d: Drawing, coil: Spiral, coil_rules: spiral_layout.CoilRules, highs, top_cuts: int,
-               plane_top: float, rated: float, branches):
+               rated: float, branches):
     """A shunt spiral beside each side of the stage, its LA lead on the vdd rail and its LB lead on the load's top head.
 
     The right side is the mirror image of the left, coil included, so that outp and outn see the same wiring.
@@ -628,19 +831,17 @@ def draw_shunt(d: Drawing, coil: Spiral, coil_rules: spiral_layout.CoilRules, hi
     marker = geometry.marker / 1000
     side, arrays = drop_plan(rules, rated, width)
     axis = (highs[0].left + highs[1].right) / 2
-    stage_box = d.cell.dbbox()
-    half = max(axis - stage_box.left, stage_box.right - axis)
 
-    # each top head takes its drop at its inner end, and the vdd drop sits above the head, further out
+    # each top head takes its drop over its middle, and the vdd drop sits above the head, further out
     head = highs[0]
-    top_drop = db.DBox(head.right - side, head.bottom, head.right, head.bottom + side)
+    middle = head.center().x
+    top_drop = db.DBox(snap(middle - side / 2), head.bottom, snap(middle - side / 2) + side, head.bottom + side)
     apart = max(rules.TM2_b, rules.TM1_b)
     vdd_drop = db.DBox(top_drop.left - apart - side, top_drop.top + RAIL_GAP, top_drop.left - apart,
                        top_drop.top + RAIL_GAP + side)
-    if vdd_drop.left < axis - half:
-        raise kit.InputError(f"stage.rated_current: the drops of {rated:g} mA from the spirals' leads do not fit "
-                             "beside the loads' top heads")
-    top_pad = db.DBox(min(head.left, top_drop.left), head.bottom, head.right, top_drop.top)
+    top_pad = db.DBox(min(head.left, top_drop.left), head.bottom, max(head.right, top_drop.right), top_drop.top)
+    stage_box = d.cell.dbbox() + vdd_drop + mirrored(vdd_drop, axis)
+    half = max(axis - stage_box.left, stage_box.right - axis)
 
     # LA lies level with the vdd drop, and both stubs end at the stage's edge
     centre_x = snap(axis - half - LEAD_OUT_UM - marker)
@@ -673,9 +874,6 @@ def draw_shunt(d: Drawing, coil: Spiral, coil_rules: spiral_layout.CoilRules, hi
 
     rail = d.box("Metal2", vdd_drop.left, vdd_drop.bottom, mirrored(vdd_drop, axis).right, vdd_drop.top)
     d.label("Metal2", "vdd", rail)
-
-    # the plane under the output rails reaches vdd between the loads
-    d.box("Metal2", axis - 0.5, plane_top - 0.01, axis + 0.5, vdd_drop.bottom + 0.01)
 
     # branches in the order that the current takes, from the vdd rail to the top head
     def drop_branches(which: int, name: str) -> list:

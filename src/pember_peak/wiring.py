@@ -9,6 +9,15 @@ BALANCE = 0.05
 COUPLING_MAX_FF = 0.5
 SIDES = (("inp", "inn"), ("outp", "outn"))
 
+# in the chain each output and the next stage's input of its side form one node
+NODES = (("outp", "inp"), ("outn", "inn"))
+NODE_BOUND_FF = 10.0
+NODE_AIM_FF = 5.0
+NODE_BALANCE = 0.02
+# the pair's drain and gate stripes couple to its sources inside the fingers, which the device model counts with
+# the device; that coupling is set apart from the node's wiring
+STRIPE_NET = "tail"
+
 
 @dataclass
 class Wiring:
@@ -116,4 +125,26 @@ def faults(wiring: Wiring, balance: float = BALANCE, coupling_max_ff: float = CO
     across = wiring.coupling("outp", "outn")
     if across >= coupling_max_ff:
         found.append(f"outp and outn couple through {across:.3f} fF (under {coupling_max_ff:g} fF)")
+    return found
+
+
+def node_wiring(wiring: Wiring, output: str, input_: str) -> tuple:
+    """The wiring of the node that output and the next stage's input form, in fF, and the stripe coupling left out."""
+    stripes = wiring.coupling(output, STRIPE_NET) + wiring.coupling(input_, STRIPE_NET)
+    return wiring.total(output) + wiring.total(input_) - stripes, stripes
+
+
+def node_faults(wiring: Wiring, bound_ff: float = NODE_BOUND_FF, balance: float = NODE_BALANCE) -> list:
+    """What breaks the bound on the wiring of a node between two stages, or the balance of its two sides."""
+    found = []
+    figures = {}
+    for output, input_ in NODES:
+        value, _ = node_wiring(wiring, output, input_)
+        figures[output] = value
+        if value > bound_ff:
+            found.append(f"the node of {output} and {input_} carries {value:.3f} fF of wiring (at most {bound_ff:g} fF)")
+    first, second = (figures[output] for output, _ in NODES)
+    if mismatch(first, second) > balance:
+        found.append(f"the nodes of outp and outn carry {first:.3f} and {second:.3f} fF, "
+                     f"{mismatch(first, second) * 100:.1f} % apart (at most {balance * 100:g} %)")
     return found
