@@ -37,6 +37,11 @@ test: venv
 spiral-check: venv
 	$(BIN)/python -m pember_peak.spiral_check build/gds/spiral.gds specs/cml_la.toml
 
+# drc and lvs of the stage over a covering set of the sizing's range; minutes, so not part of check
+.PHONY: range-sweep
+range-sweep: venv
+	$(BIN)/python studies/stage_range.py
+
 pending:
 	@echo "signoff/pending, what is not met yet:"
 	@grep -vE '^\s*(#|$$)' signoff/pending

@@ -37,26 +37,84 @@ margin rule. The isolated p-well pair, which would gain about 35 mV of Vgs at sl
 Layout
 ~~~~~~
 
-The pair is drawn as common-centroid two-finger units (ABBA) with a dummy unit at each end of its
-row. The tail row has its own dummies, and a ptap ring on vss bounds both rows, so every N+ region
-lies well within the kit's latch-up distance of 20 um to a substrate tie (LU.b). The ring carries
-no current. The tail's sources return on a vss bus of their own, which joins the ring at one end.
+The pair is drawn in two halves mirrored about the cell's vertical axis. The units driven by inp,
+whose drains are outn, fill the left half, and those driven by inn, whose drains are outp, fill
+the right half, each a row of two-finger units with a dummy unit at its outer end. The right half
+is the left half's mirror image with the nets exchanged, so every conductor of outp has its twin on
+outn, and the two sides extract alike to the printed digit. The tail row below is mirrored the same
+way, with one unit on the axis where its count is odd. A ptap ring on vss bounds both rows, so
+every N+ region lies well within the kit's latch-up distance of 20 um to a substrate tie (LU.b).
+The ring carries no current. The tail's sources return on a vss bus of their own, which joins the
+ring at one end.
+
+From the bottom up the core holds the vss bus, the vtail rail on the tail's gate pads, the tail
+row, the tail bar, the input rails on the pair's gate pads, the pair row and the two output buses
+on Metal3. Each gate's contact pad takes one Via1 to the rail laid over the pads, so no gate line
+runs to a rail. Each drain rises on its own Metal1 stripe past the gates' ends to a pad with its
+Via1 cuts, and a Metal2 strap takes it up to its half's bus. Each load sits above the ring over the
+middle of its half's bus, joined to it by a short Metal3 strap, so each bus carries half of its
+side's current. The inputs and the outputs of the two halves never run side by side, and no shield
+is needed: outp and outn couple through 0.07 fF.
+
+The halves give up the common centroid of an interleaved pair. Over a row of about 40 um a linear
+process gradient offsets the two halves' thresholds by its gradient times half the row, which is
+small beside the random mismatch that the offset budget covers. Interleaving would force the two
+output buses to cross once, and a mirror image that exchanges the nets cannot hold a crossing, so
+the two sides would no longer extract alike.
 
 Every conductor and cut array on the current path is sized for the stage's rated current
 (``rated_current`` in ``specs/cml_la.toml``, 3 mA), which is the whole tail current through one
 side at the fast corner with the stage fully switched. The generator draws the vss bus, the tail
-bar, the output rails, the load straps and the vdd rail from the ratings of the kit's process
-specification (section 2.15, Maximum Current Densities), and refuses a size whose fixed parts (the
-PCells' stripes and contact bars, the rppd width) cannot carry that current. The rppd loads are
-4 um wide because each head's contact bar must carry the whole current of a switched side.
+bar, the buses, the load straps, the heads' cut arrays and the vdd rail from the ratings of the
+kit's process specification (section 2.15, Maximum Current Densities). A unit whose current is
+within its stripes' Metal1 rating (0.36 mA) keeps to the PCell's stripes. A heavier one is strapped
+along its stripes: the drain on Metal1, Metal2 and Metal3 and each source on Metal1 and Metal2,
+each with a column of cuts, and its gate rail then lies on Metal3 above the source straps. The
+straps widen with the current up to what fits between the stripes. The only parts the generator
+cannot size are the kit PCells' own: the rppd body (1.2 mA per um of width) and each head's contact
+bar, so a stage's rated current is at most what its loads allow (``fixed_rating_ma``), 3.3 mA for
+the 4 um loads.
 
-The two sides are wired alike. The inputs run on Metal2 between two vss shields, and every gate
-line crosses both input rails, so that inp and inn see the same neighbours and the same crossings.
-The outputs run on Metal3 over a vdd Metal2 plane, with a vdd Metal3 line between them. Every
-drain line rises under both output rails, shielded by the plane, and a vdd Metal1 finger runs
-between each two neighbouring drain lines, so that no piece of outp faces a piece of outn. Each
-load sits above its own strap bay, and its strap reaches its output rail without crossing the
-other.
+Wiring between stages
+~~~~~~~~~~~~~~~~~~~~~
+
+In the chain each output and the next stage's input of the same side form one node, and at the
+slow corner every femtofarad on it costs bandwidth. The wiring of such a node is the capacitance on
+the output net and on the input net other than the devices' own, from the own extraction at the
+typical style, and it must be at most 10 fF per side, with the two sides within 2 %. The pair's
+stripes couple to its sources inside the fingers (outp and inp to the tail node), which grows with
+the device and is counted with it in the sizing model, so that part is printed apart and left out
+of the bound. ``tests/test_wiring.py`` prints every net and fails a node past the bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - outp, less its stripes
+     - inp, less its stripes
+     - Node per side
+   * - rails across the whole row over a vdd plane, with shields (commit 6d6e775)
+     - 28.5 fF
+     - 14.3 fF
+     - 42.9 fF
+   * - mirrored halves, drains strapped along their stripes (first attempt, not committed)
+     - 6.1 fF
+     - 4.8 fF
+     - 10.9 fF
+   * - mirrored halves, drains through a pad above the gates (commit f766c32)
+     - 5.15 fF
+     - 4.05 fF
+     - 9.20 fF
+
+The first row takes the totals of the extraction document at commit 6d6e775 less each net's
+coupling to the tail node (8.19 fF and 9.72 fF), read from the same netlist with
+``pember_peak.wiring``. The last row was printed by ``python -m pytest -s tests/test_wiring.py -k
+nodes`` at commit f766c32, and the first attempt was extracted with ``python -m pember_peak.extract``
+from a scratch copy of its layout that the project does not keep. In the second, the drain's Metal1 no longer runs widened beside the
+gates, which took the pair's gate-drain coupling from 1.88 to 1.12 fF. The node stays above the
+5 fF aim. Most of what is left is each net's capacitance to the substrate (3.5 fF on outp, 0.76 fF of
+it the load body's half, and 2.9 fF on inp), and the pair's own gate-drain coupling, which a smaller
+pair from the sizing will reduce.
 
 Shunt-peaked layout
 ~~~~~~~~~~~~~~~~~~~

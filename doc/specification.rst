@@ -115,6 +115,45 @@ for the transformer polarity.
      - above 0
      - above 0
 
-In every case k must lie strictly between -1 and 1. The stage generator draws case A only until
-the spiral cell lands, and ``pember-peak build`` refuses any other case with a message that says
-so.
+In every case k must lie strictly between -1 and 1. The stage generator draws cases A and B, and
+``pember-peak build`` refuses any other case with a message that says so.
+
+Sizes the generator draws
+-------------------------
+
+The stage generator draws every stage in the range below, which is the range the sizing searches.
+``tests/test_stage_range.py`` builds a grid of it with the generator's own size and rating checks,
+and a covering set of its points runs through ``signoff run --only drc,lvs`` from ``make
+range-sweep`` outside CI (see the table below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Range
+   * - pair, each side
+     - W 10 to 120 um, L 0.13 to 0.5 um
+   * - tail
+     - W 40 to 500 um, L 0.13 to 0.5 um
+   * - loads
+     - 100 to 400 ohm at widths of 1 to 4 um
+   * - shunt coils
+     - 1 to 6 turns, inner diameter 20 to 150 um
+   * - rated current
+     - at most what the loads allow
+
+A few points of the range are the kit's to refuse. A load shorter than the kit's least rppd length
+(Rppd.e, 0.5 um) cannot be drawn, which leaves out 100 and 150 ohm at 1 um and 100 ohm at 1.5 um. A
+coil of two or more turns needs an inner diameter of at least 25.26 um at w = 2 um for its
+crossings, as the kit's own inductor3 needs 25.84 um. The rated current is bounded by the load
+PCell's own parts, the rppd body's 1.2 mA per um of width and each head's contact bar, which give
+0.9 mA at 1 um and 3.3 mA at 4 um. The finger counts are the sizing's to choose: every finger is
+at most 10 um, and the grid gives each unit at most 1 mA, under what a strapped unit carries at
+the least length.
+
+The covering set below runs each point through ``signoff run --only drc,lvs`` in a scratch project
+of its own, on its own extracted netlist. Each size's least and greatest value appears at least
+once, with the landed stage and the planning study's middle stage among the points, and the table
+names the commit of its run.
+
+.. include:: stage_range.inc

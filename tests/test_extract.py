@@ -234,3 +234,11 @@ def test_scratch_folder_goes_unless_one_is_given(project, tmp_path, monkeypatch)
                     tmp_path / "own/spiral.spice")
     assert (tmp_path / "own/spiral.spice").is_file()
     assert list(scratch.iterdir()) == []
+
+
+def test_a_single_turn_is_written_without_a_capacitor_across_it():
+    values = spiral_model.coefficients(tech.load())
+    coil = extract.Coil("XL1", "LA", "LB", "sub", spiral.Spiral(w=2.0, s=2.1, d=20.0, turns=1))
+    names = [line.split()[0] for line in extract.element_lines(coil, values, tech.load().extraction)]
+    assert "CXL1_across" not in names
+    assert {"CXL1_a", "CXL1_b", "RXL1_a", "RXL1_b"} <= set(names)

@@ -311,14 +311,16 @@ def element_lines(coil: Coil, values, extraction: tech.Extraction) -> list:
     tag = coil.name
     end_a, end_b = f"{tag}_enda", f"{tag}_endb"
     half = typical.to_substrate / 2
+    # one turn has neither a crossing nor a gap between turns, so nothing lies across it
+    across = [capacitor_line(f"C{tag}_across", coil.la, coil.lb, typical.across, typical.across * worst,
+                             typical.across * best)] if typical.across > 0 else []
     return [
         f"* {tag}: its body cut from the layout, its elements written from the 2-pi model",
         f"{tag} {coil.la} {coil.lb} {coil.sub} inductor2 w={geometry.w:g}u s={geometry.s:g}u d={geometry.d:g}u "
         f"nr_r={geometry.turns} written_l={typical.inductance:.6g} written_r={typical.resistance:.6g} "
         f"written_r_best={corners['best'].resistance:.6g} written_r_worst={corners['worst'].resistance:.6g} "
         "caps_inside=0",
-        capacitor_line(f"C{tag}_across", coil.la, coil.lb, typical.across, typical.across * worst,
-                       typical.across * best),
+        *across,
         capacitor_line(f"C{tag}_a", coil.la, end_a, half, half * worst, half * best),
         capacitor_line(f"C{tag}_b", coil.lb, end_b, half, half * worst, half * best),
         f"R{tag}_a {end_a} {coil.sub} {typical.substrate:.6g}",

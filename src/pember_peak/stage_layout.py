@@ -455,8 +455,10 @@ def draw(sizes: StageSizes, root: Path, rules_values: dict, coil: Spiral | None 
         bar_layers(d, bar_box, ("Metal2",))
     branches.append(Branch("tail bar", "Metal1", bar_h, 1.0))
 
-    # each load keeps clear of its mirror image, and of the other side's drop where a coil lands on it
-    clear = load.high.width() / 2 + rules.Mn_b / 2
+    # each load keeps clear of its mirror image, its salicide block included, and of the other side's drop
+    # where a coil lands on it
+    clear = max(load.high.width() / 2 + rules.Mn_b / 2,
+                max(load.low.center().x - load.bbox.left, load.bbox.right - load.low.center().x) + rules.Sal_b / 2)
     if coil is not None:
         side, _ = drop_plan(rules, rated, spiral_layout.Geometry(coil, coil_rules).w / 1000)
         clear = max(clear, side / 2 + max(rules.TM1_b, rules.TM2_b) / 2 + rules.grid)
