@@ -388,3 +388,38 @@ Findings on the peaked stage and the plan's third changes
        over the sweep, that sum to the volume sum within 5 %, and the kit's estimates to the volume
        sum without thickness within 10 %. The model against the kit's estimates within 10 % stays
        as the listed miss ``pember-peak-miss:spiral_kit_inductance`` (-26 % and -21 %).
+   * - R33
+     - The stage's wiring was ten times what the bandwidth allows: about 36 fF on each output net
+       and 24 fF on each input net after R30, about 60 fF on a node between stages.
+     - high
+     - The stage is drawn as two mirrored halves, each collecting its drains on a short bus with its
+       load over the bus's middle and its gates on a rail laid over their pads, with no vdd plane
+       and no shields. A node between stages carries 9.20 fF per side, the two sides equal.
+     - ``tests/test_wiring.py`` prints every net of the extracted stage and fails a node past
+       10 fF per side or sides more than 2 % apart; stored netlists just past each bound, in both
+       orders, fail. The design notes record the attempts.
+   * - R34
+     - The generator refused the sizes that the sizing needs: the spiral leads' drops beside a load
+       narrower than about 3.1 um, and a 0.16 um drain stripe carrying 1.1 mA.
+     - high
+     - Each load's drops sit over its top head whatever the load's width, the loads keep clear of
+       the axis by the drops and their own outline, and a unit past its stripes' rating is
+       strapped along them by width on Metal2 and Metal3. The rated current is bounded only by the
+       load PCell's own parts.
+     - ``tests/test_stage_range.py`` builds a grid of the range with the generator's own checks,
+       and ``make range-sweep`` runs a covering set of 15 points, the landed and the planning
+       middle stages among them, through ``signoff`` drc and lvs (the specification document's
+       table).
+   * - R39
+     - The 10 fF wiring bound counted the pair's own finger-stripe coupling, which grows with width.
+     - medium
+     - The coupling of the output and input nets to the tail node is set apart and printed beside
+       the node's figure.
+     - ``tests/test_wiring.py`` prints 10.9 fF of stripe coupling per node beside the 9.20 fF of
+       wiring.
+   * - R41
+     - A sweep over every corner of the sizing's range cannot run in CI.
+     - medium
+     - The generator's own rule and rating checks run over a grid of the range in the tests, and
+       a covering set runs through ``signoff`` from a make target outside CI.
+     - ``tests/test_stage_range.py`` and ``make range-sweep`` (78 s on 8 workers).
