@@ -17,7 +17,7 @@ SPEC = ROOT / "specs/cml_la.toml"
 def project(tmp_path_factory):
     """The spiral cell's schematic and layout, drawn from the specification as the build draws them."""
     folder = tmp_path_factory.mktemp("project")
-    coil = spec.load(SPEC).spiral
+    coil = spec.load(SPEC).stages[0].coil
     rules = spiral_layout.coil_rules(tech.load(), kit.drc_rules(kit.kit_root()))
     (folder / "cells").mkdir()
     (folder / "cells/spiral.spice").write_text(spiral.spice(coil, "specs/cml_la.toml"))
@@ -43,7 +43,7 @@ def test_schematic_gives_ports_and_coil(project):
     ports, found = extract.schematic(spiral_schematic(project), "spiral")
     assert ports == ["LA", "LB", "sub"]
     assert [(coil.name, coil.la, coil.lb, coil.sub) for coil in found] == [("XL1", "LA", "LB", "sub")]
-    assert found[0].coil == spec.load(SPEC).spiral
+    assert found[0].coil == spec.load(SPEC).stages[0].coil
 
 
 def test_cut_copy_keeps_every_stub_label(project, tmp_path):
@@ -77,7 +77,7 @@ def test_written_elements_equal_the_model(project, tmp_path):
     assert ".subckt spiral LA LB sub" in text
 
     values = spiral_model.coefficients(tech.load())
-    coil = spec.load(SPEC).spiral
+    coil = spec.load(SPEC).stages[0].coil
     model = {corner: spiral_model.elements(coil, values, corner) for corner in spiral_model.CORNERS}
     instance = re.search(r"^XL1 LA LB sub inductor2 (.*)$", text, re.MULTILINE).group(1)
     written = dict(field.split("=", 1) for field in instance.split())

@@ -16,7 +16,12 @@ def data():
 
 def with_value(table: str, field: str, value):
     changed = data()
-    changed[table][field] = value
+    if table.startswith("stage"):
+        changed["stage"][int(table[5]) - 1][field] = value
+    elif table.startswith("coil"):
+        changed["stage"][int(table[4]) - 1]["spiral"][field] = value
+    else:
+        changed[table][field] = value
     return changed
 
 
@@ -33,10 +38,24 @@ def test_default_spec_reads_in_base_units():
     assert found.targets.bandwidth == pytest.approx(12e9)
     assert found.targets.offset == pytest.approx(10e-3)
     assert found.targets.current_budget == pytest.approx(12e-3)
-    assert found.peaking.case == "B"
-    assert found.peaking.l_s == pytest.approx(1.664e-9)
-    assert found.stage.pair_fingers == 20
-    assert (found.spiral.w, found.spiral.s, found.spiral.d, found.spiral.turns) == (2.0, 2.1, 56.0, 4)
+    assert [one.position for one in found.stages] == [1, 2, 3]
+    assert [one.cell for one in found.stages] == ["cml_stage1", "cml_stage2", "cml_stage3"]
+    for one in found.stages:
+        assert one.peaking.case == "B"
+        assert one.peaking.l_s == pytest.approx(1.664e-9)
+        assert one.sizes.pair_fingers == 20
+        assert (one.coil.w, one.coil.s, one.coil.d, one.coil.turns) == (2.0, 2.1, 56.0, 4)
+
+
+def test_each_stage_keeps_its_own_sizes_coil_and_l_s():
+    changed = data()
+    changed["stage"][1]["pair_w"] = "64u"
+    changed["stage"][2]["spiral"]["nr_r"] = 5
+    changed["stage"][2]["l_s"] = "2.5 nH"
+    found = load(changed)
+    assert [one.sizes.pair_w for one in found.stages] == [80.0, 64.0, 80.0]
+    assert [one.coil.turns for one in found.stages] == [4, 4, 5]
+    assert [one.peaking.l_s for one in found.stages] == pytest.approx([1.664e-9, 1.664e-9, 2.5e-9])
 
 
 def test_spec_agrees_with_the_locked_limits():
@@ -75,9 +94,13 @@ def test_quantities(text, unit, value):
     ("temperature", "max", "85 K", r"temperature\.max: '85 K' is not in C"),
     ("peaking", "k", "0", r"peaking\.k: '0' is not a number"),
     ("peaking", "case", "G", r"peaking\.case: 'G' is not a peaking case"),
-    ("spiral", "w", "2 uH", r"spiral\.w: '2 uH' is not in m"),
-    ("spiral", "nr_r", "4", r"spiral\.nr_r: '4' is not a whole number of turns"),
-    ("spiral", "nr_r", 0, r"spiral\.nr_r: 0 turns; at least one is needed"),
+    ("coil1", "w", "2 uH", r"stage1\.spiral\.w: '2 uH' is not in m"),
+    ("coil3", "nr_r", "4", r"stage3\.spiral\.nr_r: '4' is not a whole number of turns"),
+    ("coil2", "nr_r", 0, r"stage2\.spiral\.nr_r: 0 turns; at least one is needed"),
+    ("stage2", "l_s", "1.664 nF", r"stage2\.l_s: '1.664 nF' is not in H"),
+    ("stage3", "l_s", 1.664e-9, r"stage3\.l_s: 1.664e-09 is not a quantity"),
+    ("stage1", "l_s", "0 nH", r"stage1\.l_s: case B \(shunt\) needs an L_S above 0"),
+    ("stage2", "pair_w", 80, r"stage2\.pair_w: 80 is not a length string"),
 ])
 def test_wrong_type_or_unit_names_the_field(table, field, value, message):
     with pytest.raises(InputError, match=message):
@@ -131,9 +154,74 @@ def test_missing_field_and_table_are_named():
     with pytest.raises(InputError, match=r"^peaking: missing table"):
         load(changed)
     changed = data()
-    del changed["stage"]["tail_w"]
-    with pytest.raises(InputError, match=r"stage\.tail_w: missing"):
+    del changed["stage"][1]["tail_w"]
+    with pytest.raises(InputError, match=r"stage2\.tail_w: missing"):
         load(changed)
+
+
+@pytest.mark.parametrize("position, field, message", [
+    (1, "l_s", r"^stage1\.l_s: missing"),
+    (3, "l_s", r"^stage3\.l_s: missing"),
+    (2, "spiral", r"^stage2\.spiral: missing table"),
+])
+def test_missing_l_s_or_coil_is_named(position, field, message):
+    changed = data()
+    del changed["stage"][position - 1][field]
+    with pytest.raises(InputError, match=message):
+        load(changed)
+
+
+def test_missing_stage_tables_are_named():
+    changed = data()
+    del changed["stage"]
+    with pytest.raises(InputError, match=r"^stage: missing table"):
+        load(changed)
+
+
+@pytest.mark.parametrize("count", [2, 4])
+def test_one_stage_short_or_over_is_refused(count):
+    changed = data()
+    stages = changed["stage"]
+    changed["stage"] = stages[:count] if count < len(stages) else stages + stages[: count - len(stages)]
+    with pytest.raises(InputError, match=rf"^stage: {count} \[\[stage\]\] tables, but the chain has 3 stages"):
+        load(changed)
+
+
+def test_three_stages_pass():
+    assert len(load(data()).stages) == 3
+
+
+@pytest.mark.parametrize("value, message", [
+    ({"pair_w": "80u"}, r"^stage: one \[stage\] table; the chain needs 3 \[\[stage\]\] tables"),
+    ("three", r"^stage: 'three' is not a list of \[\[stage\]\] tables"),
+])
+def test_garbled_stage_tables_are_named(value, message):
+    with pytest.raises(InputError, match=message):
+        load({**data(), "stage": value})
+
+
+def test_garbled_stage_or_coil_is_named():
+    changed = data()
+    changed["stage"][1] = "cml_stage"
+    with pytest.raises(InputError, match=r"^stage2: 'cml_stage' is not a table"):
+        load(changed)
+    changed = data()
+    changed["stage"][2]["spiral"] = "56 um"
+    with pytest.raises(InputError, match=r"^stage3\.spiral: expected a table"):
+        load(changed)
+    changed = data()
+    changed["stage"][0]["spiral"]["turns"] = 4
+    with pytest.raises(InputError, match=r"^stage1\.spiral\.turns: unknown field"):
+        load(changed)
+    changed = data()
+    changed["stage"][0]["l_p"] = "0 nH"
+    with pytest.raises(InputError, match=r"^stage1\.l_p: unknown size"):
+        load(changed)
+
+
+def test_l_s_in_peaking_is_refused():
+    with pytest.raises(InputError, match=r"^peaking\.l_s: unknown field"):
+        load(with_value("peaking", "l_s", "1.664 nH"))
 
 
 def test_garbled_and_missing_files(tmp_path):
@@ -145,12 +233,19 @@ def test_garbled_and_missing_files(tmp_path):
         spec.load(tmp_path / "absent.toml")
 
 
+def stage_text(text: str, position: int, old: str, new: str) -> str:
+    """The specification with old replaced by new inside the given [[stage]] table only."""
+    parts = text.split("[[stage]]\n")
+    assert len(parts) == 4, "the specification no longer holds three [[stage]] tables"
+    assert parts[position].count(old) == 1, f"stage {position} does not hold {old!r} once"
+    parts[position] = parts[position].replace(old, new)
+    return "[[stage]]\n".join(parts)
+
+
 @pytest.mark.parametrize("changes, message", [
     ({'cload = "50 fF"': 'cload = "50 pH"'}, "interface.cload: '50 pH' is not in F"),
-    ({'l_s = "1.664 nH"': 'l_s = "0 nH"'}, "peaking.l_s: case B (shunt) needs an L_S above 0"),
     ({'case = "B"': 'case = "C"', 'l_p = "0 nH"': 'l_p = "0.4 nH"'},
      "peaking.case: case C (shunt-series) is not drawn yet"),
-    ({'l_s = "1.664 nH"': 'l_s = "1.682 nH"'}, "peaking.l_s: 1.682 nH, but the coil of [spiral] has 1.664 nH"),
 ])
 def test_bad_spec_writes_nothing(tmp_path, capsys, changes, message):
     text = SPEC.read_text()
@@ -165,21 +260,37 @@ def test_bad_spec_writes_nothing(tmp_path, capsys, changes, message):
     assert not out.exists()
 
 
+@pytest.mark.parametrize("position, old, new, message", [
+    (2, 'l_s = "1.664 nH"', 'l_s = "0 nH"', "stage2.l_s: case B (shunt) needs an L_S above 0"),
+    (3, 'l_s = "1.664 nH"', 'l_s = "1.682 nH"', "stage3.l_s: 1.682 nH, but the coil of stage3.spiral has 1.664 nH"),
+    (2, 'pair_l = "0.13u"', 'pair_l = "0.12u"', "stage2.pair_l: 0.12u is under the kit's rule Gat.a"),
+    (3, 'w = "2 um"', 'w = "1.5 um"', "stage3.spiral.w: 1.5 um is under the kit's rule TM2.a"),
+])
+def test_bad_stage_writes_nothing(tmp_path, capsys, position, old, new, message):
+    path = tmp_path / "spec.toml"
+    path.write_text(stage_text(SPEC.read_text(), position, old, new))
+    out = tmp_path / "project"
+    assert cli.main(["build", str(path), "--out", str(out)]) == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
 def coil_nh() -> float:
     from pember_peak import spiral_model, tech
 
     values = spiral_model.coefficients(tech.load())
-    return spiral_model.inductance(spec.load(SPEC).spiral, values) * 1e9
+    return spiral_model.inductance(spec.load(SPEC).stages[0].coil, values) * 1e9
 
 
+@pytest.mark.parametrize("position", [1, 2, 3])
 @pytest.mark.parametrize("factor, builds", [(0.9899, False), (0.9901, True), (1.0099, True), (1.0101, False)])
-def test_l_s_within_one_percent_of_the_coil_builds(tmp_path, capsys, factor, builds):
+def test_l_s_within_one_percent_of_the_coil_builds(tmp_path, capsys, position, factor, builds):
     l_s = f"{coil_nh() * factor:.5f} nH"
-    text = SPEC.read_text()
-    assert text.count('l_s = "1.664 nH"') == 1
     path = tmp_path / "spec.toml"
-    path.write_text(text.replace('l_s = "1.664 nH"', f'l_s = "{l_s}"'))
+    path.write_text(stage_text(SPEC.read_text(), position, 'l_s = "1.664 nH"', f'l_s = "{l_s}"'))
     code = cli.main(["build", str(path), "--out", str(tmp_path / "project")])
     assert code == (0 if builds else 2), l_s
     if not builds:
-        assert "(they must agree within 1 %)" in capsys.readouterr().err
+        assert f"stage{position}.l_s: {float(l_s.split()[0]):.4g} nH, but the coil of stage{position}.spiral" in \
+            capsys.readouterr().err
+        assert not (tmp_path / "project").exists()

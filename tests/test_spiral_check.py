@@ -19,7 +19,7 @@ def rules():
 
 @pytest.fixture(scope="module")
 def model():
-    return spec.load(SPEC).spiral
+    return spec.load(SPEC).stages[0].coil
 
 
 def drawn(tmp_path, rules, coil, instance="XL1") -> Path:

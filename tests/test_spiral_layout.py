@@ -31,7 +31,7 @@ def rules(technology):
 
 @pytest.fixture(scope="module")
 def coil():
-    return spec.load(SPEC).spiral
+    return spec.load(SPEC).stages[0].coil
 
 
 def test_rules_come_from_the_technology_record(technology, rules):

@@ -146,7 +146,7 @@ def test_bad_input_writes_nothing(tmp_path, capsys):
     spec.write_text(SPEC.read_text().replace('pair_l = "0.13u"', 'pair_l = "0.12u"'))
     out = tmp_path / "project"
     assert cli.main(["build", str(spec), "--out", str(out)]) == 2
-    assert "stage.pair_l" in capsys.readouterr().err
+    assert "stage1.pair_l" in capsys.readouterr().err
     assert not out.exists()
 
 

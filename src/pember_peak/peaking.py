@@ -31,8 +31,12 @@ class Peaking:
         return CASES[self.case]
 
 
-def choose(case, l_p: float, l_s: float, k, where: str = "peaking") -> Peaking:
-    """A peaking choice checked against its case; every refusal names the field."""
+def choose(case, l_p: float, l_s: float, k, where: str = "peaking", l_s_field: str | None = None) -> Peaking:
+    """A peaking choice checked against its case; every refusal names the field.
+
+    l_s_field names l_s where it is given apart from the other three, as each stage of a chain gives its own.
+    """
+    l_s_field = l_s_field or f"{where}.l_s"
     if not isinstance(case, str) or case.strip().upper() not in CASES:
         known = ", ".join(f"{letter} ({name})" for letter, name in CASES.items())
         raise InputError(f"{where}.case: {case!r} is not a peaking case; the cases are {known}")
@@ -41,9 +45,9 @@ def choose(case, l_p: float, l_s: float, k, where: str = "peaking") -> Peaking:
         raise InputError(f"{where}.k: {k!r} is not a number")
     k = float(k)
 
-    for field, value in (("l_p", l_p), ("l_s", l_s)):
+    for field, value in ((f"{where}.l_p", l_p), (l_s_field, l_s)):
         if value < 0:
-            raise InputError(f"{where}.{field}: {value:g} H; an inductance cannot be negative")
+            raise InputError(f"{field}: {value:g} H; an inductance cannot be negative")
     if not -1.0 < k < 1.0:
         raise InputError(f"{where}.k: {k:g} is not strictly between -1 and 1")
 
@@ -59,9 +63,9 @@ def choose(case, l_p: float, l_s: float, k, where: str = "peaking") -> Peaking:
     if case not in "AB" and l_p <= 0.0:
         raise InputError(f"{where}.l_p: case {case} ({CASES[case]}) needs an L_P above 0")
     if case == "A" and l_s != 0.0:
-        raise InputError(f"{where}.l_s: case A ({CASES['A']}) has no L_S, so l_s must be 0")
+        raise InputError(f"{l_s_field}: case A ({CASES['A']}) has no L_S, so l_s must be 0")
     if case != "A" and l_s <= 0.0:
-        raise InputError(f"{where}.l_s: case {case} ({CASES[case]}) needs an L_S above 0")
+        raise InputError(f"{l_s_field}: case {case} ({CASES[case]}) needs an L_S above 0")
 
     if case == "D" and abs(l_p - l_s) > 1e-6 * max(l_p, l_s):
         raise InputError(f"{where}.l_p: case D ({CASES['D']}) needs L_P equal to L_S, "

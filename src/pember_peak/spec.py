@@ -9,6 +9,7 @@ from .kit import InputError, read_toml
 PREFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6,
             "G": 1e9}
 UNITS = ("V", "A", "F", "Hz", "dB", "C", "H", "m")
+STAGES = 3
 
 _QUANTITY = re.compile(r"^\s*([-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*([a-zA-Z]*)\s*$")
 
@@ -72,9 +73,7 @@ class Spec:
     temperature: Temperature
     interface: Interface
     targets: Targets
-    peaking: peaking.Peaking
-    stage: stage.StageSizes
-    spiral: spiral.Spiral
+    stages: tuple
 
 
 # each field: unit, and whether it must be above zero
@@ -84,17 +83,17 @@ SCHEMA = {
     "interface": {"cload": ("F", True), "full_scale": ("V", True)},
     "targets": {"gain": ("dB", True), "bandwidth": ("Hz", True), "ripple": ("dB", True), "offset": ("V", True),
                 "current_budget": ("A", True)},
-    "peaking": {"case": (None, False), "l_p": ("H", False), "l_s": ("H", False), "k": (None, False)},
+    "peaking": {"case": (None, False), "l_p": ("H", False), "k": (None, False)},
     "stage": None,
-    "spiral": {"w": ("m", True), "s": ("m", True), "d": ("m", True), "nr_r": (None, False)},
 }
+COIL = {"w": ("m", True), "s": ("m", True), "d": ("m", True), "nr_r": (None, False)}
 
 
-def table_values(data: dict, name: str) -> dict:
+def table_values(data: dict, name: str, fields: dict | None = None) -> dict:
     table = data[name]
     if not isinstance(table, dict):
         raise InputError(f"{name}: expected a table")
-    fields = SCHEMA[name]
+    fields = SCHEMA[name] if fields is None else fields
     unknown = sorted(set(table) - set(fields))
     if unknown:
         raise InputError(f"{name}.{unknown[0]}: unknown field")
@@ -137,19 +136,48 @@ def from_data(data: dict, source: str) -> Spec:
     targets = Targets(**table_values(data, "targets"))
 
     values = table_values(data, "peaking")
-    choice = peaking.choose(values["case"], values["l_p"], values["l_s"], values["k"])
+    stages = stages_from_data(data["stage"], values)
+    return Spec(source, supply, temperature, interface, targets, stages)
 
-    sizes = stage.sizes_from_table(data["stage"], "stage")
 
-    values = table_values(data, "spiral")
+def coil_from_table(table, where: str) -> spiral.Spiral:
+    values = table_values({where: table}, where, COIL)
     turns = values["nr_r"]
     if isinstance(turns, bool) or not isinstance(turns, int):
-        raise InputError(f"spiral.nr_r: {turns!r} is not a whole number of turns")
+        raise InputError(f"{where}.nr_r: {turns!r} is not a whole number of turns")
     coil = spiral.Spiral(w=round(values["w"] * 1e6, 6), s=round(values["s"] * 1e6, 6), d=round(values["d"] * 1e6, 6),
                          turns=turns)
     if coil.turns < 1:
-        raise InputError(f"spiral.nr_r: {turns} turns; at least one is needed")
-    return Spec(source, supply, temperature, interface, targets, choice, sizes, coil)
+        raise InputError(f"{where}.nr_r: {turns} turns; at least one is needed")
+    return coil
+
+
+def stages_from_data(tables, choice: dict) -> tuple:
+    """The [[stage]] tables in signal order, each with its sizes, its l_s and its coil in [stage.spiral]."""
+    if isinstance(tables, dict):
+        raise InputError(f"stage: one [stage] table; the chain needs {STAGES} [[stage]] tables in signal order")
+    if not isinstance(tables, list):
+        raise InputError(f"stage: {tables!r} is not a list of [[stage]] tables")
+    if len(tables) != STAGES:
+        raise InputError(f"stage: {len(tables)} [[stage]] tables, but the chain has {STAGES} stages, given in "
+                         "signal order")
+
+    stages = []
+    for position, table in enumerate(tables, start=1):
+        where = f"stage{position}"
+        if not isinstance(table, dict):
+            raise InputError(f"{where}: {table!r} is not a table")
+        table = dict(table)
+        if "l_s" not in table:
+            raise InputError(f"{where}.l_s: missing")
+        if "spiral" not in table:
+            raise InputError(f"{where}.spiral: missing table")
+        l_s = parse_quantity(table.pop("l_s"), "H", f"{where}.l_s")
+        coil = coil_from_table(table.pop("spiral"), f"{where}.spiral")
+        sizes = stage.sizes_from_table(table, where)
+        peaked = peaking.choose(choice["case"], choice["l_p"], l_s, choice["k"], l_s_field=f"{where}.l_s")
+        stages.append(stage.Stage(position, sizes, coil, peaked))
+    return tuple(stages)
 
 
 def load(path) -> Spec:

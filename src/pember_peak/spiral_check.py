@@ -167,11 +167,11 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m pember_peak.spiral_check",
                                      description="Hold every spiral in a GDS to its model's turns, w, s and d.")
     parser.add_argument("gds")
-    parser.add_argument("spec", help="the specification whose [spiral] is the model of spiral XL1")
+    parser.add_argument("spec", help="the specification whose stage 1 coil is the model of spiral XL1")
     args = parser.parse_args(argv)
     try:
         grid = kit.rule(kit.drc_rules(kit.kit_root()), "grid")
-        expected = {INSTANCE: spec.load(args.spec).spiral}
+        expected = {INSTANCE: spec.load(args.spec).stages[0].coil}
         lines = check(args.gds, expected, grid)
     except InputError as exc:
         print(f"spiral check: {exc}", file=sys.stderr)

@@ -8,6 +8,7 @@ from .peaking import CASES, Peaking
 from .spiral import Spiral
 
 PORTS = ("inp", "inn", "outp", "outn", "vtail", "vdd", "vss")
+# the layout generator draws every stage under this name; the build names each by its position
 CELL = "cml_stage"
 DRAWN_CASES = ("A", "B")
 UNPEAKED = Peaking("A", 0.0, 0.0, 0.0)
@@ -98,6 +99,28 @@ class StageSizes:
         return self.tail_fingers // 2
 
 
+def cell_name(position: int) -> str:
+    return f"{CELL}{position}"
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One gain stage of the chain: its position in signal order from 1, its sizes, its coil and its peaking."""
+
+    position: int
+    sizes: StageSizes
+    coil: Spiral
+    peaking: Peaking
+
+    @property
+    def cell(self) -> str:
+        return cell_name(self.position)
+
+    @property
+    def where(self) -> str:
+        return f"stage{self.position}"
+
+
 LENGTH_FIELDS = ("pair_w", "pair_l", "tail_w", "tail_l", "load_w", "load_l")
 COUNT_FIELDS = ("pair_fingers", "tail_fingers")
 CURRENT_FIELDS = ("rated_current",)
@@ -122,14 +145,14 @@ def sizes_from_table(table: dict, where: str = "stage") -> StageSizes:
     return StageSizes(**values)
 
 
-def load_sizes(path: Path) -> StageSizes:
-    """The stage sizes of a specification file, after the whole file has been checked."""
+def load_sizes(path: Path, position: int = 1) -> StageSizes:
+    """One stage's sizes from a specification file, after the whole file has been checked."""
     from . import spec
 
-    return spec.load(path).stage
+    return spec.load(path).stages[position - 1].sizes
 
 
-def check_sizes(sizes: StageSizes, rules: dict) -> None:
+def check_sizes(sizes: StageSizes, rules: dict, where: str = "stage") -> None:
     """Refuse sizes under a kit rule or off the kit's grid, naming the size."""
     grid = rule(rules, "grid")
     gate_min = rule(rules, "Gat_a")
@@ -139,41 +162,41 @@ def check_sizes(sizes: StageSizes, rules: dict) -> None:
 
     for name in LENGTH_FIELDS + CURRENT_FIELDS:
         if getattr(sizes, name) <= 0:
-            raise InputError(f"stage.{name}: must be more than zero")
+            raise InputError(f"{where}.{name}: must be more than zero")
 
     if sizes.pair_fingers % 4:
         raise InputError(
-            f"stage.pair_fingers: {sizes.pair_fingers} per side; the common-centroid pair needs a multiple of 4")
+            f"{where}.pair_fingers: {sizes.pair_fingers} per side; the common-centroid pair needs a multiple of 4")
     if sizes.tail_fingers % 2:
-        raise InputError(f"stage.tail_fingers: {sizes.tail_fingers}; the tail is drawn in two-finger units")
+        raise InputError(f"{where}.tail_fingers: {sizes.tail_fingers}; the tail is drawn in two-finger units")
 
     for device in ("pair", "tail"):
         length = getattr(sizes, f"{device}_l")
         finger = getattr(sizes, f"{device}_finger_w")
         if length < gate_min - 1e-9:
-            raise InputError(f"stage.{device}_l: {fmt(length)} is under the kit's rule Gat.a ({fmt(gate_min)})")
+            raise InputError(f"{where}.{device}_l: {fmt(length)} is under the kit's rule Gat.a ({fmt(gate_min)})")
         if not on_grid(length, grid):
-            raise InputError(f"stage.{device}_l: {fmt(length)} is off the kit's {fmt(grid)} grid")
+            raise InputError(f"{where}.{device}_l: {fmt(length)} is off the kit's {fmt(grid)} grid")
         if finger < active_min - 1e-9:
             raise InputError(
-                f"stage.{device}_w: a finger of {fmt(finger)} is under the kit's rule Act.a ({fmt(active_min)})")
+                f"{where}.{device}_w: a finger of {fmt(finger)} is under the kit's rule Act.a ({fmt(active_min)})")
         if finger > MODEL_FINGER_MAX_UM + 1e-9:
             raise InputError(
-                f"stage.{device}_w: a finger of {fmt(finger)} is over the model's {fmt(MODEL_FINGER_MAX_UM)}")
+                f"{where}.{device}_w: a finger of {fmt(finger)} is over the model's {fmt(MODEL_FINGER_MAX_UM)}")
         if finger < CONTACTED_FINGER_UM - 1e-9 and not on_grid(finger, CONTACT_STEP_UM):
             raise InputError(
-                f"stage.{device}_w: a finger of {fmt(finger)} is under {fmt(CONTACTED_FINGER_UM)} and no multiple of "
+                f"{where}.{device}_w: a finger of {fmt(finger)} is under {fmt(CONTACTED_FINGER_UM)} and no multiple of "
                 f"{CONTACT_STEP_UM * 1000:g} nm, where the kit's nmos PCell draws no contacts")
         if not on_grid(finger, grid):
-            raise InputError(f"stage.{device}_w: a finger of {fmt(finger)} is off the kit's {fmt(grid)} grid")
+            raise InputError(f"{where}.{device}_w: a finger of {fmt(finger)} is off the kit's {fmt(grid)} grid")
 
     if sizes.load_w < rppd_w_min - 1e-9:
-        raise InputError(f"stage.load_w: {fmt(sizes.load_w)} is under the kit's rule Rppd.a ({fmt(rppd_w_min)})")
+        raise InputError(f"{where}.load_w: {fmt(sizes.load_w)} is under the kit's rule Rppd.a ({fmt(rppd_w_min)})")
     if sizes.load_l < rppd_l_min - 1e-9:
-        raise InputError(f"stage.load_l: {fmt(sizes.load_l)} is under the kit's rule Rppd.e ({fmt(rppd_l_min)})")
+        raise InputError(f"{where}.load_l: {fmt(sizes.load_l)} is under the kit's rule Rppd.e ({fmt(rppd_l_min)})")
     for name in ("load_w", "load_l"):
         if not on_grid(getattr(sizes, name), grid):
-            raise InputError(f"stage.{name}: {fmt(getattr(sizes, name))} is off the kit's {fmt(grid)} grid")
+            raise InputError(f"{where}.{name}: {fmt(getattr(sizes, name))} is off the kit's {fmt(grid)} grid")
 
 
 def pair_pattern(units_per_side: int) -> str:
@@ -188,7 +211,7 @@ def check_peaking(choice: Peaking, coil: Spiral | None) -> None:
         raise InputError(f"peaking.case: case {choice.case} ({choice.name}) is not drawn yet; the stage generator "
                          f"draws {drawn}")
     if choice.case == "B" and coil is None:
-        raise InputError("spiral: case B (shunt) needs the [spiral] table for its shunt spirals")
+        raise InputError("spiral: case B (shunt) needs the stage's coil for its shunt spirals")
 
 
 def devices(sizes: StageSizes, choice: Peaking, coil: Spiral | None = None):
@@ -225,10 +248,10 @@ def devices(sizes: StageSizes, choice: Peaking, coil: Spiral | None = None):
     return rows
 
 
-def spice(sizes: StageSizes, source: str, choice: Peaking, coil: Spiral | None = None) -> str:
+def spice(sizes: StageSizes, source: str, choice: Peaking, coil: Spiral | None = None, cell: str = CELL) -> str:
     lines = [
         f"* generated by pember-peak build from {source}; edit the sizes there, not this file",
-        f".subckt {CELL} {' '.join(PORTS)}",
+        f".subckt {cell} {' '.join(PORTS)}",
     ]
     for name, kind, nodes, params in devices(sizes, choice, coil):
         lines.append(f"{name} {' '.join(nodes)} {kind} {spiral.parameter_text(params)}")
