@@ -9,6 +9,7 @@ import pytest
 
 from pember_peak import figures
 from pember_peak.figures import FigureError
+from pember_peak.kit import read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
 RESPONSES = ROOT / "tests/cases/responses"
@@ -128,15 +129,109 @@ def test_ring_needs_a_window(tmp_path):
 def test_ring_refuses_missing_windows(capsys):
     path = TRANSIENTS / "short_stop.txt"
     assert figures.main(["tran", str(path)]) != 0
-    assert f"{path}: the transient shows settling windows 1 to 5, not exactly 1 to 7" in capsys.readouterr().err
+    assert f"{path}: the transient shows settling windows 1 to 5, not exactly 1 to 8" in capsys.readouterr().err
 
 
 def test_ring_refuses_an_extra_window():
     transient = figures.read_transient(TRANSIENTS / "ring_larger_first.txt")
-    # part of step 6 before its window, relabelled as an eighth window
-    transient.window[1000:1100] = 8
-    with pytest.raises(FigureError, match="ring_larger_first.txt: the transient shows settling windows 1 to 8"):
+    # part of step 6 before its window, relabelled as a ninth window
+    transient.window[1000:1100] = 9
+    with pytest.raises(FigureError, match="ring_larger_first.txt: the transient shows settling windows 1 to 9"):
         figures.ring_mv(transient)
+
+
+def settle(name: str) -> float:
+    return figures.settle_ns(figures.read_transient(TRANSIENTS / f"{name}.txt"))
+
+
+def project_row(figure: str) -> dict:
+    rows = read_toml(ROOT / "signoff/cml_la.toml")["spec"]
+    found = [row for row in rows if row["figure"] == figure]
+    assert len(found) == 1, figure
+    return found[0]
+
+
+@pytest.mark.parametrize("position", [1, 2, 3])
+def test_settle_just_past_1_ns_fails_the_row(position):
+    row = project_row(f"stage{position}_tran.settle_ns")
+    past, short = settle("settle_past"), settle("settle_short")
+    assert past == pytest.approx(1.0, abs=1e-3)
+    assert past > row["max"]
+    assert short == pytest.approx(0.98, abs=1e-3)
+    assert short <= row["max"]
+
+
+def test_settle_counts_just_past_1_percent_and_not_just_inside():
+    assert settle("settle_past") == pytest.approx(1.0, abs=1e-3)
+    # the 50 ps time constant alone brings it within 1 % after 50 ps times ln 100
+    assert settle("settle_inside_band") == pytest.approx(0.05 * math.log(100), abs=0.02)
+
+
+# each excursion is one 20 ps sample, and the band is crossed on the way down to the next
+@pytest.mark.parametrize("name, deviation", [("settle_larger_first", 0.015), ("settle_larger_last", 0.03)])
+def test_settle_takes_the_later_excursion(name, deviation):
+    assert settle(name) == pytest.approx(0.8 + 0.02 * (deviation - 0.01) / deviation, abs=1e-5)
+
+
+def test_settle_is_nan_when_the_output_never_settles(capsys):
+    assert math.isnan(settle("settle_never"))
+    path = TRANSIENTS / "settle_never.txt"
+    assert figures.main(["tran", str(path)]) == 0
+    captured = capsys.readouterr()
+    assert "settle_ns = nan" in captured.out
+    assert "ring_mv = " in captured.out
+    assert "still outside 1% of its final value" in captured.err
+
+
+def test_settle_fails_without_the_step():
+    with pytest.raises(FigureError, match="settle_no_step.txt: the differential output never leaves 1%"):
+        settle("settle_no_step")
+
+
+def test_settle_fails_without_the_small_step_window(capsys):
+    path = TRANSIENTS / "settle_seven_steps.txt"
+    with pytest.raises(FigureError, match="settling windows 1 to 7, not exactly 1 to 8"):
+        settle("settle_seven_steps")
+    assert figures.main(["tran", str(path)]) != 0
+
+
+def gin(name: str) -> float:
+    return ac(name)["gin_min_ms"]
+
+
+@pytest.mark.parametrize("position", [1, 2, 3])
+def test_gin_just_under_zero_fails_the_row(position):
+    row = project_row(f"stage{position}_ac.gin_min_ms")
+    negative, positive = gin("gin_just_negative"), gin("gin_just_positive")
+    assert negative == pytest.approx(-0.001, abs=1e-6)
+    assert negative < row["min"]
+    assert positive == pytest.approx(0.001, abs=1e-6)
+    assert positive >= row["min"]
+
+
+@pytest.mark.parametrize("name", ["gin_deeper_first", "gin_deeper_last"])
+def test_gin_takes_the_deeper_dip(name):
+    assert gin(name) == pytest.approx(-0.3, abs=1e-6)
+
+
+def test_gin_reaches_the_last_point():
+    assert gin("gin_last_point") == pytest.approx(-0.2, abs=1e-6)
+
+
+def test_gin_is_printed_with_the_ac_figures(capsys):
+    assert figures.main(["ac", str(RESPONSES / "gin_deeper_last.txt")]) == 0
+    assert "gin_min_ms = -0.3" in capsys.readouterr().out
+
+
+def test_garbled_conductance_fails(capsys):
+    path = RESPONSES / "gin_garbled.txt"
+    assert figures.main(["peaked", str(path), str(RESPONSES / "gin_deeper_first.txt")]) != 0
+    assert f"{path}:49: not a row of numbers" in capsys.readouterr().err
+
+
+def test_missing_admittance_fails(capsys):
+    assert figures.main(["ac", str(RESPONSES / "gain_only.txt")]) != 0
+    assert "columns 'frequency gain gain', expected 'frequency gain gain yin yin'" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("kind", ["ac", "tran"])

@@ -18,7 +18,8 @@ BASE_HZ = 10e6
 END_HZ = 100e9
 SWEEP_TOLERANCE = 1e-6
 CIN_HZ = 1e9
-WINDOWS = tuple(range(1, 8))
+WINDOWS = tuple(range(1, 9))
+SETTLE_BAND = 0.01
 
 
 class FigureError(Exception):
@@ -144,7 +145,7 @@ def group_delay(frequency: np.ndarray, gain: np.ndarray) -> np.ndarray:
 
 
 def ac_figures(response: Response) -> dict:
-    """gain_db, bw_ghz, ripple_db, oob_peak_db, gd_var_ps and cin_ff of one differential response.
+    """gain_db, bw_ghz, ripple_db, oob_peak_db, gd_var_ps, cin_ff and gin_min_ms of one differential response.
 
     A response that never falls 3 dB below gain_db within its sweep has no bandwidth, and its
     bw_ghz, ripple_db, oob_peak_db and gd_var_ps are nan. signoff reads nan as no value, so a row
@@ -160,11 +161,12 @@ def ac_figures(response: Response) -> dict:
 
     capacitance = response.admittance.imag / (2.0 * math.pi * frequency)
     cin_ff = _at(frequency, capacitance, CIN_HZ) * 1e15
+    gin_min_ms = float(np.min(response.admittance.real)) * 1e3
 
     bandwidth = first_crossing(frequency, level_db, gain_db - DROP_DB)
     if bandwidth is None:
         return {"gain_db": gain_db, "bw_ghz": math.nan, "ripple_db": math.nan, "oob_peak_db": math.nan,
-                "gd_var_ps": math.nan, "cin_ff": cin_ff}
+                "gd_var_ps": math.nan, "cin_ff": cin_ff, "gin_min_ms": gin_min_ms}
 
     delay = group_delay(frequency, response.gain)[frequency <= bandwidth]
     return {
@@ -174,6 +176,7 @@ def ac_figures(response: Response) -> dict:
         "oob_peak_db": float(np.max(level_db[frequency > bandwidth]) - gain_db),
         "gd_var_ps": float(np.ptp(delay)) * 1e12 if delay.size > 1 else 0.0,
         "cin_ff": cin_ff,
+        "gin_min_ms": gin_min_ms,
     }
 
 
@@ -193,8 +196,8 @@ def span(steps) -> str:
     return ", ".join(str(step) for step in steps)
 
 
-def ring_mv(transient: Transient) -> float:
-    """Largest peak-to-peak of the differential and common-mode outputs over settling windows 1 to 7."""
+def settling_windows(transient: Transient) -> tuple:
+    """The window marker rounded, where it is exact, and where it is steady; the windows must be exactly WINDOWS."""
     marker = np.round(transient.window)
     exact = np.abs(transient.window - marker) < 1e-6
     # linearize interpolates the marker across its jumps, so a sample counts only with both neighbours in its window
@@ -206,18 +209,52 @@ def ring_mv(transient: Transient) -> float:
     if steps != list(WINDOWS):
         raise refusal(transient.source,
                       f"the transient shows settling windows {span(steps)}, not exactly {span(WINDOWS)}")
-    largest = 0.0
     for step in steps:
-        inside = steady & (marker == step)
-        if np.count_nonzero(inside) < 2:
+        if np.count_nonzero(steady & (marker == step)) < 2:
             raise refusal(transient.source, f"settling window {step} holds fewer than two samples")
+    return marker, exact, steady
+
+
+def ring_mv(transient: Transient) -> float:
+    """Largest peak-to-peak of the differential and common-mode outputs over every settling window."""
+    marker, _, steady = settling_windows(transient)
+    largest = 0.0
+    for step in WINDOWS:
+        inside = steady & (marker == step)
         for trace in (transient.vdiff, transient.vcm):
             largest = max(largest, float(np.ptp(trace[inside])))
     return largest * 1e3
 
 
+def settle_ns(transient: Transient) -> float:
+    """Time from the last step's edge until the differential output stays within 1 % of its final value.
+
+    The last step is the small differential step. Its edge is where the window before it ends, and its final
+    value is the mean over its own window. An output still outside the band at the last sample gives nan.
+    """
+    marker, exact, steady = settling_windows(transient)
+    last = WINDOWS[-1]
+    before = np.nonzero(exact & (marker == last - 1))[0]
+    edge = before[-1] + 1
+    final = float(np.mean(transient.vdiff[steady & (marker == last)]))
+    band = SETTLE_BAND * abs(final)
+
+    deviation = np.abs(transient.vdiff[edge:] - final)
+    outside = np.nonzero(deviation > band)[0]
+    if outside.size == 0:
+        raise refusal(transient.source, f"the differential output never leaves {SETTLE_BAND:.0%} of its final "
+                      f"value ({final * 1e3:.4g} mV) after the last step's edge, so the step did not reach it")
+    latest = outside[-1]
+    if latest == deviation.size - 1:
+        return math.nan
+    fraction = (deviation[latest] - band) / (deviation[latest] - deviation[latest + 1])
+    time = transient.time[edge:]
+    crossing = time[latest] + fraction * (time[latest + 1] - time[latest])
+    return float(crossing - transient.time[edge]) * 1e9
+
+
 def tran_figures(transient: Transient) -> dict:
-    return {"ring_mv": ring_mv(transient)}
+    return {"ring_mv": ring_mv(transient), "settle_ns": settle_ns(transient)}
 
 
 KINDS = {
@@ -252,7 +289,10 @@ def main(argv=None) -> int:
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if any(math.isnan(value) for value in figures.values()):
+    if argv[0] == "tran" and math.isnan(figures["settle_ns"]):
+        print(f"figures: the differential output in {path} is still outside {SETTLE_BAND:.0%} of its final value "
+              "at the end of the last step, so settle_ns is nan", file=sys.stderr)
+    elif any(math.isnan(value) for value in figures.values()):
         print(f"figures: the gain never falls {DROP_DB:g} dB below gain_db in {path} or its shorted response, "
               "so the figures that need a bandwidth are nan", file=sys.stderr)
     return 0

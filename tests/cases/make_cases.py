@@ -20,8 +20,8 @@ def grid(points_per_decade: int = 20) -> np.ndarray:
     return 10.0 ** np.linspace(7.0, 11.0, 4 * points_per_decade + 1)
 
 
-def write_response(name: str, what: str, frequency, gain) -> None:
-    admittance = 2j * math.pi * frequency * CAPACITANCE
+def write_response(name: str, what: str, frequency, gain, conductance=0.0) -> None:
+    admittance = conductance + 2j * math.pi * frequency * CAPACITANCE
     lines = [f"# made by {ME}: {what}", "frequency gain gain yin yin"]
     for f, g, y in zip(frequency, gain, admittance):
         lines.append(f"{f:.8e} {g.real:.8e} {g.imag:.8e} {y.real:.8e} {y.imag:.8e}")
@@ -75,12 +75,51 @@ def responses() -> None:
                    frequency, from_knots(frequency, [(1e7, 10), (1e11, 9)]))
 
 
+def conductances() -> None:
+    frequency = grid()
+    log_f = np.log10(frequency)
+
+    def dips(*pairs):
+        """0.5 mS with a dip to each (grid index, mS) given, a quarter decade wide."""
+        level = np.full_like(frequency, 0.5e-3)
+        for index, depth_ms in pairs:
+            shape = np.exp(-(((log_f - log_f[index]) / 0.25) ** 2))
+            level += (depth_ms * 1e-3 - 0.5e-3) * shape
+        return level
+
+    flat = from_knots(frequency, [(1e7, 10), (1e8, 10), (1e10, 10), (1e11, -10)])
+    # grid indices 46 and 70 are 1.995 and 31.62 GHz
+    write_response("gin_deeper_first", "10 dB, input conductance 0.5 mS with dips to -0.3 mS at 1.995 GHz and "
+                   "-0.1 mS at 31.62 GHz", frequency, flat, dips((46, -0.3), (70, -0.1)))
+    write_response("gin_deeper_last", "10 dB, input conductance 0.5 mS with dips to -0.1 mS at 1.995 GHz and "
+                   "-0.3 mS at 31.62 GHz", frequency, flat, dips((46, -0.1), (70, -0.3)))
+    write_response("gin_just_negative", "10 dB, input conductance 0.5 mS with a dip to -0.001 mS at 31.62 GHz",
+                   frequency, flat, dips((70, -0.001)))
+    write_response("gin_just_positive", "10 dB, input conductance 0.5 mS with a dip to 0.001 mS at 31.62 GHz",
+                   frequency, flat, dips((70, 0.001)))
+    write_response("gin_last_point", "10 dB, input conductance 0.5 mS with a dip to -0.2 mS at 100 GHz, the last "
+                   "point", frequency, flat, dips((len(frequency) - 1, -0.2)))
+
+    rows = (HERE / "responses" / "gin_deeper_first.txt").read_text().splitlines()
+    fields = rows[48].split()
+    fields[3] = "-3.0e-04mS"
+    rows[48] = " ".join(fields)
+    rows[0] = f"# made by {ME}: gin_deeper_first.txt with the real part of yin garbled at 1.995 GHz"
+    (HERE / "responses" / "gin_garbled.txt").write_text("\n".join(rows) + "\n")
+    rows = (HERE / "responses" / "gin_deeper_first.txt").read_text().splitlines()
+    cut = [" ".join(row.split()[:3]) for row in rows[1:]]
+    cut[0] = "frequency gain gain"
+    (HERE / "responses" / "gain_only.txt").write_text(
+        f"# made by {ME}: gin_deeper_first.txt without its yin columns\n" + "\n".join(cut) + "\n")
+
+
 def bench_table(bench: str, what: str, edit) -> str:
-    """A bench at tt on the committed schematic, its deck edited by edit, with the table it wrote."""
+    """A bench at tt on the committed schematics, its deck edited by edit, with the table it wrote."""
     corner = ngspice.load_corners(ROOT / "signoff/cml_la.limits.toml")["tt"]
-    deck = edit(ngspice.bench_deck(ROOT / "benches" / f"{bench}.sp", corner, [ROOT / "cells/cml_stage.spice"]))
+    cells = [*sorted((ROOT / "cells").glob("cml_stage*.spice")), ROOT / "models/inductor2.spice"]
+    deck = edit(ngspice.bench_deck(ROOT / "benches" / f"{bench}.sp", corner, cells))
     run = ngspice.run(deck, timeout=1200)
-    name = "ac_response.txt" if bench.startswith("stage_ac") else "tran_response.txt"
+    name = "ac_response.txt" if bench.endswith("_ac") else "tran_response.txt"
     text = (run.folder / name).read_text()
     shutil.rmtree(run.folder)
     return f"# made by {ME}: {what}\n{text}"
@@ -93,20 +132,20 @@ def edited(text: str, old: str, new: str) -> str:
 
 
 def tied_outputs() -> None:
-    what = "benches/stage_ac.sp at tt with outp and outn tied by a 0 V source, 20 points per decade"
+    what = "benches/stage1_ac.sp at tt with out1p and out1n tied by a 0 V source, 20 points per decade"
 
     def tie(deck):
-        deck = edited(deck, "\n.control\n", "\nvtie outp outn 0\n.control\n")
-        return edited(deck, "ac dec 200 ", "ac dec 20 ")
+        deck = edited(deck, "\n.control\n", "\nvtie out1p out1n 0\n.control\n")
+        return deck.replace("ac dec 200 ", "ac dec 20 ")
 
-    (HERE / "responses" / "tied_outputs.txt").write_text(bench_table("stage_ac", what, tie))
+    (HERE / "responses" / "tied_outputs.txt").write_text(bench_table("stage1_ac", what, tie))
 
 
 def cut_short() -> None:
     # ngspice ends a sweep on its stop frequency, which lies past the stage's bandwidth here
-    what = "benches/stage_ac_last.sp at tt, 40 points per decade, its sweep stopped at 9.44 GHz"
-    text = bench_table("stage_ac_last", what,
-                       lambda deck: edited(deck, "ac dec 200 10meg 100g", "ac dec 40 10meg 9.44g"))
+    what = "benches/stage3_ac.sp at tt, 40 points per decade, its sweep stopped at 9.44 GHz"
+    text = bench_table("stage3_ac", what,
+                       lambda deck: deck.replace("ac dec 200 10meg 100g", "ac dec 40 10meg 9.44g"))
     (HERE / "responses" / "cut_short.txt").write_text(text)
 
 
@@ -120,7 +159,7 @@ def write_transient(name: str, what: str, time, vdiff, vcm, window) -> None:
 
 
 def transient(rings: dict):
-    """Seven 200 ps steps with a 400 mV differential edge each, ringing late in step k by rings[k] mV.
+    """Eight 200 ps steps with a 400 mV differential edge each, ringing late in step k by rings[k] mV.
 
     rings maps a step to the peak to peak of its (differential, common-mode) ringing; other steps are quiet.
     """
@@ -157,15 +196,55 @@ def transients() -> None:
                     *transient({1: (0.5, 0.0), 2: (0.0, 1.001)}))
 
 
+def small_step(final: float, late=(), ringing: float = 0.0, steps: int = len(WINDOWS)):
+    """Quiet steps of 3 ns at 20 ps a sample, the last a step to final (V) with a 50 ps time constant.
+
+    late lists (ns after the last edge, deviation as a fraction of final) added at one sample each; ringing is the
+    amplitude, as a fraction of final, of a 4 GHz ring that lasts to the end with a crest on the last sample.
+    """
+    per_step, sample = 150, 20e-12
+    index = np.arange(steps * per_step + 1)
+    time = index * sample
+    edge = (steps - 1) * per_step
+    since = np.maximum(index - edge, 0) * sample
+    vdiff = np.where(index >= edge, final * (1 - np.exp(-since / 50e-12)), 0.0)
+    for after_ns, deviation in late:
+        vdiff[edge + round(after_ns * 1e-9 / sample)] += deviation * final
+    if ringing:
+        vdiff += np.where(index >= edge, ringing * final * np.cos(2 * math.pi * 4e9 * (time - time[-1])), 0.0)
+    vcm = np.full_like(time, 0.95)
+    window = np.zeros_like(time)
+    for step in range(1, steps + 1):
+        window[step * per_step - 50:step * per_step] = step
+    return time, vdiff, vcm, window
+
+
+def settling() -> None:
+    write_transient("settle_past", "last step to 200 mV, 1.01 % above its final value 1.000 ns after its edge",
+                    *small_step(0.2, [(1.0, 0.0101)]))
+    write_transient("settle_short", "last step to 200 mV, 1.01 % below its final value 0.980 ns after its edge",
+                    *small_step(0.2, [(0.98, -0.0101)]))
+    write_transient("settle_inside_band", "last step to 200 mV, 0.99 % above its final value 1.5 ns after its edge",
+                    *small_step(0.2, [(1.5, 0.0099)]))
+    write_transient("settle_larger_first", "last step to -200 mV, 3 % off its final value 0.6 ns after its edge and "
+                    "1.5 % off 0.8 ns after", *small_step(-0.2, [(0.6, 0.03), (0.8, -0.015)]))
+    write_transient("settle_larger_last", "last step to -200 mV, 1.5 % off its final value 0.6 ns after its edge and "
+                    "3 % off 0.8 ns after", *small_step(-0.2, [(0.6, 0.015), (0.8, -0.03)]))
+    write_transient("settle_never", "last step to 200 mV, ringing 5 % to its last sample",
+                    *small_step(0.2, ringing=0.05))
+    write_transient("settle_no_step", "eight quiet steps, the last without its step", *small_step(0.0))
+    write_transient("settle_seven_steps", "seven steps, the last to 200 mV", *small_step(0.2, steps=7))
+
+
 def short_stop() -> None:
-    # the old fixed 21 ns stop with hold = 4 ns ends inside step 6, so only windows 1 to 5 show
-    what = "benches/stage_tran.sp at tt with hold = 4 ns and the old fixed 21 ns stop, printed every 20 ps"
+    # a 21 ns stop with hold = 4 ns ends inside step 6, so only windows 1 to 5 show
+    what = "benches/stage1_tran.sp at tt with hold = 4 ns and a 21 ns stop, printed every 20 ps"
 
     def shorten(deck):
         deck = edited(deck, ".param hold=3n ", ".param hold=4n ")
         return edited(deck, "tran 1p $&stop 0 1p", "tran 20p 21n 0 1p")
 
-    (HERE / "transients" / "short_stop.txt").write_text(bench_table("stage_tran", what, shorten))
+    (HERE / "transients" / "short_stop.txt").write_text(bench_table("stage1_tran", what, shorten))
 
 
 def broken() -> None:
@@ -179,8 +258,10 @@ def broken() -> None:
 
 if __name__ == "__main__":
     responses()
+    conductances()
     tied_outputs()
     cut_short()
     transients()
+    settling()
     short_stop()
     broken()
