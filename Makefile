@@ -6,6 +6,7 @@ export PDK ?= ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
 CONFIG := signoff/cml_la.toml
+STAGES := cml_stage1 cml_stage2 cml_stage3
 
 .PHONY: all venv build views signoff test spiral-check check pending clean
 
@@ -18,11 +19,11 @@ $(VENV)/.installed: pyproject.toml
 
 venv: $(VENV)/.installed
 
-# signoff holds the committed views in cells/ to these fresh ones
+# signoff holds the committed views and benches to these fresh ones
 build: venv
-	$(BIN)/pember-peak build specs/cml_la.toml --views build/cells --models build/models
+	$(BIN)/pember-peak build specs/cml_la.toml --views build/cells --models build/models --benches build/benches
 	$(BIN)/python -m pember_peak.extract spiral
-	$(BIN)/python -m pember_peak.extract cml_stage --parasitics rc
+	for cell in $(STAGES); do $(BIN)/python -m pember_peak.extract $$cell --parasitics rc || exit 1; done
 
 views: venv
 	$(BIN)/pember-peak build specs/cml_la.toml
@@ -33,7 +34,7 @@ signoff: build
 test: venv
 	$(BIN)/python -m pytest -q
 
-# every spiral of the built layout held to the specification's [spiral]
+# every spiral of the built spiral cell held to stage 1's coil in the specification
 spiral-check: venv
 	$(BIN)/python -m pember_peak.spiral_check build/gds/spiral.gds specs/cml_la.toml
 

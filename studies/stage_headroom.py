@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import dataclasses
 import re
 import subprocess
 import sys
@@ -10,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from pember_peak import ngspice, stage  # noqa: E402
+from pember_peak import benches, ngspice, spec, stage  # noqa: E402
 
 OUTPUT = ROOT / "doc/stage_headroom.inc"
 FIGURES = ("tail_margin", "tail_margin_ctle_lo", "tail_margin_ctle_hi", "idd_ma")
@@ -36,30 +37,34 @@ def candidate_sizes(base: stage.StageSizes, pair_w, pair_fingers, tail_w, tail_f
     return stage.sizes_from_table(table)
 
 
-def op_deck(sizes: stage.StageSizes, base: stage.StageSizes, corner, cell: Path) -> str:
-    """The op bench with its reference and probe resized to one unit of the candidate's tail.
+def op_deck(chosen, sizes: stage.StageSizes, base: stage.StageSizes, corner, folder: Path) -> str:
+    """Stage 1's op bench in a chain of three candidates, each on its own reference of its own tail units.
 
     The reference current scales with the number of tail units, so every candidate draws about
     the stage's current.
     """
-    deck = ngspice.bench_deck(ROOT / "benches/stage_op.sp", corner, [cell])
-    unit = f"w={stage.fmt(2 * base.tail_finger_w)} l={stage.fmt(base.tail_l)} ng=2"
-    if deck.count(unit) != 2:
-        raise SystemExit(f"stage_op.sp no longer holds the reference and probe as '{unit}'")
-    deck = deck.replace(unit, f"w={stage.fmt(2 * sizes.tail_finger_w)} l={stage.fmt(sizes.tail_l)} ng=2")
+    path = folder / "stage1_op.sp"
+    path.write_text(benches.op_deck(chosen, chosen.stages[0], "studies/stage_headroom.py"))
+    cells = []
+    for one in chosen.stages:
+        cell = folder / f"{one.cell}.spice"
+        cell.write_text(stage.spice(sizes, "studies/stage_headroom.py", stage.UNPEAKED, cell=one.cell))
+        cells.append(cell)
+    deck = ngspice.bench_deck(path, corner, cells)
     match = re.search(r"^\.param iunit=(\S+)$", deck, re.MULTILINE)
     if not match:
-        raise SystemExit("stage_op.sp sets no .param iunit")
+        raise SystemExit("the op bench sets no .param iunit")
     scale = base.tail_units / sizes.tail_units
     return deck.replace(match.group(0), f".param iunit={{{match.group(1)}*{scale:g}}}")
 
 
-def run(candidate, base, corner, folder: Path) -> dict:
+def run(candidate, base_spec, corner, folder: Path) -> dict:
+    base = base_spec.stages[0].sizes
     sizes = candidate_sizes(base, *candidate)
+    stages = tuple(dataclasses.replace(one, sizes=sizes, peaking=stage.UNPEAKED) for one in base_spec.stages)
+    chosen = dataclasses.replace(base_spec, stages=stages)
     folder.mkdir(parents=True)
-    cell = folder / "cml_stage.spice"
-    cell.write_text(stage.spice(sizes, "studies/stage_headroom.py", stage.UNPEAKED))
-    return ngspice.run(op_deck(sizes, base, corner, cell), expect=FIGURES, folder=folder / "run").values
+    return ngspice.run(op_deck(chosen, sizes, base, corner, folder), expect=FIGURES, folder=folder / "run").values
 
 
 def main(argv=None) -> int:
@@ -69,12 +74,13 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     corner = ngspice.load_corners(ROOT / "signoff/cml_la.limits.toml")[args.corner]
-    base = stage.load_sizes(ROOT / "specs/cml_la.toml")
+    base_spec = spec.load(ROOT / "specs/cml_la.toml")
+    base = base_spec.stages[0].sizes
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     with tempfile.TemporaryDirectory(prefix="pember-headroom-") as scratch:
         with ThreadPoolExecutor(args.jobs) as pool:
-            results = list(pool.map(lambda item: run(item[1], base, corner, Path(scratch) / str(item[0])),
+            results = list(pool.map(lambda item: run(item[1], base_spec, corner, Path(scratch) / str(item[0])),
                                     enumerate(CANDIDATES)))
 
     lines = [

@@ -13,6 +13,7 @@ from pember_peak.stage_layout import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/cml_la.toml"
+CELL = stage.cell_name(1)
 OUTPUTS = ("outp", "outn")
 PAIR_GATES = ("inp", "inn")
 BOUND = 0.2
@@ -236,9 +237,9 @@ class Drawn:
     def __init__(self, gds: Path, rules: dict):
         self.layout = db.Layout()
         self.layout.read(str(gds))
-        self.top = self.layout.cell(stage.CELL)
+        self.top = self.layout.cell(CELL)
         if self.top is None:
-            raise ValueError(f"{gds}: has no cell {stage.CELL}")
+            raise ValueError(f"{gds}: has no cell {CELL}")
         self.dbu = self.layout.dbu
         self.rules = rules
         self.regions = {}
@@ -401,15 +402,15 @@ def built(tmp_path_factory):
     project = folder / "project"
     began = time.monotonic()
     cli.build(SPEC, project)
-    own = extract.extract(stage.CELL, project / "build/gds/cml_stage.gds", project / "cells/cml_stage.spice",
-                          folder / "own/cml_stage.spice", folder / "scratch", parasitics="rc")
+    own = extract.extract(CELL, project / f"build/gds/{CELL}.gds", project / f"cells/{CELL}.spice",
+                          folder / f"own/{CELL}.spice", folder / "scratch", parasitics="rc")
     lines = element_lines(own.read_text())
-    points = terminal_points(folder / "scratch/magic" / f"{stage.CELL}_flat.res.ext")
+    points = terminal_points(folder / "scratch/magic" / f"{CELL}_flat.res.ext")
     return Extracted(project, lines, resistors(lines), points, time.monotonic() - began)
 
 
 def schematic(built: Extracted) -> list:
-    return element_lines((built.project / "cells/cml_stage.spice").read_text())
+    return element_lines((built.project / f"cells/{CELL}.spice").read_text())
 
 
 def placed(drawn: Drawn, stacks: list, nodes: list, points: dict) -> dict:
@@ -502,7 +503,7 @@ def test_every_pair_drain_reaches_its_load_through_resistors(built):
 def test_worst_drain_resistance_matches_its_hand_sum(built):
     # kit values
     root = kit.kit_root()
-    drawn = Drawn(built.project / "build/gds/cml_stage.gds", kit.drc_rules(root))
+    drawn = Drawn(built.project / f"build/gds/{CELL}.gds", kit.drc_rules(root))
     extraction = tech.load().extraction.typical
     sheets = {name: extraction.metal(name).sheet_ohm_sq for name in ("Metal1", "Metal3")}
     cuts = cut_ohms(root)

@@ -13,6 +13,7 @@ from pember_peak.ngspice import SimulationError
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/cml_la.toml"
 PORTS = ("inp", "inn", "outp", "outn", "vdd")
+CELL = "cml_stage1"
 
 pytestmark = pytest.mark.slow
 
@@ -26,9 +27,9 @@ def stage(tmp_path_factory):
     """The stage drawn from the specification, extracted with and without resistance, Magic's files kept."""
     folder = tmp_path_factory.mktemp("stage")
     cli.build(SPEC, folder)
-    gds, schematic = folder / "build/gds/cml_stage.gds", folder / "cells/cml_stage.spice"
-    rc = extract.extract("cml_stage", gds, schematic, folder / "own/rc.spice", folder / "scratch_rc", parasitics="rc")
-    c = extract.extract("cml_stage", gds, schematic, folder / "own/c.spice", folder / "scratch_c", parasitics="c")
+    gds, schematic = folder / f"build/gds/{CELL}.gds", folder / f"cells/{CELL}.spice"
+    rc = extract.extract(CELL, gds, schematic, folder / "own/rc.spice", folder / "scratch_rc", parasitics="rc")
+    c = extract.extract(CELL, gds, schematic, folder / "own/c.spice", folder / "scratch_c", parasitics="c")
     return folder, rc, c
 
 
@@ -48,7 +49,7 @@ def net_coupling(caps: dict, net: str, other: str) -> float:
 
 
 def magic_pass(folder: Path, which: str) -> dict:
-    text = (folder / f"magic/cml_stage.{which}.spice").read_text()
+    text = (folder / f"magic/{CELL}.{which}.spice").read_text()
     return extract.capacitors(extract.body_lines(text), which)
 
 
@@ -117,7 +118,9 @@ def test_a_netlist_without_cap_cpara_fails(stage, tmp_path):
     header = ngspice.header(corner("slow"))
     without = "\n".join(line for line in header.splitlines() if "cornerCAP.lib" not in line)
     assert without != header.rstrip()
-    deck = ngspice.bench_deck(ROOT / "benches/stage_op.sp", corner("slow"), [rc, ROOT / "models/inductor2.spice"])
+    # the other two stages on their schematics
+    cells = [rc, ROOT / "cells/cml_stage2.spice", ROOT / "cells/cml_stage3.spice", ROOT / "models/inductor2.spice"]
+    deck = ngspice.bench_deck(ROOT / "benches/stage1_op.sp", corner("slow"), cells)
     deck = deck.replace(header, without + "\n", 1)
     with pytest.raises(SimulationError):
         ngspice.run(deck, folder=tmp_path / "run")
@@ -143,15 +146,15 @@ def test_extracted_pair_devices_carry_their_own_areas(stage):
 def case_a_project(folder: Path) -> Path:
     """A copy of the project whose stage is drawn without spirals, extracted by signoff from its layout."""
     spec = SPEC.read_text()
-    for old, new in (('case = "B"', 'case = "A"'), ('l_s = "1.664 nH"', 'l_s = "0 nH"')):
-        assert spec.count(old) == 1, old
+    for old, new, count in (('case = "B"', 'case = "A"', 1), ('l_s = "1.664 nH"', 'l_s = "0 nH"', 3)):
+        assert spec.count(old) == count, old
         spec = spec.replace(old, new)
     (folder / "specs").mkdir(parents=True)
     (folder / "specs/cml_la.toml").write_text(spec)
     (folder / "signoff").mkdir()
     shutil.copy(ROOT / "signoff/cml_la.limits.toml", folder / "signoff")
     config = (ROOT / "signoff/cml_la.toml").read_text()
-    own = 'name = "cml_stage"\nports = "inp inn outp outn vtail vdd vss"\nparasitics = "rc"\nextracted = "build/own/{cell}.spice"\n'
+    own = f'name = "{CELL}"\nports = "inp inn outp outn vtail vdd vss"\nparasitics = "rc"\nextracted = "build/own/{{cell}}.spice"\n'
     assert config.count(own) == 1
     (folder / "signoff/cml_la.toml").write_text(config.replace(own, own.replace('extracted = "build/own/{cell}.spice"\n', "")))
     cli.build(folder / "specs/cml_la.toml", folder)
@@ -182,13 +185,13 @@ def test_case_a_wiring_agrees_with_signoffs_extraction(tmp_path):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     project = case_a_project(tmp_path / "project")
-    result = subprocess.run(["signoff", "extract", "signoff/cml_la.toml", "cml_stage"], cwd=project,
+    result = subprocess.run(["signoff", "extract", "signoff/cml_la.toml", CELL], cwd=project,
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
-    theirs = attached_caps((project / "build/extracted/cml_stage.spice").read_text())
+    theirs = attached_caps((project / f"build/extracted/{CELL}.spice").read_text())
 
-    own = extract.extract("cml_stage", project / "build/gds/cml_stage.gds", project / "cells/cml_stage.spice",
-                          project / "build/own/cml_stage.spice", parasitics="rc")
+    own = extract.extract(CELL, project / f"build/gds/{CELL}.gds", project / f"cells/{CELL}.spice",
+                          project / f"build/own/{CELL}.spice", parasitics="rc")
     ours = wiring.read(own)
     figures = {
         "outp": (ours.total("outp"), net_total(theirs, "outp")),

@@ -7,12 +7,15 @@ from pember_peak import cli, extract, ngspice
 from pember_peak.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
-SCHEMATIC = ROOT / "cells/cml_stage.spice"
+CELL = "cml_stage1"
+SCHEMATIC = ROOT / f"cells/{CELL}.spice"
+# the stages after the first, on their schematics
+LOADS = [ROOT / "cells/cml_stage2.spice", ROOT / "cells/cml_stage3.spice"]
 SPIRALS = ROOT / "models/inductor2.spice"
 SIDES = ("outp", "outn")
 DEVICE = "sg13_lv_nmos"
 QUANTITIES = ("sdint", "cjd", "cjs")
-PROBE_AFTER = "print out_cm tail_vds tail_margin\n"
+PROBE_AFTER = "print in_cm out_cm tail_vds tail_margin\n"
 SIDE_BOUND = 0.03
 SCHEMATIC_BOUND = 0.10
 
@@ -24,7 +27,7 @@ class Junction:
     side: str
 
 
-def output_junctions(text: str, cell: str = "cml_stage") -> list:
+def output_junctions(text: str, cell: str = CELL) -> list:
     """The drain and source terminals of the cell's sg13_lv_nmos devices that sit on a piece of outp or outn."""
     found, inside = [], False
     for line in text.splitlines():
@@ -86,7 +89,7 @@ def agree(first: float, second: float, bound: float) -> bool:
 
 
 def junction_deck(cells: list, junctions: list) -> str:
-    deck = ngspice.bench_deck(ROOT / "benches/stage_op.sp", ngspice.load_corners(
+    deck = ngspice.bench_deck(ROOT / "benches/stage1_op.sp", ngspice.load_corners(
         ROOT / "signoff/cml_la.limits.toml")["slow"], cells)
     assert deck.count(PROBE_AFTER) == 1, f"the bench does not print {PROBE_AFTER.strip()!r} once"
 
@@ -96,14 +99,14 @@ def junction_deck(cells: list, junctions: list) -> str:
     lines = []
     for name in printed_names(junctions):
         device, quantity = name.rsplit("_", 1)
-        lines.append(f"let {name} = @n.xdut.{device}.n{DEVICE}[{quantity}]")
+        lines.append(f"let {name} = @n.xstage1.{device}.n{DEVICE}[{quantity}]")
         lines.append(f"print {name}")
     return head + PROBE_AFTER + "\n".join(lines) + "\n.endc\n.end\n"
 
 
 def junction_sums(netlist: Path, folder: Path) -> tuple:
     junctions = output_junctions(netlist.read_text())
-    run = ngspice.run(junction_deck([netlist, SPIRALS], junctions), folder=folder,
+    run = ngspice.run(junction_deck([netlist, *LOADS, SPIRALS], junctions), folder=folder,
                       expect=["out_cm", *printed_names(junctions)])
     return junctions, side_sums(run.values, junctions)
 
@@ -116,8 +119,8 @@ def femto(value: float) -> str:
 def test_extracted_output_junctions_match_each_other_and_the_schematic(tmp_path):
     project = tmp_path / "project"
     cli.build(ROOT / "specs/cml_la.toml", project)
-    netlist = extract.extract("cml_stage", project / "build/gds/cml_stage.gds", project / "cells/cml_stage.spice",
-                              project / "build/own/cml_stage.spice", tmp_path / "scratch", parasitics="rc")
+    netlist = extract.extract(CELL, project / f"build/gds/{CELL}.gds", project / f"cells/{CELL}.spice",
+                              project / f"build/own/{CELL}.spice", tmp_path / "scratch", parasitics="rc")
 
     extracted_junctions, extracted = junction_sums(netlist, tmp_path / "extracted")
     schematic_junctions, schematic = junction_sums(SCHEMATIC, tmp_path / "schematic")
@@ -170,13 +173,13 @@ def test_missing_operating_value_is_not_zero():
 
 def test_swapped_finger_takes_the_other_junction():
     text = "\n".join([
-        ".subckt cml_stage inp inn outp outn vtail vdd vss",
+        ".subckt cml_stage1 inp inn outp outn vtail vdd vss",
         "X0 tail.t9 inn.t5 outp.t4 vss.t9 sg13_lv_nmos ad=1.36p pd=8.68u as=0.76p ps=4.38u w=4u l=0.13u",
         "X2 outp.t6 inn.t7 tail.t4 vss.t4 sg13_lv_nmos ad=0.76p pd=4.38u as=1.36p ps=8.68u w=4u l=0.13u",
         "X7 topn.t0 outn.t10 vss.t145 rppd l=3.465u w=4u postsim=1",
         "X9 outn inp.t6 tail.t26 vss.t50 sg13_lv_nmos ad=0.76p pd=4.38u as=1.36p ps=8.68u w=4u l=0.13u",
         "X24 outpx vss.t26 vss.t28 vss.t27 sg13_lv_nmos ad=1.36p pd=8.68u as=0 ps=0 w=4u l=0.13u",
-        ".ends cml_stage",
+        ".ends cml_stage1",
         "X99 outp g s b sg13_lv_nmos w=4u l=0.13u",
     ])
     junctions = output_junctions(text)

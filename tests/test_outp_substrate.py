@@ -8,7 +8,7 @@ from pember_peak import cli, extract, tech, wiring
 from pember_peak.stage_layout import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
-CELL = "cml_stage"
+CELL = "cml_stage1"
 NET = "outp"
 SUBSTRATE = "vss"
 

@@ -78,20 +78,20 @@ def test_generator_refuses_a_current_just_past_the_load_contacts(tmp_path, capsy
 def test_every_branch_carries_the_op_bench_current_within_its_rating(tmp_path):
     """The worst-case current is the op bench's supply current at the fast corner on the schematic."""
     fast = ngspice.load_corners(ROOT / "signoff/cml_la.limits.toml")["fast"]
-    deck = ngspice.bench_deck(ROOT / "benches/stage_op.sp", fast,
-                              [ROOT / "cells/cml_stage.spice", ROOT / "models/inductor2.spice"])
-    current = ngspice.run(deck, expect=["idd_ma"], folder=tmp_path / "op").values["idd_ma"]
-
+    cells = [*sorted((ROOT / "cells").glob("cml_stage*.spice")), ROOT / "models/inductor2.spice"]
     root = kit.kit_root()
     rules = kit.drc_rules(root)
-    chosen = spec.load(SPEC)
-    shunt = chosen.spiral if chosen.peaking.case == "B" else None
     coil_rules = spiral_layout.coil_rules(tech.load(), rules)
-    _, branches = stage_layout.draw(chosen.stage, root, rules, shunt, coil_rules)
-    assert ratings.over_rating(branches, current) == []
+    for one in spec.load(SPEC).stages:
+        deck = ngspice.bench_deck(ROOT / f"benches/stage{one.position}_op.sp", fast, cells)
+        current = ngspice.run(deck, expect=["idd_ma"], folder=tmp_path / f"op{one.position}").values["idd_ma"]
 
-    tightest = ratings.headroom(branches, current)
-    past = tightest.capacity_ma / tightest.share * 1.001
-    assert ratings.over_rating(branches, past)[0] == tightest
-    print(f"idd {current:.3f} mA; tightest {tightest.name} at {tightest.carried_ma(current):.3f} of "
-          f"{tightest.capacity_ma:.3f} mA")
+        shunt = one.coil if one.peaking.case == "B" else None
+        _, branches = stage_layout.draw(one.sizes, root, rules, shunt, coil_rules)
+        assert ratings.over_rating(branches, current) == []
+
+        tightest = ratings.headroom(branches, current)
+        past = tightest.capacity_ma / tightest.share * 1.001
+        assert ratings.over_rating(branches, past)[0] == tightest
+        print(f"stage {one.position}: idd {current:.3f} mA; tightest {tightest.name} at "
+              f"{tightest.carried_ma(current):.3f} of {tightest.capacity_ma:.3f} mA")

@@ -28,18 +28,21 @@ SHUNT_LAYERS = ("Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "Top
 
 
 def spec_text(peaking: str) -> str:
-    """The specification with its [peaking] table's four fields replaced."""
+    """The specification with its [peaking] table's case, l_p and k and every stage's l_s replaced."""
     text = SPEC.read_text()
-    found = re.search(r'^case = .*\nl_p = .*\nl_s = .*\nk = .*\n', text, re.MULTILINE)
-    assert found, "the specification's [peaking] table no longer reads case, l_p, l_s and k in that order"
-    return text.replace(found.group(0), peaking)
+    fields = dict(line.split(" = ", 1) for line in peaking.splitlines())
+    found = re.search(r'^case = .*\nl_p = .*\nk = .*\n', text, re.MULTILINE)
+    assert found, "the specification's [peaking] table no longer reads case, l_p and k in that order"
+    text = text.replace(found.group(0), f"case = {fields['case']}\nl_p = {fields['l_p']}\nk = {fields['k']}\n")
+    assert len(re.findall(r"^l_s = .*$", text, re.MULTILINE)) == 3, "the specification no longer gives three l_s"
+    return re.sub(r"^l_s = .*$", f"l_s = {fields['l_s']}", text, flags=re.MULTILINE)
 
 
 @pytest.fixture(scope="module")
 def peaked(tmp_path_factory):
     path = tmp_path_factory.mktemp("peaked") / "cml_la_b.toml"
     path.write_text(spec_text(SHUNT))
-    return spec.load(path)
+    return spec.load(path).stages[0]
 
 
 @pytest.fixture(scope="module")
@@ -50,7 +53,7 @@ def coil_rules():
 @pytest.fixture(scope="module")
 def drawn(peaked, coil_rules):
     root = kit.kit_root()
-    return stage_layout.draw(peaked.stage, root, kit.drc_rules(root), peaked.spiral, coil_rules)
+    return stage_layout.draw(peaked.sizes, root, kit.drc_rules(root), peaked.coil, coil_rules)
 
 
 def region(layout: db.Layout, layer) -> db.Region:
@@ -114,7 +117,7 @@ def schematic_coils(text: str) -> dict:
 
 
 def test_schematic_puts_each_spiral_between_vdd_and_its_load(peaked):
-    text = stage.spice(peaked.stage, "test", peaked.peaking, peaked.spiral)
+    text = stage.spice(peaked.sizes, "test", peaked.peaking, peaked.coil)
     lines = text.splitlines()
     parameters = "w=2u s=2.1u d=56u nr_r=4"
     assert f"XLSA vdd topn vss inductor2 {parameters}" in lines
@@ -125,13 +128,13 @@ def test_schematic_puts_each_spiral_between_vdd_and_its_load(peaked):
 
 
 def test_schematic_of_case_b_without_its_coil_is_refused(peaked):
-    with pytest.raises(InputError, match=r"^spiral: case B \(shunt\) needs the \[spiral\] table"):
-        stage.spice(peaked.stage, "test", peaked.peaking, None)
+    with pytest.raises(InputError, match=r"^spiral: case B \(shunt\) needs the stage's coil"):
+        stage.spice(peaked.sizes, "test", peaked.peaking, None)
 
 
 def test_every_branch_is_within_its_rating_and_past_the_tightest_fails(drawn, peaked):
     _, branches = drawn
-    rated = peaked.stage.rated_current
+    rated = peaked.sizes.rated_current
     names = {branch.name for branch in branches}
     path = ["vdd rail", "vdd lead", "spiral track", "spiral underpass", "spiral TopVia2", "top lead", "top head pad",
             "top head Via1", "load head contact", "rppd body"]
@@ -169,14 +172,14 @@ def test_drops_carry_the_current_they_are_planned_for(current):
 
 def test_markers_are_clear_of_every_shape_but_their_own_coil(drawn, peaked, coil_rules):
     layout, _ = drawn
-    found = coils(layout, peaked.spiral, coil_rules)
+    found = coils(layout, peaked.coil, coil_rules)
     assert sorted(found) == ["XLSA", "XLSB"]
     markers = region(layout, IND)
     assert markers.merged().count() == 2
 
     for one in found.values():
         marker = db.Region(one["marker"])
-        own = alone(peaked.spiral, coil_rules, one["placement"])
+        own = alone(peaked.coil, coil_rules, one["placement"])
         for index in layout.layer_indexes():
             info = layout.get_info(index)
             key = (info.layer, info.datatype)
@@ -192,11 +195,11 @@ def test_markers_are_clear_of_every_shape_but_their_own_coil(drawn, peaked, coil
 
 def test_lead_stubs_carry_the_schematic_nets(drawn, peaked, coil_rules):
     layout, _ = drawn
-    nets = schematic_coils(stage.spice(peaked.stage, "test", peaked.peaking, peaked.spiral))
+    nets = schematic_coils(stage.spice(peaked.sizes, "test", peaked.peaking, peaked.coil))
     assert nets == {"XLSA": ("vdd", "topn", "vss"), "XLSB": ("vdd", "topp", "vss")}
     labels = texts(layout, TOPMETAL2_TEXT)
     pins = region(layout, TOPMETAL2_PIN)
-    for name, one in coils(layout, peaked.spiral, coil_rules).items():
+    for name, one in coils(layout, peaked.coil, coil_rules).items():
         for port, net in zip(("LA", "LB"), nets[name]):
             stub = one["stubs"][port]
             assert not stub.is_empty(), f"{name} {port} leaves no stub outside its marker"
@@ -241,7 +244,7 @@ def test_la_leads_reach_vdd_and_lb_leads_their_own_top_heads(drawn, peaked, coil
             heads[instance.dbbox().center().x] = net("Metal1", high.center())
     outn_head, outp_head = (heads[x] for x in sorted(heads))
 
-    found = coils(layout, peaked.spiral, coil_rules)
+    found = coils(layout, peaked.coil, coil_rules)
     for name, head in (("XLSA", outn_head), ("XLSB", outp_head)):
         stubs = found[name]["stubs"]
         la = net("TopMetal2", stubs["LA"].bbox().center().to_dtype(layout.dbu))
@@ -255,7 +258,7 @@ def test_la_leads_reach_vdd_and_lb_leads_their_own_top_heads(drawn, peaked, coil
 def test_coupling_between_the_spirals_is_under_two_percent(drawn, peaked, coil_rules):
     layout, _ = drawn
     values = spiral_model.coefficients(tech.load())
-    line = spiral_model.centre_line(peaked.spiral, values)
+    line = spiral_model.centre_line(peaked.coil, values)
 
     def placed(trans: db.Trans) -> list:
         moved = []
@@ -267,7 +270,7 @@ def test_coupling_between_the_spirals_is_under_two_percent(drawn, peaked, coil_r
             moved.append(spiral_model.Segment(ends[0], ends[1], segment.width, segment.thickness))
         return moved
 
-    found = coils(layout, peaked.spiral, coil_rules)
+    found = coils(layout, peaked.coil, coil_rules)
     first, second = (placed(found[name]["placement"]) for name in ("XLSA", "XLSB"))
     own = spiral_model.filament_inductance(first)
     other = spiral_model.filament_inductance(second)
@@ -280,7 +283,7 @@ def test_coupling_between_the_spirals_is_under_two_percent(drawn, peaked, coil_r
 
 def test_the_two_sides_mirror_each_other(drawn, peaked, coil_rules):
     layout, _ = drawn
-    found = coils(layout, peaked.spiral, coil_rules)
+    found = coils(layout, peaked.coil, coil_rules)
     left, right = (found[name]["marker"].bbox().center() for name in ("XLSA", "XLSB"))
     assert left.y == right.y
     mirror = db.Trans(2, True, left.x + right.x, 0)
@@ -295,19 +298,19 @@ def test_build_draws_case_b_and_keeps_case_a(tmp_path):
     path.write_text(spec_text(SHUNT))
     out = tmp_path / "peaked"
     assert cli.main(["build", str(path), "--out", str(out)]) == 0
-    assert schematic_coils((out / "cells/cml_stage.spice").read_text()) == {
+    assert schematic_coils((out / "cells/cml_stage1.spice").read_text()) == {
         "XLSA": ("vdd", "topn", "vss"), "XLSB": ("vdd", "topp", "vss")}
     drawn = db.Layout()
-    drawn.read(str(out / "build/gds/cml_stage.gds"))
+    drawn.read(str(out / "build/gds/cml_stage1.gds"))
     assert region(drawn, IND).merged().count() == 2
 
     plain_spec = tmp_path / "cml_la_a.toml"
     plain_spec.write_text(spec_text('case = "A"\nl_p = "0 nH"\nl_s = "0 nH"\nk = 0.0\n'))
     plain = tmp_path / "plain"
     assert cli.main(["build", str(plain_spec), "--out", str(plain)]) == 0
-    assert schematic_coils((plain / "cells/cml_stage.spice").read_text()) == {}
+    assert schematic_coils((plain / "cells/cml_stage1.spice").read_text()) == {}
     drawn = db.Layout()
-    drawn.read(str(plain / "build/gds/cml_stage.gds"))
+    drawn.read(str(plain / "build/gds/cml_stage1.gds"))
     assert region(drawn, IND).is_empty()
 
 

@@ -98,7 +98,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_netlist_without_capacitors_fails(tmp_path):
     path = tmp_path / "bare.spice"
-    path.write_text(".subckt cml_stage inp inn outp outn vtail vdd vss\n.ends\n")
+    path.write_text(".subckt cml_stage1 inp inn outp outn vtail vdd vss\n.ends\n")
     with pytest.raises(InputError, match="no capacitors"):
         wiring.read(path)
 
@@ -113,13 +113,14 @@ def test_extracted_stage_is_symmetric(tmp_path):
     for name in ("cml_la.toml", "cml_la.limits.toml"):
         shutil.copy(ROOT / "signoff" / name, project / "signoff" / name)
     cli.build(ROOT / "specs/cml_la.toml", project)
-    extract.extract("cml_stage", project / "build/gds/cml_stage.gds", project / "cells/cml_stage.spice",
-                    project / "build/own/cml_stage.spice", tmp_path / "scratch", parasitics="rc")
+    cell = "cml_stage1"
+    extract.extract(cell, project / f"build/gds/{cell}.gds", project / f"cells/{cell}.spice",
+                    project / f"build/own/{cell}.spice", tmp_path / "scratch", parasitics="rc")
 
-    result = subprocess.run(["signoff", "extract", "signoff/cml_la.toml", "cml_stage"], cwd=project,
+    result = subprocess.run(["signoff", "extract", "signoff/cml_la.toml", cell], cwd=project,
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
-    found = wiring.read(project / "build/extracted/cml_stage.spice")
+    found = wiring.read(project / f"build/extracted/{cell}.spice")
     assert wiring.faults(found) == []
     print({net: round(found.total(net), 3) for net in ("inp", "inn", "outp", "outn")},
           round(found.coupling("outp", "outn"), 3),

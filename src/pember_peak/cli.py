@@ -9,47 +9,59 @@ DEFAULT_SPEC = "specs/cml_la.toml"
 L_TOLERANCE = 0.01
 
 
-def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | None = None) -> list[Path]:
-    """Check every input, then write the schematic and layout of the stage and of the spiral, and the spiral's model.
+def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | None = None,
+          bench_folder: Path | None = None) -> list[Path]:
+    """Check every input, then write the schematic and layout of each stage and of the spiral, the spiral's model,
+    and the benches.
 
-    The stage is drawn as the specification's peaking case, A (none) or B (shunt).
+    Each stage is drawn as the specification's peaking case, A (none) or B (shunt), and the spiral cell holds
+    stage 1's coil.
     """
     root = kit.kit_root()
     rules = kit.drc_rules(root)
     # the record is read whole on every build, so that a kit that lacks a value stops it here
     technology = tech.load()
     chosen = spec.load(spec_path)
-    stage.check_peaking(chosen.peaking, chosen.spiral)
-    sizes = chosen.stage
-    stage.check_sizes(sizes, rules)
+    source = spec_path.as_posix()
 
-    from . import spiral_layout, spiral_model, stage_layout
+    from . import benches, spiral_layout, spiral_model, stage_layout
 
     coil_rules = spiral_layout.coil_rules(technology, rules)
-    spiral_layout.check(chosen.spiral, coil_rules)
-    if chosen.peaking.case == "B":
-        drawn = spiral_model.elements(chosen.spiral, spiral_model.coefficients(technology)).inductance
-        if abs(chosen.peaking.l_s / drawn - 1.0) > L_TOLERANCE:
-            raise InputError(f"peaking.l_s: {chosen.peaking.l_s * 1e9:.4g} nH, but the coil of [spiral] has "
-                             f"{drawn * 1e9:.4g} nH by its model (they must agree within {L_TOLERANCE * 100:g} %)")
+    values = spiral_model.coefficients(technology)
+    for one in chosen.stages:
+        stage.check_peaking(one.peaking, one.coil)
+        stage.check_sizes(one.sizes, rules, one.where)
+        spiral_layout.check(one.coil, coil_rules, f"{one.where}.spiral")
+        if one.peaking.case == "B":
+            drawn = spiral_model.elements(one.coil, values).inductance
+            if abs(one.peaking.l_s / drawn - 1.0) > L_TOLERANCE:
+                raise InputError(f"{one.where}.l_s: {one.peaking.l_s * 1e9:.4g} nH, but the coil of {one.where}.spiral "
+                                 f"has {drawn * 1e9:.4g} nH by its model (they must agree within "
+                                 f"{L_TOLERANCE * 100:g} %)")
 
-    shunt = chosen.spiral if chosen.peaking.case == "B" else None
-    netlist = stage.spice(sizes, spec_path.as_posix(), chosen.peaking, shunt)
-    layout, branches = stage_layout.draw(sizes, root, rules, shunt, coil_rules)
-    over = ratings.over_rating(branches, sizes.rated_current)
-    if over:
-        worst = over[0]
-        raise InputError(
-            f"stage: the {worst.name} ({worst.layer}, {worst.size:g}) would carry "
-            f"{worst.carried_ma(sizes.rated_current):.3g} mA at stage.rated_current, "
-            f"over its rating of {worst.capacity_ma:.3g} mA")
+    cells = []
+    for one in chosen.stages:
+        shunt = one.coil if one.peaking.case == "B" else None
+        netlist = stage.spice(one.sizes, source, one.peaking, shunt, one.cell)
+        layout, branches = stage_layout.draw(one.sizes, root, rules, shunt, coil_rules)
+        # the layout generator draws every stage under one name
+        layout.cell(stage.CELL).name = one.cell
+        over = ratings.over_rating(branches, one.sizes.rated_current)
+        if over:
+            worst = over[0]
+            raise InputError(
+                f"{one.where}: the {worst.name} ({worst.layer}, {worst.size:g}) would carry "
+                f"{worst.carried_ma(one.sizes.rated_current):.3g} mA at {one.where}.rated_current, "
+                f"over its rating of {worst.capacity_ma:.3g} mA")
+        cells.append((one.cell, netlist, layout))
 
-    coil_netlist = spiral.spice(chosen.spiral, spec_path.as_posix())
-    coil = spiral_layout.draw(chosen.spiral, coil_rules)
+    first = chosen.stages[0].coil
+    cells.append((spiral.CELL, spiral.spice(first, source), spiral_layout.draw(first, coil_rules).layout))
     library = spiral_model.library_text(technology)
+    decks = benches.decks(chosen, source)
 
     written = []
-    for cell, text, drawing in ((stage.CELL, netlist, layout), (spiral.CELL, coil_netlist, coil.layout)):
+    for cell, text, drawing in cells:
         spice_path = (views or out / "cells") / f"{cell}.spice"
         gds_path = out / "build" / "gds" / f"{cell}.gds"
         spice_path.parent.mkdir(parents=True, exist_ok=True)
@@ -62,6 +74,12 @@ def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | 
     library_path.parent.mkdir(parents=True, exist_ok=True)
     library_path.write_text(library)
     written.append(library_path)
+
+    folder = bench_folder or out / "benches"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in decks.items():
+        (folder / name).write_text(text)
+        written.append(folder / name)
     return written
 
 
@@ -69,18 +87,20 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="pember-peak", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     build_parser = commands.add_parser("build",
-                                       help="write every view of the stage and the spiral from a specification")
+                                       help="write every view of the stages and the spiral, and their benches, from a specification")
     build_parser.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
     build_parser.add_argument("--out", default=".", help="project folder to write cells/ and build/ into")
     build_parser.add_argument("--views", help="folder for the SPICE views instead of OUT/cells")
     build_parser.add_argument("--models", help="folder for the model library instead of OUT/models")
+    build_parser.add_argument("--benches", help="folder for the benches instead of OUT/benches")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "build":
             views = Path(args.views) if args.views else None
             models = Path(args.models) if args.models else None
-            for path in build(Path(args.spec), Path(args.out), views, models):
+            bench_folder = Path(args.benches) if args.benches else None
+            for path in build(Path(args.spec), Path(args.out), views, models, bench_folder):
                 print(f"wrote {path}")
     except InputError as exc:
         print(f"pember-peak: {exc}", file=sys.stderr)
