@@ -5,13 +5,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pember_peak import cli, extract, figures, ngspice, stage
+from pember_peak import benches, cli, extract, figures, ngspice, spec
 from pember_peak.kit import read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = [ROOT / "cells/cml_stage.spice", ROOT / "models/inductor2.spice"]
+STAGES = ("cml_stage1", "cml_stage2", "cml_stage3")
+CELLS = [*(ROOT / f"cells/{cell}.spice" for cell in STAGES), ROOT / "models/inductor2.spice"]
 QUANTITIES = ("gm", "gds", "ids", "cgg", "cgd", "cgsol", "cgdol")
 MARGINS = ("tail_margin", "tail_margin_ctle_lo", "tail_margin_ctle_hi")
+# the last stage drives cload alone, the first a like stage
+LAST = 3
 
 pytestmark = pytest.mark.slow
 
@@ -29,12 +32,21 @@ def edited(deck: str, old: str, new: str) -> str:
     return deck.replace(old, new)
 
 
+def softened(deck: str, units: int) -> str:
+    """The deck with every stage's reference cut from eight tail units to the given number, at the same density."""
+    deck, count = re.subn(r"^(iref\d+ \S+ \S+) \{8\*iunit\}$", rf"\1 {{{units}*iunit}}", deck, flags=re.MULTILINE)
+    assert count == len(STAGES), "the deck does not feed each stage's reference with 8*iunit"
+    deck, count = re.subn(r"^(xref\d+ .* ng=2) m=8$", rf"\1 m={units}", deck, flags=re.MULTILINE)
+    assert count == len(STAGES), "the deck does not hold each stage's reference as eight tail units"
+    return deck
+
+
 def pair_units(side: str) -> list:
-    text = (ROOT / "cells/cml_stage.spice").read_text()
+    text = (ROOT / f"cells/cml_stage{LAST}.spice").read_text()
     return [name.lower() for name in re.findall(rf"^(XM{side}\d+) ", text, re.MULTILINE)]
 
 
-def ac_deck(extra_netlist: str = "", before_sweep: str = "", bench: str = "stage_ac") -> str:
+def ac_deck(extra_netlist: str = "", before_sweep: str = "", bench: str = "stage1_ac") -> str:
     deck = ngspice.bench_deck(ROOT / f"benches/{bench}.sp", tt(), CELLS)
     if extra_netlist:
         deck = deck.replace("\n.control\n", f"\n{extra_netlist}\n.control\n", 1)
@@ -46,18 +58,18 @@ def ac_deck(extra_netlist: str = "", before_sweep: str = "", bench: str = "stage
 
 @pytest.fixture(scope="module")
 def operating_point(tmp_path_factory):
-    """The last-stage ac bench at tt, with ngspice's own operating values of the inp-side pair units printed
+    """The last stage's ac bench at tt, with ngspice's own operating values of its inp-side pair units printed
     before the sweep.
 
     The hand checks run into cload alone, where the output pole lies far enough above 1 GHz that the Miller
     term takes the gain at 10 MHz.
     """
-    lines = ["op", "let out_level = v(outn)", "let top_level = v(vdd)", "print out_level top_level"]
+    lines = ["op", f"let out_level = v(out{LAST}n)", f"let top_level = v(vdd{LAST})", "print out_level top_level"]
     for unit in pair_units("A"):
         for quantity in QUANTITIES:
-            lines.append(f"let {unit}_{quantity} = @n.xdut.{unit}.nsg13_lv_nmos[{quantity}]")
+            lines.append(f"let {unit}_{quantity} = @n.xstage{LAST}.{unit}.nsg13_lv_nmos[{quantity}]")
             lines.append(f"print {unit}_{quantity}")
-    deck = ac_deck(before_sweep="\n".join(lines), bench="stage_ac_last")
+    deck = ac_deck(before_sweep="\n".join(lines), bench=f"stage{LAST}_ac")
     run = ngspice.run(deck, folder=tmp_path_factory.mktemp("ac") / "run")
     bench = figures.ac_figures(figures.read_response(run.folder / figures.AC_FILE))
     return run.values, bench
@@ -79,11 +91,13 @@ def hand_gain(values: dict) -> float:
 
 
 def test_schematic_simulates_at_tt(tmp_path):
-    run = ngspice.run(ngspice.bench_deck(ROOT / "benches/stage_op.sp", tt(), CELLS),
-                      expect=["out_cm", "tail_vds", "idd_ma", "tail_vds_ctle_lo", "tail_vds_ctle_hi",
+    run = ngspice.run(ngspice.bench_deck(ROOT / "benches/stage1_op.sp", tt(), CELLS),
+                      expect=["in_cm", "out_cm", "tail_vds", "idd_ma", "tail_vds_ctle_lo", "tail_vds_ctle_hi",
                               "idd_ma_ctle_lo", "idd_ma_ctle_hi", *MARGINS], folder=tmp_path / "run")
     values = run.values
     assert 0.8 < values["out_cm"] < 1.2
+    # alike stages, so stage 1's own output sits at the chain's output level
+    assert values["in_cm"] == pytest.approx(values["out_cm"], abs=1e-4)
     assert values["tail_vds_ctle_lo"] < values["tail_vds"]
     assert 0.1 < values["tail_vds_ctle_lo"] < values["tail_vds_ctle_hi"]
     assert 1.0 < values["idd_ma"] < 3.6
@@ -92,8 +106,7 @@ def test_schematic_simulates_at_tt(tmp_path):
 
 
 def tail_unit() -> str:
-    sizes = stage.load_sizes(ROOT / "specs/cml_la.toml")
-    return f"sg13_lv_nmos w={stage.fmt(2 * sizes.tail_finger_w)} l={stage.fmt(sizes.tail_l)} ng=2"
+    return benches.tail_unit(spec.load(ROOT / "specs/cml_la.toml").stages[0].sizes)
 
 
 def knee(vds: np.ndarray, ids: np.ndarray) -> float:
@@ -114,9 +127,9 @@ def knee(vds: np.ndarray, ids: np.ndarray) -> float:
 
 
 def test_tail_margin_agrees_with_the_unit_knee(tmp_path):
-    op_deck = ngspice.bench_deck(ROOT / "benches/stage_op.sp", tt(), CELLS)
-    op_deck = edited(op_deck, "print out_cm tail_vds tail_margin\n",
-                     "print out_cm tail_vds tail_margin\nlet tail_gate = v(ref)\nprint tail_gate\n")
+    op_deck = ngspice.bench_deck(ROOT / "benches/stage1_op.sp", tt(), CELLS)
+    op_deck = edited(op_deck, "print in_cm out_cm tail_vds tail_margin\n",
+                     "print in_cm out_cm tail_vds tail_margin\nlet tail_gate = v(ref1)\nprint tail_gate\n")
     bias = ngspice.run(op_deck, expect=["tail_vds", "tail_margin", "tail_gate"], folder=tmp_path / "op").values
 
     sweep = "\n".join([
@@ -147,22 +160,22 @@ def test_tail_margin_agrees_with_the_unit_knee(tmp_path):
 def margin_rows() -> dict:
     rows = read_toml(ROOT / "signoff/cml_la.toml")["spec"]
     return {row["figure"].split(".", 1)[1]: row for row in rows
-            if row["figure"].startswith("stage_op.tail_margin")}
+            if row["figure"].startswith("stage1_op.tail_margin")}
 
 
 def test_margin_rows_fail_a_tail_in_triode(tmp_path):
     rows = margin_rows()
     assert set(rows) == set(MARGINS)
 
-    # at slow, 0.2 mA into the reference (about 3.1 mA of stage current) pulls the tail under its vdss
-    deck = ngspice.bench_deck(ROOT / "benches/stage_op.sp", corner("slow"), CELLS)
+    # at slow, 0.2 mA into each reference (about 3.1 mA of stage current) pulls the tail under its vdss
+    deck = ngspice.bench_deck(ROOT / "benches/stage1_op.sp", corner("slow"), CELLS)
     deck = edited(deck, ".param iunit=0.12m\n", ".param iunit=0.2m\n")
     values = ngspice.run(deck, expect=["tail_vds", *MARGINS], folder=tmp_path / "run").values
 
     assert values["tail_margin"] < 0
     assert values["tail_margin_ctle_lo"] < 0
     failing = {rows[name]["name"] for name in MARGINS if values[name] < rows[name]["min"]}
-    assert {"stage_tail_margin", "stage_tail_margin_ctle_lo"} <= failing
+    assert {"stage1_tail_margin", "stage1_tail_margin_ctle_lo"} <= failing
     # the old Vds floor alone passes this tail
     assert values["tail_vds"] > 0.1
 
@@ -183,6 +196,12 @@ def test_like_stage_loads_only_at_high_frequency(operating_point, like_loaded):
     assert like_loaded["bw_ghz"] < 0.8 * last["bw_ghz"]
 
 
+def test_input_conductance_stays_positive_at_tt(operating_point, like_loaded):
+    _, last = operating_point
+    assert like_loaded["gin_min_ms"] >= 0
+    assert last["gin_min_ms"] >= 0
+
+
 def test_hand_input_capacitance_agrees_with_ac_bench(operating_point):
     values, bench = operating_point
     gain = hand_gain(values)
@@ -195,7 +214,7 @@ def test_hand_input_capacitance_agrees_with_ac_bench(operating_point):
 
 
 def test_tied_outputs_give_low_gain_and_no_error(tmp_path):
-    run = ngspice.run(ac_deck(extra_netlist="vtie outp outn 0"), folder=tmp_path / "run")
+    run = ngspice.run(ac_deck(extra_netlist="vtie out1p out1n 0"), folder=tmp_path / "run")
     result = figures.ac_figures(figures.read_response(run.folder / figures.AC_FILE))
     assert result["gain_db"] < -200.0
     assert math.isnan(result["bw_ghz"])
@@ -205,39 +224,43 @@ def test_tied_outputs_give_low_gain_and_no_error(tmp_path):
 @pytest.fixture(scope="module")
 def transient_tt(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tran") / "run"
-    run = ngspice.run(ngspice.bench_deck(ROOT / "benches/stage_tran.sp", tt(), CELLS), folder=folder)
+    run = ngspice.run(ngspice.bench_deck(ROOT / "benches/stage1_tran.sp", tt(), CELLS), folder=folder)
     return figures.read_transient(run.folder / figures.TRAN_FILE)
 
 
 def test_transient_bench_shows_every_step_at_tt(transient_tt):
     windows = {int(value) for value in transient_tt.window if value == int(value)} - {0}
     assert sorted(windows) == list(figures.WINDOWS)
-    assert transient_tt.time[-1] == pytest.approx(7 * 3e-9)
+    assert transient_tt.time[-1] == pytest.approx(8 * 3e-9)
     assert 0.2 < transient_tt.vdiff.max() < 1.0
+    # the small step, about 10 mV times the stage's gain of 2.65
+    final = transient_tt.vdiff[transient_tt.time > 23e-9]
+    assert 0.02 < final.mean() < 0.03
 
 
 def test_transient_stop_follows_hold(tmp_path):
-    deck = ngspice.bench_deck(ROOT / "benches/stage_tran.sp", tt(), CELLS)
+    deck = ngspice.bench_deck(ROOT / "benches/stage1_tran.sp", tt(), CELLS)
     deck = edited(deck, ".param hold=3n ", ".param hold=2n ")
     run = ngspice.run(deck, folder=tmp_path / "run")
     transient = figures.read_transient(run.folder / figures.TRAN_FILE)
-    assert transient.time[-1] == pytest.approx(7 * 2e-9)
+    assert transient.time[-1] == pytest.approx(8 * 2e-9)
     assert sorted({int(value) for value in transient.window if value == int(value)} - {0}) == list(figures.WINDOWS)
 
 
 def test_transient_bench_settles_at_tt(transient_tt):
     assert figures.ring_mv(transient_tt) < 1.0
+    assert figures.settle_ns(transient_tt) < 1.0
 
 
 def test_transient_bench_catches_an_oscillating_output(tmp_path):
     # a cross-coupled pair with a 2 nH tank across the outputs outweighs the 484 ohm of the loads
     oscillator = "\n".join([
-        "ltank outp outn 2n",
-        "xcrossp outp outn xtail 0 sg13_lv_nmos w=20u l=0.13u ng=4",
-        "xcrossn outn outp xtail 0 sg13_lv_nmos w=20u l=0.13u ng=4",
+        "ltank out1p out1n 2n",
+        "xcrossp out1p out1n xtail 0 sg13_lv_nmos w=20u l=0.13u ng=4",
+        "xcrossn out1n out1p xtail 0 sg13_lv_nmos w=20u l=0.13u ng=4",
         "itank xtail 0 3m",
     ])
-    deck = ngspice.bench_deck(ROOT / "benches/stage_tran.sp", tt(), CELLS)
+    deck = ngspice.bench_deck(ROOT / "benches/stage1_tran.sp", tt(), CELLS)
     deck = deck.replace("\n.control\n", f"\n{oscillator}\n.control\n", 1)
     run = ngspice.run(deck, folder=tmp_path / "run")
     assert figures.ring_mv(figures.read_transient(run.folder / figures.TRAN_FILE)) > 1.0
@@ -245,26 +268,55 @@ def test_transient_bench_catches_an_oscillating_output(tmp_path):
 
 def test_transient_bench_catches_a_soft_tail_reference(tmp_path):
     # one tail unit at iunit holds the same current as the bench's eight, at eight times the impedance
-    deck = ngspice.bench_deck(ROOT / "benches/stage_tran.sp", tt(), CELLS)
-    deck = edited(deck, "iref vddr ref {8*iunit}\n", "iref vddr ref {iunit}\n")
-    deck = edited(deck, " ng=2 m=8\n", " ng=2\n")
+    deck = softened(ngspice.bench_deck(ROOT / "benches/stage1_tran.sp", tt(), CELLS), 1)
     run = ngspice.run(deck, folder=tmp_path / "run")
     ring = figures.ring_mv(figures.read_transient(run.folder / figures.TRAN_FILE))
-    print(f"ring with a one-unit reference at tt: {ring:.2f} mV")
+    print(f"ring with one-unit references at tt: {ring:.2f} mV")
     assert ring > 1.0
 
 
+@pytest.mark.xfail(strict=True, reason="with each stage on its own reference, four of its tail units leave 0.020 mV "
+                   "at slow on the extracted chain; the 1.28 mV that this case found came from four units shared by "
+                   "a stage and its load stage")
 def test_four_unit_reference_fails_the_ring_row_on_the_extracted_stage(tmp_path):
-    """The peaked stage's own netlist at slow, with the bench's reference cut from eight tail units to four."""
+    """The chain's own netlists at slow, with each stage's reference cut from eight tail units to four."""
     project = tmp_path / "project"
     cli.build(ROOT / "specs/cml_la.toml", project)
-    netlist = extract.extract("cml_stage", project / "build/gds/cml_stage.gds", project / "cells/cml_stage.spice",
-                              project / "build/own/cml_stage.spice", tmp_path / "scratch", parasitics="rc")
-    deck = ngspice.bench_deck(ROOT / "benches/stage_tran.sp", corner("slow"),
-                              [netlist, ROOT / "models/inductor2.spice"])
-    deck = edited(deck, "iref vddr ref {8*iunit}\n", "iref vddr ref {4*iunit}\n")
-    deck = edited(deck, " ng=2 m=8\n", " ng=2 m=4\n")
-    run = ngspice.run(deck, folder=tmp_path / "run")
+    netlists = [extract.extract(cell, project / f"build/gds/{cell}.gds", project / f"cells/{cell}.spice",
+                                project / f"build/own/{cell}.spice", tmp_path / f"scratch_{cell}", parasitics="rc")
+                for cell in STAGES]
+    deck = ngspice.bench_deck(ROOT / "benches/stage1_tran.sp", corner("slow"),
+                              [*netlists, ROOT / "models/inductor2.spice"])
+    run = ngspice.run(softened(deck, 4), folder=tmp_path / "run")
     ring = figures.ring_mv(figures.read_transient(run.folder / figures.TRAN_FILE))
-    print(f"ring with a four-unit reference at slow on the extracted stage: {ring:.3f} mV")
+    print(f"ring with four-unit references at slow on the extracted chain: {ring:.3f} mV")
     assert ring > 1.0
+
+
+def settle_row(position: int) -> dict:
+    rows = read_toml(ROOT / "signoff/cml_la.toml")["spec"]
+    return next(row for row in rows if row["figure"] == f"stage{position}_tran.settle_ns")
+
+
+# capacitors from each of stage 2's inputs to the output on its own side turn its input conductance negative;
+# 400 fF leaves stage 2 settling slowly after the small step, while its ring after the large steps stays under 1 mV
+UNSTABLE = "cxp in2p out2p 400f\ncxn in2n out2n 400f"
+
+
+def test_unstable_stage_fails_the_settle_row(tmp_path):
+    row = settle_row(2)
+    deck = ngspice.bench_deck(ROOT / "benches/stage2_tran.sp", tt(), CELLS)
+    deck = edited(deck, "\n.control\n", f"\n{UNSTABLE}\n.control\n")
+    run = ngspice.run(deck, folder=tmp_path / "run")
+    transient = figures.read_transient(run.folder / figures.TRAN_FILE)
+    settle = figures.settle_ns(transient)
+    print(f"stage 2 with cross-coupled capacitors at tt: settle_ns {settle:.3f}, ring_mv "
+          f"{figures.ring_mv(transient):.3f}")
+    assert settle > row["max"]
+
+
+def test_unstable_stage_shows_negative_input_conductance(tmp_path):
+    run = ngspice.run(ac_deck(extra_netlist=UNSTABLE, bench="stage2_ac"), folder=tmp_path / "run")
+    result = figures.ac_figures(figures.read_response(run.folder / figures.AC_FILE))
+    print(f"stage 2 with cross-coupled capacitors at tt: gin_min_ms {result['gin_min_ms']:.3f}")
+    assert result["gin_min_ms"] < 0
