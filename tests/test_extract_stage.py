@@ -154,7 +154,8 @@ def case_a_project(folder: Path) -> Path:
     (folder / "signoff").mkdir()
     shutil.copy(ROOT / "signoff/cml_la.limits.toml", folder / "signoff")
     config = (ROOT / "signoff/cml_la.toml").read_text()
-    own = f'name = "{CELL}"\nports = "inp inn outp outn vtail vdd vss"\nparasitics = "rc"\nextracted = "build/own/{{cell}}.spice"\n'
+    own = (f'name = "{CELL}"\nports = "inp inn outp outn vtail vdd vss"\nparasitics = "rc"\n'
+           'extracted = "build/own/{cell}.spice"\n')
     assert config.count(own) == 1
     (folder / "signoff/cml_la.toml").write_text(config.replace(own, own.replace('extracted = "build/own/{cell}.spice"\n', "")))
     cli.build(folder / "specs/cml_la.toml", folder)

@@ -35,9 +35,9 @@ def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | 
         if one.peaking.case == "B":
             drawn = spiral_model.elements(one.coil, values).inductance
             if abs(one.peaking.l_s / drawn - 1.0) > L_TOLERANCE:
-                raise InputError(f"{one.where}.l_s: {one.peaking.l_s * 1e9:.4g} nH, but the coil of {one.where}.spiral "
-                                 f"has {drawn * 1e9:.4g} nH by its model (they must agree within "
-                                 f"{L_TOLERANCE * 100:g} %)")
+                raise InputError(f"{one.where}.l_s: {one.peaking.l_s * 1e9:.4g} nH, but the coil of "
+                                 f"{one.where}.spiral has {drawn * 1e9:.4g} nH by its model (they must agree "
+                                 f"within {L_TOLERANCE * 100:g} %)")
 
     cells = []
     for one in chosen.stages:
@@ -86,10 +86,10 @@ def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="pember-peak", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    build_parser = commands.add_parser("build",
-                                       help="write every view of the stages and the spiral, and their benches, from a specification")
+    build_parser = commands.add_parser(
+        "build", help="write every view of the stages and the spiral, and their benches, from a specification")
     build_parser.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
-    build_parser.add_argument("--out", default=".", help="project folder to write cells/ and build/ into")
+    build_parser.add_argument("--out", default=".", help="project folder to write cells/, benches/ and build/ into")
     build_parser.add_argument("--views", help="folder for the SPICE views instead of OUT/cells")
     build_parser.add_argument("--models", help="folder for the model library instead of OUT/models")
     build_parser.add_argument("--benches", help="folder for the benches instead of OUT/benches")
