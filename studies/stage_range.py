@@ -91,13 +91,13 @@ def covering_set(root, rules, technology) -> list:
     grid = kit.rule(rules, "grid")
     values = spiral_model.coefficients(technology)
     coil_rules = spiral_layout.coil_rules(technology, rules)
-    landed = spec.load(ROOT / "specs/cml_la.toml")
+    landed = spec.load(ROOT / "specs/cml_la.toml").stages[0]
     least_d = {turns: spiral_layout.minimum_d(Spiral(COIL_W, COIL_S, 60.0, turns), coil_rules)
                for turns in range(1, 7)}
 
     def sized(pair, tail, load):
         width, ohms = load
-        drawn = dataclasses.replace(landed.stage, load_w=width, load_l=load_length(technology, width, ohms, grid))
+        drawn = dataclasses.replace(landed.sizes, load_w=width, load_l=load_length(technology, width, ohms, grid))
         rated = stage_layout.fixed_rating_ma(drawn, root, rules)
         units = math.ceil(rated / UNIT_MA - 1e-9)
         return dataclasses.replace(
@@ -117,7 +117,7 @@ def covering_set(root, rules, technology) -> list:
     middle_coil = nearest_coil(MIDDLE_L_NH, 4, values)
 
     return [
-        Point("landed", landed.stage, landed.peaking, landed.spiral),
+        Point("landed", landed.sizes, landed.peaking, landed.coil),
         Point("middle of the plan", middle, *coil_choice(middle_coil.turns, middle_coil.d, values)),
         point("least pair, greatest tail", (10.0, 0.13), (500.0, 0.13), (4.0, 100.0), (4, 56.0)),
         point("greatest pair, least tail", (120.0, 0.13), (40.0, 0.13), (4.0, 100.0), (1, 20.0)),

@@ -9,8 +9,8 @@ from pember_peak.kit import InputError
 from pember_peak.spiral import Spiral
 
 ROOT = Path(__file__).resolve().parents[1]
-BASE = spec.load(ROOT / "specs/cml_la.toml").stage
-COIL = spec.load(ROOT / "specs/cml_la.toml").spiral
+BASE = spec.load(ROOT / "specs/cml_la.toml").stages[0].sizes
+COIL = spec.load(ROOT / "specs/cml_la.toml").stages[0].coil
 
 LENGTHS = (0.13, 0.16, 0.2, 0.26, 0.35, 0.5)
 PAIR_WIDTHS = (10.0, 15.0, 20.0, 30.0, 40.0, 60.0, 80.0, 100.0, 120.0)

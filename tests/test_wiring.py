@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from pember_peak import cli, extract, wiring
+from pember_peak import cli, extract, spec, wiring
 from pember_peak.kit import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -98,7 +98,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_netlist_without_capacitors_fails(tmp_path):
     path = tmp_path / "bare.spice"
-    path.write_text(".subckt cml_stage inp inn outp outn vtail vdd vss\n.ends\n")
+    path.write_text(".subckt cml_stage1 inp inn outp outn vtail vdd vss\n.ends\n")
     with pytest.raises(InputError, match="no capacitors"):
         wiring.read(path)
 
@@ -128,8 +128,9 @@ def test_nodes_between_stages_meet_their_bound(tmp_path):
     """The stage's own netlist: each output and the next stage's input of its side form one node of the chain."""
     project = tmp_path / "project"
     cli.build(ROOT / "specs/cml_la.toml", project)
-    own = extract.extract("cml_stage", project / "build/gds/cml_stage.gds", project / "cells/cml_stage.spice",
-                          project / "build/own/cml_stage.spice", tmp_path / "scratch", parasitics="rc")
+    cell = spec.load(ROOT / "specs/cml_la.toml").stages[0].cell
+    own = extract.extract(cell, project / f"build/gds/{cell}.gds", project / f"cells/{cell}.spice",
+                          project / f"build/own/{cell}.spice", tmp_path / "scratch", parasitics="rc")
     found = wiring.read(own)
     for net in ("outp", "outn", "inp", "inn"):
         parts = {other: round(value, 3) for (first, second), value in found.between.items()
@@ -153,13 +154,14 @@ def test_extracted_stage_is_symmetric(tmp_path):
     for name in ("cml_la.toml", "cml_la.limits.toml"):
         shutil.copy(ROOT / "signoff" / name, project / "signoff" / name)
     cli.build(ROOT / "specs/cml_la.toml", project)
-    extract.extract("cml_stage", project / "build/gds/cml_stage.gds", project / "cells/cml_stage.spice",
-                    project / "build/own/cml_stage.spice", tmp_path / "scratch", parasitics="rc")
+    cell = "cml_stage1"
+    extract.extract(cell, project / f"build/gds/{cell}.gds", project / f"cells/{cell}.spice",
+                    project / f"build/own/{cell}.spice", tmp_path / "scratch", parasitics="rc")
 
-    result = subprocess.run(["signoff", "extract", "signoff/cml_la.toml", "cml_stage"], cwd=project,
+    result = subprocess.run(["signoff", "extract", "signoff/cml_la.toml", cell], cwd=project,
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
-    found = wiring.read(project / "build/extracted/cml_stage.spice")
+    found = wiring.read(project / f"build/extracted/{cell}.spice")
     assert wiring.faults(found) == []
     print({net: round(found.total(net), 3) for net in ("inp", "inn", "outp", "outn")},
           round(found.coupling("outp", "outn"), 3),
