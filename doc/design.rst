@@ -8,12 +8,13 @@ Tail headroom
 ~~~~~~~~~~~~~
 
 The tail must stay in saturation, so its headroom is stated as its margin over its own saturation
-voltage (the model's vdss), not as a fixed Vds. ``stage_op`` reads that voltage from a probe: a
-copy of one tail unit in the bench, with its gate on the tail's gate net and its drain held at the
-tail node by a unity voltage source. The units inside the stage cannot be probed after extraction,
+voltage (the model's vdss), not as a fixed Vds. Each stage's op deck (``stage1_op`` to
+``stage3_op``) reads that voltage from a probe: a copy of that stage's own tail unit, written into
+the deck by the generator, with its gate on the tail's gate net and its drain held at the tail node
+by a unity voltage source. The units inside the stage cannot be probed after extraction,
 because extraction renumbers them. The probe's source sits on ideal ground, so the drop along the
 extracted vss bus is not subtracted from the margin. From its sheet resistance, the 3 um Metal1 bus of about
-45 um at 110 mohm/sq drops about 2 mV at 2.2 mA with the current spread along it, and at most
+40 um at 110 mohm/sq drops about 2 mV at 2.2 mA with the current spread along it, and at most
 4 mV if it all ran the full length; no run has measured it.
 
 The binding case is the slow corner with the input at the low end of a CTLE's output range
@@ -120,7 +121,7 @@ Shunt-peaked layout
 ~~~~~~~~~~~~~~~~~~~
 
 When the specification chooses case B, ``pember-peak build`` draws the stage with the coil of the
-[spiral] table as the shunt spiral of each side, placed on the vdd side of its load. The schematic
+stage's own coil as the shunt spiral of each side, placed on the vdd side of its load. The schematic
 adds ``XLSA vdd topn vss inductor2`` and ``XLSB vdd topp vss inductor2``, and the loads then run
 from topn and topp to outn and outp. The substrate under each marker is the stage's vss. The lead
 stubs just outside each marker carry TopMetal2 labels with the schematic's nets (vdd on LA, topn
@@ -141,12 +142,12 @@ own. Each drop is a 2.1 um square stack from TopMetal2 to Metal2 with one TopVia
 cuts and nine cuts each of Via4, Via3 and Via2, sized from ``rated_current`` like the rest of the
 stage. Nothing but each coil's own body lies inside its marker.
 
-The coil centres are 166.8 um apart, so the coils' outlines are 82.2 um apart and the markers
-62.2 um. The filament sum of the two coils as drawn gives a mutual inductance of 5.9 pH against
-1.643 nH each, a coupling of +0.0036, well under the 0.02 below which coupling is neglected. The
+The coil centres are 152.9 um apart, so the coils' outlines are 68.3 um apart and the markers
+48.3 um. The filament sum of the two coils as drawn gives a mutual inductance of 7.9 pH against
+1.643 nH each, a coupling of +0.0048, well under the 0.02 below which coupling is neglected. The
 figures are printed by ``python -m pytest -s tests/test_stage_layout_peaked.py -k coupling`` (run at
-commit 86146aa). The
-cell measures 271.4 um by 104.6 um (28,388 um2), almost all of it the two markers.
+commit 3274cf1). Each cell measures 257.5 um by 104.6 um (26,932 um2), almost all of it the two
+markers.
 
 The branches added by case B that come nearest their ratings at 3 mA are these. The vdd rail of
 case A, 1.5 um wide, is replaced by the 2.1 um rail above the heads, so the tightest branches of
@@ -174,26 +175,25 @@ the whole stage stay those of case A.
 Bias reference
 ~~~~~~~~~~~~~~
 
-The stage benches bias the tails from eight diode-connected tail units fed with 0.96 mA, so the
-tails mirror them about two and a half times. The reference stands in for the bias cell, and its
-stiffness decides the ring row, because the switching tails kick the 640 um of tail gate that a
-stage and its load stage present, and the tails' current recovers only as fast as the reference
-holds their gates. Two runs show it. A reference of one unit at 0.12 mA leaves 13.70 mV of residue
-late in a step at tt on the schematic (``python -m pytest -s tests/test_stage_bench.py -k soft`` at
-commit c40c249), and one of four units at 0.48 mA leaves 1.281 mV at slow on the extracted peaked
-stage, against the row's 1 mV (``python -m pytest -s tests/test_stage_bench.py -k four_unit`` at
-commit 6d6e775). The bias cell must hold ``vtail`` at least as stiffly as the eight-unit reference.
-A 2 pF capacitor from ``vtail`` to vss beside the four-unit reference was tried once at commit
-6d6e775, in a scratch copy of the slow deck that the project does not keep, and left 3.66 mV,
-because it slows the recovery.
+The stage benches bias each stage's tail from eight diode-connected copies of its own tail unit fed
+with 0.96 mA, so each tail mirrors its reference about two and a half times. The reference stands
+in for the bias cell, and its stiffness decides the ring row, because the switching tails kick the
+tail gate and the tails' current recovers only as fast as the reference holds it. A reference of
+one unit at 0.12 mA leaves 13.70 mV of residue late in a step at tt on the schematic (``python -m
+pytest -s tests/test_stage_bench.py -k soft`` at commit c40c249). With one reference shared by a
+stage and its load stage, four units left 1.281 mV at slow on the extracted stage (``-k four_unit``
+at commit 6d6e775). Since each stage has a reference of its own, four units leave 0.020 mV there,
+so that case no longer fails and stands as a listed miss until the bias cell restates the stiffness
+it needs on the chain. The bias cell must hold each ``vtail`` at least as stiffly as the eight-unit
+reference.
 
 Interface to the CTLE
 ---------------------
 
 The chain sits behind a CTLE whose output stage is a CML stage with a like load. The chain must
 work with what that stage delivers, and the rules below hold for the chain's first stage. Each is
-benched on ``cml_stage`` today. The chain's own benches come with the chain, and until then each
-case stands in ``signoff/pending``.
+benched on ``cml_stage1`` today, driving stages 2 and 3 as the chain does. The chain's own benches
+come with the chain, and until then each case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -205,15 +205,23 @@ case stands in ``signoff/pending``.
      - A CTLE with a fixed tail current delivers vdd - 0.38 V to vdd - 0.27 V (a 0.325 V drop
        with 16 % resistor spread), whatever the chain's own level. The tail must stay in
        saturation at both ends, at every corner and crossing.
-     - ``stage_op.tail_margin_ctle_lo`` and ``_hi``, rows ``stage_tail_margin_ctle_lo`` and
-       ``_hi`` (binding), beside the Vds rows ``stage_tail_vds_ctle_lo`` and ``_hi``
+     - ``stage1_op.tail_margin_ctle_lo`` and ``_hi``, rows ``stage1_tail_margin_ctle_lo`` and
+       ``_hi`` (binding), beside the Vds rows ``stage1_tail_vds_ctle_lo`` and ``_hi``
    * - common-mode stability
      - Driven from a CTLE-like source (240 ohm in series with 1.8 nH to vdd, 20 fF per side),
        through full-scale differential steps and steps of the source's current of plus and minus
        16 %, the output must settle to at most 1 mV peak-to-peak over the last 1 ns of each 3 ns
        step, in differential and in common mode. A differential ``.ac`` cannot show a
        common-mode oscillation, so this bench is run wherever the ac bench is.
-     - ``stage_tran.ring_mv``, row ``stage_ring`` (binding)
+     - ``stageN_tran.ring_mv`` at each stage's outputs, rows ``stage1_ring`` to ``stage3_ring``
+       (binding)
+   * - small-signal stability
+     - A full-scale step drives the chain into limiting and hides a stage whose small-signal input
+       conductance has turned negative. After the large steps, a 10 mV differential step must
+       settle within 1 % of its final value in at most 1 ns, and each stage's differential input
+       conductance must stay positive from 10 MHz to 100 GHz.
+     - ``stageN_tran.settle_ns`` and ``stageN_ac.gin_min_ms``, rows ``stage1_settle`` to
+       ``stage3_settle`` and ``stage1_gin`` to ``stage3_gin`` (binding)
 
 The chain's input capacitance is not a row of the specification. The first pair is set by offset
 and by the headroom at the CTLE's low level, so its size is not bounded by the load that a CTLE

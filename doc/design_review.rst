@@ -94,8 +94,9 @@ Findings of the plan review
      - medium
      - ``idd_ma`` is the largest current over differential inputs of 0 and plus and minus full
        scale (0.4 V).
-     - The stage's ``stage_op`` takes the largest current over the three inputs, and its row
-       ``stage_idd`` is run at every corner. The chain's op bench is not built yet.
+     - Each stage's op deck takes the largest current over the three inputs, and the rows
+       ``stage1_idd`` to ``stage3_idd`` are run at every corner. The chain's op bench is not built
+       yet.
    * - R11
      - The spirals alone exceed the core-area stretch row.
      - low
@@ -163,7 +164,7 @@ of commit b881a47, which runs ``signoff run signoff/cml_la.toml`` whole.
    * - The input capacitance is not bounded, so offset can grow the first pair until the CTLE
        cannot drive it.
      - The case holds. The 80/0.13 um pair presents 275 to 296 fF per side at 1 GHz into 50 fF
-       (``stage_ac_last``), mostly Miller and overlap capacitance.
+       (the last stage's ac bench), mostly Miller and overlap capacitance.
      - Open. The input capacitance is a datasheet figure of the stage. Once the chain exists it
        is bounded by the sizing's hard constraint of 150 fF per side on the first stage (R43) and
        judged by the plan's stretch row ``bw_from_ctle``, which stands in ``signoff/pending``
@@ -204,11 +205,11 @@ and on the extracted netlist at the slow corner. The stage was repaired before t
      - The tail headroom row (Vds at least 0.1 V) passed a tail in triode: 0.245 V against a
        vdss of 0.320 V at slow, and 0.162 V with the input at vdd - 0.38 V.
      - high
-     - ``stage_op`` prints the tail's margin over a probe unit's vdss at the output level and at
-       both ends of a CTLE's range. The pair is widened to 80 um and the tail made 320/0.2 um, so
+     - Each stage's op deck prints the tail's margin over a probe unit's vdss at the output level,
+       and stage 1's also at both ends of a CTLE's range. The pair is widened to 80 um and the tail made 320/0.2 um, so
        the margin holds at every corner. The Vds rows stay.
-     - The binding rows ``stage_tail_margin``, ``stage_tail_margin_ctle_lo`` and
-       ``stage_tail_margin_ctle_hi`` (at least 0 V) on the extracted stage at tt, slow and fast
+     - The binding rows ``stage1_tail_margin`` to ``stage3_tail_margin``,
+       ``stage1_tail_margin_ctle_lo`` and ``stage1_tail_margin_ctle_hi`` (at least 0 V) on the extracted stage at tt, slow and fast
        under ``signoff run``. ``tests/test_stage_bench.py`` holds the margin at tt to the knee
        of one tail unit's output characteristic in a second simulation (within 15 mV), and shows
        a tail in triode at slow giving a negative margin. ``studies/stage_headroom.py`` records
@@ -216,9 +217,9 @@ and on the extracted netlist at the slow corner. The stage was repaired before t
    * - R18
      - The stage benches loaded each output with 50 fF, which only the last stage sees.
      - high
-     - ``stage_ac`` and ``stage_tran`` drive a like stage whose outputs carry cload.
-       ``stage_ac_last`` keeps the last stage into cload alone, with its own rows.
-     - The stretch rows ``stage_bw`` and ``stage_last_bw`` at tt, slow and fast under ``signoff
+     - Each stage is benched in a chain of the three stage cells with cload on stage 3, so stages
+       1 and 2 drive their successors and stage 3 drives cload alone.
+     - The stretch rows ``stage1_bw`` to ``stage3_bw`` at tt, slow and fast under ``signoff
        run``. Both miss, and the miss ``stage_bandwidth`` in ``signoff/pending`` states the
        loaded figures.
    * - R19
@@ -247,11 +248,11 @@ and on the extracted netlist at the slow corner. The stage was repaired before t
        transient with hold = 4 ns that shows windows 1 to 5 only.
      - medium
      - The ac figures refuse a sweep that does not end at 100 GHz, ``ring_mv`` refuses a run
-       that does not show exactly windows 1 to 7, and ``stage_tran`` stops after seven holds.
+       that does not show exactly its windows, and each transient deck stops after its last hold.
      - ``tests/test_figures.py`` on a stored response cut at 9.44 GHz and a stored transient
        with hold = 4 ns over the old 21 ns stop, each failing with the file named.
-       ``tests/test_stage_bench.py`` runs ``stage_tran`` with another hold and finds seven
-       windows.
+       ``tests/test_stage_bench.py`` runs a transient deck with another hold and finds every
+       window.
    * - R22
      - Two tests repeated what ``signoff`` checks: the committed schematic against the generated
        one, and the port labels.
@@ -323,8 +324,9 @@ Findings on the spiral capacitance and the plan's second changes
      - A stage benched into a like stage carries the wrong load once the stages are tapered.
      - medium
      - Each stage bench drives the cell that follows it in the chain, loaded as in the chain.
-     - Today's stages are not tapered, so ``stage_ac`` and ``stage_tran`` drive a like stage. The
-       chain's stage benches are not built yet.
+     - Each stage's decks drive the stage cells that follow it, each loaded as in the chain, and the
+       generator writes them from each stage's own sizes, so a tapered chain is benched as drawn.
+       Today the three stages hold the same sizes.
 
 Findings on the peaked stage and the plan's third changes
 ---------------------------------------------------------
@@ -423,3 +425,34 @@ Findings on the peaked stage and the plan's third changes
      - The generator's own rule and rating checks run over a grid of the range in the tests, and
        a covering set runs through ``signoff`` from a make target outside CI.
      - ``tests/test_stage_range.py`` and ``make range-sweep`` (78 s on 8 workers).
+   * - R35
+     - The stage benches hard-coded their tail reference and their vdss probe, so they would go
+       stale when the tail's sizes moved.
+     - high
+     - The generator writes every deck that names a device size from the specification, with a
+       title line that names it, and ``signoff``'s [[rebuilt]] holds the committed decks to the
+       built ones. Each stage's probe and reference are copies of its own tail unit.
+     - ``tests/test_benches.py`` changes each stage's tail length and finger width in a copy of the
+       specification and finds the probe and the reference of every deck following, and every
+       title naming the generator.
+   * - R36
+     - One stage size served all three positions, so every stage was sized for the CTLE's low
+       input level.
+     - high
+     - The specification holds a size per stage, drawn as ``cml_stage1`` to ``cml_stage3``. Only
+       stage 1's rows take the CTLE's input range; stages 2 and 3 take their input from the stage
+       before. Each stage is benched into its real successor, and stage 3 into cload.
+     - ``tests/test_spec.py`` reads three stages and refuses another count, and the rows of each
+       stage under ``signoff run``. The three stages hold the same sizes until the sizing writes
+       its own.
+   * - R45
+     - A transient bench of full-scale steps cannot see a stage whose small-signal input
+       conductance has turned negative, because the chain limits.
+     - medium
+     - Each stage's transient deck ends with a 10 mV differential step whose settling within 1 %
+       must take at most 1 ns, and each stage's ac deck prints its least input conductance up to
+       100 GHz, which must stay positive.
+     - The binding rows ``stage1_settle`` to ``stage3_settle`` and ``stage1_gin`` to
+       ``stage3_gin`` at three corners. ``tests/test_stage_bench.py`` adds 400 fF from each of
+       stage 2's inputs to its output of the same name in a copy of the deck and finds the settle row
+       failing and the input conductance negative, while the ring row still passes.

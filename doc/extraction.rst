@@ -131,9 +131,10 @@ Magic exits 0 after one and writes nothing that follows it.
 Checks and figures
 ------------------
 
-The figures below were printed by ``python -m pytest -s`` on the files named, at commit 6d6e775.
-Each wiring figure is the sum over every capacitor on the net, to any other net, with the pieces
-of a net counted as the net.
+The figures below were printed by ``python -m pytest -s`` on the files named, at commit 3274cf1,
+for ``cml_stage1`` (the three stage cells are alike until the sizing sets them). Each wiring figure
+is the sum over every capacitor on the net, to any other net, with the pieces of a net counted as
+the net.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +166,7 @@ of a net counted as the net.
        files, and one that reports an error all fail the extraction. Resistor bodies, the
        star-mesh and ``postsim`` are held on small cases.
 
-.. list-table:: Wiring capacitance of the stage (fF)
+.. list-table:: Wiring capacitance of a stage (fF)
    :header-rows: 1
 
    * - Net
@@ -173,40 +174,36 @@ of a net counted as the net.
      - c, typical
      - worst style (slow)
      - best style (fast)
-   * - outp
-     - 36.73
-     - 36.73
-     - 40.84
-     - 32.60
-   * - outn
-     - 36.96
-     - 36.96
-     - 41.08
-     - 32.81
-   * - inp
-     - 24.06
-     - 24.06
-     - 26.62
-     - 21.54
-   * - inn
-     - 24.11
-     - 24.11
-     - 26.68
-     - 21.59
+   * - outp, outn
+     - 13.51
+     - 13.51
+     - 14.95
+     - 12.11
+   * - inp, inn
+     - 6.59
+     - 6.59
+     - 7.14
+     - 6.05
+
+Of these, 8.36 fF on each output and 2.54 fF on each input couple to the tail node inside the
+pair's fingers, which the node bound of the design notes sets apart.
 
 On the case-A layout (the same stage drawn without its spirals) the own netlist and ``signoff
-extract``'s both give 36.63 fF on outp, 5.951 fF of it to vss, and 36.86 fF on outn. Both flows
+extract``'s both give 13.419 fF on outp, 3.507 fF of it to vss, and 13.419 fF on outn. Both flows
 run Magic with the kit's rules on the same flattened layout.
 
 At the slow corner the pair's drain junctions sum to 15.16 fF on outp and 15.16 fF on outn of the
 extracted stage, against 15.12 fF on each side of the schematic stage. The earlier flow's netlist
 gave 27.3 and 46.9 fF.
 
-The outp drain of XMB1, the unit farthest from its load's strap along the rail, reaches the load's
-terminal through 15.72 ohm of the extracted network. Its hand sum is 16.31 ohm: 1.55 ohm of drain
-contacts (11 in parallel), 3.15 ohm of Metal1 stripe (28.6 squares), 3.00 ohm each for the three
-Via1 and three Via2 cuts of its stack, 2.16 ohm of Metal3 rail (24.5 squares), 0.10 ohm of strap,
-1.00 ohm each for the head's nine Via2 and nine Via1 cuts, and 1.36 ohm for the head's contact bar.
+The outn drain of XMA10, the innermost unit of the left half, reaches its load's terminal through
+20.54 ohm of the extracted network. Four drains share the largest hand sum, because the bus is
+tapped at its middle, and the test takes the one that solves highest. Its hand sum is 19.77 ohm:
+1.55 ohm of drain contacts (11 in parallel), 0.23 ohm of Metal1 stripe up to its pad, 9.00 ohm for
+the pad's one Via1 cut, 0.11 ohm of Metal2 strap, 4.50 ohm for its two Via2 cuts, 0.83 ohm of Metal3
+bus (9.4 squares), 0.20 ohm of load strap, 1.00 ohm each for the head's nine Via2 and nine Via1 cuts,
+and 1.36 ohm for the head's contact bar. The pad's single Via1 cut, all that the unit's 0.3 mA
+needs, carries almost half of the path.
 
 The hand sum of outp's capacitance to the substrate is made by ``tests/test_outp_substrate.py``
 from the GDS of a freshly built stage. The net is traced from its outp label with klayout.db
@@ -214,23 +211,20 @@ through contacts and vias, and neither the channel under a gate nor the rppd bod
 On each layer the sum keeps only the part of outp that lies over field, away from active, poly and
 lower metal of any net. It takes that area at the layer's area capacitance and the outer edge there
 at its perimeter capacitance, both from the plain variant of the kit's Magic style. The parts are
-0.37 fF on the load's poly head, 5.43 fF on Metal1, 1.33 fF on Metal2 and 1.40 fF on Metal3, 8.53 fF
-in all, against Magic's 5.16 fF to vss. The sum leaves out the fringe that neighbours and lower
+0.37 fF on the load's poly head, 0.77 fF on Metal1, 1.22 fF on Metal2 and 1.32 fF on Metal3, 3.67 fF
+in all, against Magic's 2.73 fF to vss. The sum leaves out the fringe that neighbours and lower
 shapes take from an edge over field, which Magic gives to them, and that is most of the
-difference. Because the fringe is nine tenths of the sum, the band of a factor of 1.8 either way is
-wide. It fails Magic's figure halved, but not doubled. The 2 % agreement with ``signoff extract``
-is the check that holds the wiring tightly.
+difference. Because the fringe is most of the sum, the band of a factor of 1.8 either way is wide.
+It fails Magic's figure halved, but not doubled. The 2 % agreement with ``signoff extract`` is the
+check that holds the wiring tightly.
 
 Known differences
 -----------------
 
-Magic's resistance pass joins outp's labelled corner to the strap's end of the rail through one
-0.61 ohm resistor, across 42.9 um of 1.5 um Metal3 that the sheet resistance gives 2.52 ohm. The
-resistor stands in Magic's own ``.res.ext`` at extresist tolerances of 1, 10 and 100. It pulls the
-drains far from the strap about 1.5 ohm low, so every outp drain solves to 15.4 to 15.8 ohm while
-their hand sums fall from 16.3 to 14.6 ohm toward the strap. On outn the labelled corner lies at
-the strap's end and the same effect spans 4 um. Against a 242 ohm load this moves no figure of the
-stage by more than about 0.6 %.
+The drawing is a mirror image, yet the drains' solved resistances to their loads rise with x in
+both halves (19.72 to 20.54 ohm) rather than mirroring, though Magic puts both load terminals at the
+middle of their heads. The network that Magic's resistance pass builds depends on the direction in
+which it walks the layout. Against a 242 ohm load the difference is about 0.3 %.
 
 The capacitors are written at three styles, but the resistors at the typical style only. The
 styles' sheet resistances differ by up to 23 % on Metal1, a few ohms on a path of 16 ohm.

@@ -46,13 +46,22 @@ Tables
      - A
      - the most supply current of the chain and its bias
    * - ``peaking``
-     - ``case``, ``l_p``, ``l_s``, ``k``
-     - none, H, H, none
-     - the peaking choice of each stage (below)
-   * - ``stage``
+     - ``case``, ``l_p``, ``k``
+     - none, H, none
+     - the peaking choice of every stage (below)
+   * - ``[[stage]]``, three in signal order
      - widths, lengths, finger counts, ``rated_current``
      - um (``"80u"``), mA (``"3m"``)
-     - the stage's sizes until the optimiser sets them
+     - each stage's sizes until the optimiser sets them; they are drawn as ``cml_stage1`` to
+       ``cml_stage3``
+   * - ``[[stage]]``
+     - ``l_s``
+     - H
+     - the stage's shunt inductance, within 1 % of its coil's model inductance
+   * - ``[stage.spiral]``
+     - ``w``, ``s``, ``d``, ``nr_r``
+     - um, turns
+     - the stage's shunt coil; the cell ``spiral`` holds stage 1's
 
 The targets must equal the limits of the locked specification, and ``tests/test_spec.py`` holds
 them to ``signoff/cml_la.limits.toml``, together with the supply, temperature and load of its

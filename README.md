@@ -3,11 +3,12 @@
 pember-peak sizes inductively peaked CML gain chains in IHP SG13G2 and writes every view of every
 cell: the SPICE subcircuit, the layout drawn with klayout.db from the kit's own PCells, and the
 benches that judge them. Its first product is `cml_la`, a three-stage differential CML limiting
-amplifier at 1.2 V that sits behind a wireline CTLE. Today the tool builds the chain's gain stage
-`cml_stage` with its shunt spirals (case B) and the spiral cell `spiral` from `specs/cml_la.toml`,
-with the spiral's lumped model `models/inductor2.spice`. Both cells pass DRC and LVS (the spirals
-through the kit's KLayout deck) and are extracted on the project's own netlist, and the stage is
-benched after extraction at the three corners of the specification.
+amplifier at 1.2 V that sits behind a wireline CTLE. Today the tool builds the chain's three gain
+stages `cml_stage1` to `cml_stage3` with their shunt spirals (case B) and the spiral cell `spiral`
+from `specs/cml_la.toml`, with the spiral's lumped model `models/inductor2.spice` and the benches
+that judge each stage. Every cell passes DRC and LVS (the spirals through the kit's KLayout deck)
+and is extracted on the project's own netlist, and each stage is benched after extraction at the
+three corners of the specification, in a chain of the three stage cells.
 
 ## Commands
 
@@ -18,10 +19,12 @@ Two commands do all set-up on a fresh machine:
 | `make` | the main job: makes the virtual environment, builds every schematic, layout and own extracted netlist, and runs `signoff run signoff/cml_la.toml` |
 | `make check` | the tests: pytest, the build of every layout and netlist from source, the spiral's geometry check, a printout of `signoff/pending`, and `signoff run signoff/cml_la.toml` whole |
 
-`make views` writes the committed SPICE views in `cells/` and the model library in `models/`
-again after the specification changes. `make` and `make check` build into `build/` instead, and
-signoff holds each committed view to the fresh one. `make spiral-check` measures every spiral in
-`build/gds/spiral.gds` against the specification's `[spiral]`.
+`make views` writes the committed SPICE views in `cells/`, the model library in `models/` and the
+benches in `benches/` again after the specification changes. `make` and `make check` build into
+`build/` instead, and signoff holds each committed view to the fresh one. `make spiral-check`
+measures every spiral in `build/gds/spiral.gds` against stage 1's coil in the specification.
+`make range-sweep` runs a covering set of the sizing's range through `signoff` drc and lvs, outside
+CI.
 
 `bash .ci/run` installs what is missing (make, patch and git from Debian, the Python packages into
 `.venv`) and calls `make check`. It fails when signoff fails.
@@ -54,8 +57,8 @@ solves the spiral's 2-D capacitance check, and sympy comes with the peaking part
 | `specs/cml_la.toml` | the specification: supply, temperature, interface, targets, peaking choice, stage sizes and spiral |
 | `cells/` | generated SPICE subcircuits, one cell per file |
 | `models/` | the generated ngspice library of the spiral's 2-pi model |
-| `benches/` | ngspice decks in the form that `signoff` runs them, and their figure script |
+| `benches/` | generated ngspice decks of each stage in the form that `signoff` runs them, and their figure script |
 | `signoff/` | `cml_la.toml`, the locked limits and `pending` |
 | `tests/` | pytest, with `tests/cases/` for inputs the project wrote |
-| `studies/` | characterisation studies whose tables the documents include (`python studies/stage_headroom.py`) |
+| `studies/` | characterisation studies whose tables the documents include (`python studies/stage_headroom.py`, `make range-sweep`) |
 | `doc/` | datasheet, design notes and the design review table |
