@@ -22,8 +22,8 @@ venv: $(VENV)/.installed
 # signoff holds the committed views and benches to these fresh ones
 build: venv
 	$(BIN)/pember-peak build specs/cml_la.toml --views build/cells --models build/models --benches build/benches
-	$(BIN)/python -m pember_peak.extract spiral
-	for cell in $(STAGES); do $(BIN)/python -m pember_peak.extract $$cell --parasitics rc || exit 1; done
+	$(BIN)/python -m pember_peak.extraction.extract spiral
+	for cell in $(STAGES); do $(BIN)/python -m pember_peak.extraction.extract $$cell --parasitics rc || exit 1; done
 
 views: venv
 	$(BIN)/pember-peak build specs/cml_la.toml
@@ -36,7 +36,7 @@ test: venv
 
 # every spiral of the built spiral cell held to stage 1's coil in the specification
 spiral-check: venv
-	$(BIN)/python -m pember_peak.spiral_check build/gds/spiral.gds specs/cml_la.toml
+	$(BIN)/python -m pember_peak.spirals.check build/gds/spiral.gds specs/cml_la.toml
 
 # drc and lvs of the stage over a covering set of the sizing's range; minutes, so not part of check
 .PHONY: range-sweep

@@ -2,8 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, ratings, spec, spiral, stage, tech
-from .kit import InputError
+from .inputs import kit, ratings, spec, tech
+from .spirals import geometry as spiral
+from .cells import stage
+from .inputs.kit import InputError
 
 DEFAULT_SPEC = "specs/cml_la.toml"
 L_TOLERANCE = 0.01
@@ -24,7 +26,9 @@ def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | 
     chosen = spec.load(spec_path)
     source = spec_path.as_posix()
 
-    from . import benches, spiral_layout, spiral_model, stage_layout
+    from .simulation import decks as benches
+    from .spirals import layout as spiral_layout, model as spiral_model
+    from .cells import stage_layout
 
     coil_rules = spiral_layout.coil_rules(technology, rules)
     values = spiral_model.coefficients(technology)

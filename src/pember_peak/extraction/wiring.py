@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .kit import InputError
+from ..inputs.kit import InputError
 
 BALANCE = 0.05
 COUPLING_MAX_FF = 0.5

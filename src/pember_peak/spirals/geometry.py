@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .kit import InputError
+from ..inputs.kit import InputError
 
 CELL = "spiral"
 PORTS = ("LA", "LB", "sub")

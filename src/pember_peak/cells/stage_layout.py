@@ -4,9 +4,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kit, ratings, spiral_layout, stage
-from .ratings import Branch
-from .spiral import Spiral
+from ..inputs import kit, ratings
+from ..spirals import layout as spiral_layout
+from . import stage
+from ..inputs.ratings import Branch
+from ..spirals.geometry import Spiral
 from .stage import StageSizes, fmt
 
 LAYERS = {

@@ -8,8 +8,8 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
-from .kit import InputError, read_toml
+from ..inputs import kit
+from ..inputs.kit import InputError, read_toml
 
 DEFAULT_TIMEOUT_S = 300.0
 

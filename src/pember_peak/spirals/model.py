@@ -9,9 +9,10 @@ from types import MappingProxyType
 
 import numpy as np
 
-from . import field2d, tech
-from .kit import InputError
-from .spiral import Spiral
+from . import field2d
+from ..inputs import tech
+from ..inputs.kit import InputError
+from .geometry import Spiral
 
 STACK_FILE = "libs.tech/parasitics/itf/sg13g2_typ.itf"
 MAGIC_RC = "libs.tech/magic/ihp-sg13g2.magicrc"
@@ -939,7 +940,7 @@ def print_sweep(rows, stream=sys.stdout) -> None:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m pember_peak.spiral_model")
+    parser = argparse.ArgumentParser(prog="python -m pember_peak.spirals.model")
     commands = parser.add_subparsers(dest="command", required=True)
     library = commands.add_parser("library", help="write the inductor2 subcircuit")
     library.add_argument("path", nargs="?", default=str(LIBRARY))

@@ -6,9 +6,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kit, spec, spiral_layout
-from .kit import InputError
-from .spiral import INSTANCE
+from ..inputs import kit, spec
+from . import layout as spiral_layout
+from ..inputs.kit import InputError
+from .geometry import INSTANCE
 
 # w and s may differ from the model by this many grid steps, d by D_TOLERANCE_UM, and turns not at all
 STEPS = 1
@@ -164,7 +165,7 @@ def check(gds, expected: dict, grid_um: float) -> list:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m pember_peak.spiral_check",
+    parser = argparse.ArgumentParser(prog="python -m pember_peak.spirals.check",
                                      description="Hold every spiral in a GDS to its model's turns, w, s and d.")
     parser.add_argument("gds")
     parser.add_argument("spec", help="the specification whose stage 1 coil is the model of spiral XL1")

@@ -3,7 +3,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import peaking, spiral, stage
+from . import peaking
+from ..spirals import geometry as spiral
+from ..cells import stage
 from .kit import InputError, read_toml
 
 PREFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6,

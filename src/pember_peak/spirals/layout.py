@@ -3,9 +3,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import kit, spiral
-from .kit import InputError
-from .spiral import CELL, INSTANCE, Spiral
+from ..inputs import kit
+from . import geometry as spiral
+from ..inputs.kit import InputError
+from .geometry import CELL, INSTANCE, Spiral
 
 LAYERS = {
     "Activ": (1, 0),
