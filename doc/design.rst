@@ -109,8 +109,8 @@ of the bound. ``tests/test_wiring.py`` prints every net and fails a node past th
 
 The first row takes the totals of the extraction document at commit 6d6e775 less each net's
 coupling to the tail node (8.19 fF and 9.72 fF), read from the same netlist with
-``pember_peak.wiring``. The last row was printed by ``python -m pytest -s tests/test_wiring.py -k
-nodes`` at commit f766c32, and the first attempt was extracted with ``python -m pember_peak.extract``
+``pember_peak.extraction.wiring``. The last row was printed by ``python -m pytest -s tests/test_wiring.py -k
+nodes`` at commit f766c32, and the first attempt was extracted with ``python -m pember_peak.extraction.extract``
 from a scratch copy of its layout that the project does not keep. In the second, the drain's Metal1 no longer runs widened beside the
 gates, which took the pair's gate-drain coupling from 1.88 to 1.12 fF. The node stays above the
 5 fF aim. Most of what is left is each net's capacitance to the substrate (3.5 fF on outp, 0.76 fF of

@@ -3,7 +3,7 @@ Own extraction
 
 Magic cannot extract an inductor2, and it drops the IND marker when it reads GDS, so every cell
 that holds a spiral is signed off on the project's own netlist with parasitics. ``make build``
-writes it to ``build/own/CELL.spice`` with ``python -m pember_peak.extract CELL``, and
+writes it to ``build/own/CELL.spice`` with ``python -m pember_peak.extraction.extract CELL``, and
 ``signoff/cml_la.toml`` names that file as the cell's ``extracted``. The spiral cell is extracted
 with capacitance, and the gain stage with capacitance and wire resistance (``--parasitics rc``).
 Magic's own files are written to a scratch folder, which is removed after the run unless

@@ -2,7 +2,7 @@ Specification file
 ==================
 
 The tool takes its specification from a TOML file, ``specs/cml_la.toml`` by default, which
-``pember_peak.spec.load()`` reads into a typed ``Spec``. Every quantity is written as a string with
+``pember_peak.inputs.spec.load()`` reads into a typed ``Spec``. Every quantity is written as a string with
 its unit (``"50 fF"``, ``"-40 C"``), and the record holds it in the unit without prefix (F, V, A,
 Hz, H, dB and degrees C). The prefixes a, f, p, n, u, m, k, M and G are accepted, and dB and C take
 none.

@@ -1,7 +1,7 @@
 Spiral layout and LVS
 =====================
 
-Each spiral of the chain is drawn by ``pember_peak.spiral_layout`` from a ``Spiral`` record (w, s,
+Each spiral of the chain is drawn by ``pember_peak.spirals.layout`` from a ``Spiral`` record (w, s,
 d and nr_r in um) and recognised by the kit's KLayout LVS deck as one inductor2 device. The cell
 ``spiral`` holds stage 1's coil of the specification (w 2 um, s 2.1 um, d 56 um, four
 turns) as the instance XL1 between the ports LA, LB and sub. ``pember-peak build`` writes its
@@ -104,7 +104,7 @@ room only for the port gap and its leads.
 Geometry check
 --------------
 
-``make spiral-check`` runs ``python -m pember_peak.spiral_check build/gds/spiral.gds
+``make spiral-check`` runs ``python -m pember_peak.spirals.check build/gds/spiral.gds
 specs/cml_la.toml``, which holds every spiral in the GDS to the model (stage 1's coil as XL1).
 A spiral is found as an IND marker that holds a TEXT label matching inductor2, and is named by
 the other TEXT label inside the marker. Each is measured from the TopMetal2 inside its marker.

@@ -9,7 +9,7 @@ with the silicon's own capacitance C\ :sub:`si` beside it. The
 subcircuit takes the kit's instance parameters w, s, d and nr_r in SI units (for example
 ``w=2u s=2.1u d=56u nr_r=4``), so the instance that the kit's LVS deck extracts simulates as drawn.
 
-``pember_peak.spiral_model`` computes the same elements in Python and writes the library. Its
+``pember_peak.spirals.model`` computes the same elements in Python and writes the library. Its
 expressions and the library's ``.param`` expressions are two separate codings of one model, and a
 test holds them together. Every height, thickness and permittivity comes from the kit's stack file
 (libs.tech/parasitics), every sheet and via resistance from the kit's Magic extraction rules through
@@ -35,13 +35,13 @@ names the file and the line.
      - the DC inductance of the drawn coil with each bar cut into filaments of equal current
    * - ``solved_substrate_capacitance(coil, values)``, ``solved_across_capacitance(coil, values)``
      - C\ :sub:`sub` and C\ :sub:`x` from 2-D finite-difference solves of the coil's cross-section
-       (``pember_peak.field2d``)
+       (``pember_peak.spirals.field2d``)
    * - ``magic_capacitance(coil, values, folder)``
      - Magic's capacitance to substrate of the coil drawn as plain metal
 
-``python -m pember_peak.spiral_model library`` writes ``models/inductor2.spice``,
-``python -m pember_peak.spiral_model elements 'w=2u s=2.1u d=56u nr_r=4'`` prints one coil's
-elements, and ``python -m pember_peak.spiral_model sweep --magic FOLDER`` prints the figures of the
+``python -m pember_peak.spirals.model library`` writes ``models/inductor2.spice``,
+``python -m pember_peak.spirals.model elements 'w=2u s=2.1u d=56u nr_r=4'`` prints one coil's
+elements, and ``python -m pember_peak.spirals.model sweep --magic FOLDER`` prints the figures of the
 sweep below.
 
 Coil
@@ -318,7 +318,7 @@ Sweep
 The table gives the model and its second calculations for twelve coils, all at s = 2.1 um. R is
 given at typical, best and worst. Magic's column is its extraction of the same coil drawn as plain
 TopMetal2, TopMetal1 and TopVia2 without the IND marker, and the ratio is the model's C\ :sub:`sub`
-over it. The figures were printed by ``python -m pember_peak.spiral_model sweep --magic FOLDER``
+over it. The figures were printed by ``python -m pember_peak.spirals.model sweep --magic FOLDER``
 at commit b881a47, in about 30 s.
 
 .. list-table::

@@ -2,7 +2,7 @@ Technology record
 =================
 
 The sizing works from one typed record of the process, ``Technology``, which
-``pember_peak.tech.load()`` reads from the kit under ``$PDK_ROOT/ihp-sg13g2``. No value in the
+``pember_peak.inputs.tech.load()`` reads from the kit under ``$PDK_ROOT/ihp-sg13g2``. No value in the
 record is typed into the tool. Each one is read from the kit's own model files, DRC rule values,
 Magic extraction rules and layer map, and the loader follows the kit's references between those
 files rather than assuming them. The record is a set of frozen dataclasses whose field names carry
@@ -222,7 +222,7 @@ and absolute values should be taken from the plain sections.
 Second-way checks
 -----------------
 
-Both checks run ngspice through ``pember_peak.ngspice.run`` with one thread, and were made with
+Both checks run ngspice through ``pember_peak.simulation.ngspice.run`` with one thread, and were made with
 ``python -m pytest -q -s tests/test_tech.py -m slow`` at commit a890fe6, whose tests print the
 figures below. The five slow tests take about 6 s together.
 

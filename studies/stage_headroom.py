@@ -11,7 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from pember_peak import benches, ngspice, spec, stage  # noqa: E402
+from pember_peak.cells import stage  # noqa: E402
+from pember_peak.inputs import sizes, spec  # noqa: E402
+from pember_peak.simulation import decks as benches, ngspice  # noqa: E402
 
 OUTPUT = ROOT / "doc/stage_headroom.inc"
 FIGURES = ("tail_margin", "tail_margin_ctle_lo", "tail_margin_ctle_hi", "idd_ma")
@@ -27,17 +29,17 @@ CANDIDATES = [
 ]
 
 
-def candidate_sizes(base: stage.StageSizes, pair_w, pair_fingers, tail_w, tail_fingers, tail_l):
+def candidate_sizes(base: sizes.StageSizes, pair_w, pair_fingers, tail_w, tail_fingers, tail_l):
     table = {
-        "pair_w": pair_w, "pair_l": stage.fmt(base.pair_l), "pair_fingers": pair_fingers,
+        "pair_w": pair_w, "pair_l": sizes.fmt(base.pair_l), "pair_fingers": pair_fingers,
         "tail_w": tail_w, "tail_l": tail_l, "tail_fingers": tail_fingers,
-        "load_w": stage.fmt(base.load_w), "load_l": stage.fmt(base.load_l),
+        "load_w": sizes.fmt(base.load_w), "load_l": sizes.fmt(base.load_l),
         "rated_current": f"{base.rated_current:g}m",
     }
-    return stage.sizes_from_table(table)
+    return sizes.sizes_from_table(table)
 
 
-def op_deck(chosen, sizes: stage.StageSizes, base: stage.StageSizes, corner, folder: Path) -> str:
+def op_deck(chosen, drawn: sizes.StageSizes, base: sizes.StageSizes, corner, folder: Path) -> str:
     """Stage 1's op bench in a chain of three candidates, each on its own reference of its own tail units.
 
     The reference current scales with the number of tail units, so every candidate draws about
@@ -48,23 +50,23 @@ def op_deck(chosen, sizes: stage.StageSizes, base: stage.StageSizes, corner, fol
     cells = []
     for one in chosen.stages:
         cell = folder / f"{one.cell}.spice"
-        cell.write_text(stage.spice(sizes, "studies/stage_headroom.py", stage.UNPEAKED, cell=one.cell))
+        cell.write_text(stage.spice(drawn, "studies/stage_headroom.py", stage.UNPEAKED, cell=one.cell))
         cells.append(cell)
     deck = ngspice.bench_deck(path, corner, cells)
     match = re.search(r"^\.param iunit=(\S+)$", deck, re.MULTILINE)
     if not match:
         raise SystemExit("the op bench sets no .param iunit")
-    scale = base.tail_units / sizes.tail_units
+    scale = base.tail_units / drawn.tail_units
     return deck.replace(match.group(0), f".param iunit={{{match.group(1)}*{scale:g}}}")
 
 
 def run(candidate, base_spec, corner, folder: Path) -> dict:
     base = base_spec.stages[0].sizes
-    sizes = candidate_sizes(base, *candidate)
-    stages = tuple(dataclasses.replace(one, sizes=sizes, peaking=stage.UNPEAKED) for one in base_spec.stages)
+    drawn = candidate_sizes(base, *candidate)
+    stages = tuple(dataclasses.replace(one, sizes=drawn, peaking=stage.UNPEAKED) for one in base_spec.stages)
     chosen = dataclasses.replace(base_spec, stages=stages)
     folder.mkdir(parents=True)
-    return ngspice.run(op_deck(chosen, sizes, base, corner, folder), expect=FIGURES, folder=folder / "run").values
+    return ngspice.run(op_deck(chosen, drawn, base, corner, folder), expect=FIGURES, folder=folder / "run").values
 
 
 def main(argv=None) -> int:
@@ -98,7 +100,7 @@ def main(argv=None) -> int:
     ]
     for (pair_w, pair_fingers, tail_w, tail_fingers, tail_l), values in zip(CANDIDATES, results):
         lines += [
-            f"   * - {pair_w.rstrip('u')}/{stage.fmt(base.pair_l).rstrip('u')} um, {pair_fingers} fingers",
+            f"   * - {pair_w.rstrip('u')}/{sizes.fmt(base.pair_l).rstrip('u')} um, {pair_fingers} fingers",
             f"     - {tail_w.rstrip('u')}/{tail_l.rstrip('u')} um, {tail_fingers} fingers",
             f"     - {values['tail_margin']:.3f}",
             f"     - {values['tail_margin_ctle_lo']:.3f}",

@@ -17,10 +17,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from pember_peak import kit, peaking, ratings, spec, stage, stage_layout, tech  # noqa: E402
-from pember_peak import spiral_layout, spiral_model  # noqa: E402
-from pember_peak.kit import InputError  # noqa: E402
-from pember_peak.spiral import Spiral  # noqa: E402
+from pember_peak.cells import stage, stage_layout  # noqa: E402
+from pember_peak.inputs import kit, peaking, ratings, sizes, spec, tech  # noqa: E402
+from pember_peak.spirals import layout as spiral_layout, model as spiral_model  # noqa: E402
+from pember_peak.inputs.kit import InputError  # noqa: E402
+from pember_peak.spirals.geometry import Spiral  # noqa: E402
 
 OUTPUT = ROOT / "doc/stage_range.inc"
 LIMITS = ROOT / "signoff/cml_la.limits.toml"
@@ -43,7 +44,7 @@ SIGNOFF_TIMEOUT_S = 1800
 @dataclass(frozen=True)
 class Point:
     name: str
-    sizes: stage.StageSizes
+    sizes: sizes.StageSizes
     choice: peaking.Peaking
     coil: Spiral | None
 
@@ -63,7 +64,7 @@ class Outcome:
 
 def fingers(width: float, units: int, grid: float) -> int:
     count = 2 * max(units, math.ceil(width / FINGER_MOST_UM / 2))
-    while not stage.on_grid(width / count, grid):
+    while not sizes.on_grid(width / count, grid):
         count += 2
     return count
 
@@ -105,13 +106,13 @@ def covering_set(root, rules, technology) -> list:
             tail_w=tail[0], tail_l=tail[1], tail_fingers=fingers(tail[0], units, grid), rated_current=rated)
 
     def point(name, pair, tail, load, coil):
-        sizes = sized(pair, tail, load)
+        drawn = sized(pair, tail, load)
         if coil is None:
-            return Point(name, sizes, stage.UNPEAKED, None)
-        return Point(name, sizes, *coil_choice(*coil, values))
+            return Point(name, drawn, stage.UNPEAKED, None)
+        return Point(name, drawn, *coil_choice(*coil, values))
 
     # planning middle stage
-    middle = stage.StageSizes(pair_w=23.2, pair_l=0.13, pair_fingers=4, tail_w=241.8, tail_l=0.26, tail_fingers=26,
+    middle = sizes.StageSizes(pair_w=23.2, pair_l=0.13, pair_fingers=4, tail_w=241.8, tail_l=0.26, tail_fingers=26,
                               load_w=1.265, load_l=1.23, rated_current=0.0)
     middle = dataclasses.replace(middle, rated_current=stage_layout.fixed_rating_ma(middle, root, rules))
     middle_coil = nearest_coil(MIDDLE_L_NH, 4, values)
@@ -145,12 +146,12 @@ def config_text() -> str:
     return f"""include = "signoff/cml_la.limits.toml"
 
 [library]
-cells = ["{stage.CELL}"]
+cells = ["{sizes.CELL}"]
 layout = "build/gds/{{cell}}.gds"
 schematic = "cells/{{cell}}.spice"
 
 [[cell]]
-name = "{stage.CELL}"
+name = "{sizes.CELL}"
 ports = "{ports}"
 parasitics = "rc"
 extracted = "build/own/{{cell}}.spice"
@@ -186,7 +187,7 @@ def build(point: Point, folder: Path) -> None:
 
     # generator's own checks
     stage.check_peaking(point.choice, point.coil)
-    stage.check_sizes(point.sizes, rules)
+    sizes.check_sizes(point.sizes, rules)
     if point.coil is not None:
         spiral_layout.check(point.coil, coil_rules)
         drawn = spiral_model.inductance(point.coil, spiral_model.coefficients(technology))
@@ -197,7 +198,7 @@ def build(point: Point, folder: Path) -> None:
     (folder / "cells").mkdir(parents=True)
     (folder / "build/gds").mkdir(parents=True)
     (folder / "signoff").mkdir()
-    (folder / f"cells/{stage.CELL}.spice").write_text(
+    (folder / f"cells/{sizes.CELL}.spice").write_text(
         stage.spice(point.sizes, "studies/stage_range.py", point.choice, point.coil))
     layout, branches = stage_layout.draw(point.sizes, root, rules, point.coil, coil_rules)
     over = ratings.over_rating(branches, point.sizes.rated_current)
@@ -205,11 +206,11 @@ def build(point: Point, folder: Path) -> None:
         worst = over[0]
         raise InputError(f"the {worst.name} ({worst.layer}, {worst.size:g}) would carry "
                          f"{worst.carried_ma(point.sizes.rated_current):.3g} mA, over its {worst.capacity_ma:.3g} mA")
-    layout.write(str(folder / f"build/gds/{stage.CELL}.gds"))
+    layout.write(str(folder / f"build/gds/{sizes.CELL}.gds"))
     spiral_model.write_library(folder / f"models/{spiral_model.SUBCKT}.spice", technology)
 
     # own extraction
-    extraction = command([sys.executable, "-m", "pember_peak.extract", stage.CELL, "--parasitics", "rc"],
+    extraction = command([sys.executable, "-m", "pember_peak.extraction.extract", sizes.CELL, "--parasitics", "rc"],
                          folder, EXTRACT_TIMEOUT_S)
     if extraction.returncode != 0:
         tail = (extraction.stderr or extraction.stdout).strip().splitlines()[-3:]
@@ -258,12 +259,12 @@ def run(point: Point, folder: Path) -> Outcome:
     return Outcome(*found["drc"], *found["lvs"], time.monotonic() - start)
 
 
-def rppd_ohm(technology, sizes: stage.StageSizes) -> float:
-    return technology.rppd.resistance_ohm(sizes.load_w, sizes.load_l)
+def rppd_ohm(technology, drawn: sizes.StageSizes) -> float:
+    return technology.rppd.resistance_ohm(drawn.load_w, drawn.load_l)
 
 
 def columns(point: Point, technology) -> list:
-    sizes = point.sizes
+    drawn = point.sizes
     if point.coil is None:
         coil = "none (case A)"
     else:
@@ -271,11 +272,11 @@ def columns(point: Point, technology) -> list:
         coil = f"{turns}, d {point.coil.d:g} um, {point.choice.l_s * 1e9:.3f} nH"
     return [
         point.name,
-        f"{sizes.pair_w:g}/{sizes.pair_l:g} um, {sizes.pair_fingers} fingers a side",
-        f"{sizes.tail_w:g}/{sizes.tail_l:g} um, {sizes.tail_fingers} fingers",
-        f"{sizes.load_w:g} by {sizes.load_l:g} um, {rppd_ohm(technology, sizes):.0f} ohm",
+        f"{drawn.pair_w:g}/{drawn.pair_l:g} um, {drawn.pair_fingers} fingers a side",
+        f"{drawn.tail_w:g}/{drawn.tail_l:g} um, {drawn.tail_fingers} fingers",
+        f"{drawn.load_w:g} by {drawn.load_l:g} um, {rppd_ohm(technology, drawn):.0f} ohm",
         coil,
-        f"{sizes.rated_current:.3g} mA",
+        f"{drawn.rated_current:.3g} mA",
     ]
 
 

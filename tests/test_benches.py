@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from pember_peak import benches, cli, spec
+from pember_peak import cli
+from pember_peak.inputs import spec
+from pember_peak.simulation import decks as benches
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/cml_la.toml"

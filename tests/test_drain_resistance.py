@@ -8,12 +8,15 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from pember_peak import cli, extract, kit, stage, tech, wiring
-from pember_peak.stage_layout import LAYERS
+from pember_peak import cli
+from pember_peak.cells import stage
+from pember_peak.extraction import extract, wiring
+from pember_peak.inputs import kit, sizes, tech
+from pember_peak.cells.stage_layout import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/cml_la.toml"
-CELL = stage.cell_name(1)
+CELL = sizes.cell_name(1)
 OUTPUTS = ("outp", "outn")
 PAIR_GATES = ("inp", "inn")
 BOUND = 0.2

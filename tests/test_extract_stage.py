@@ -6,9 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from pember_peak import cli, extract, ngspice, tech, wiring
-from pember_peak.kit import read_toml
-from pember_peak.ngspice import SimulationError
+from pember_peak import cli
+from pember_peak.extraction import extract, wiring
+from pember_peak.inputs import tech
+from pember_peak.simulation import ngspice
+from pember_peak.inputs.kit import read_toml
+from pember_peak.simulation.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/cml_la.toml"

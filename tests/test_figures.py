@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pember_peak import figures
-from pember_peak.figures import FigureError
-from pember_peak.kit import read_toml
+from pember_peak.simulation import figures
+from pember_peak.simulation.figures import FigureError
+from pember_peak.inputs.kit import read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
 RESPONSES = ROOT / "tests/cases/responses"

@@ -3,8 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from pember_peak import cli, extract, ngspice
-from pember_peak.ngspice import SimulationError
+from pember_peak import cli
+from pember_peak.extraction import extract
+from pember_peak.simulation import ngspice
+from pember_peak.simulation.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "cml_stage1"

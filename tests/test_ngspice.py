@@ -3,9 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from pember_peak import ngspice
-from pember_peak.kit import InputError
-from pember_peak.ngspice import SimulationError
+from pember_peak.simulation import ngspice
+from pember_peak.inputs.kit import InputError
+from pember_peak.simulation.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/cml_la.limits.toml"

@@ -4,8 +4,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pember_peak import cli, extract, tech, wiring
-from pember_peak.stage_layout import LAYERS
+from pember_peak import cli
+from pember_peak.extraction import extract, wiring
+from pember_peak.inputs import tech
+from pember_peak.cells.stage_layout import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "cml_stage1"

@@ -1,7 +1,7 @@
 import pytest
 
-from pember_peak import peaking
-from pember_peak.kit import InputError
+from pember_peak.inputs import peaking
+from pember_peak.inputs.kit import InputError
 
 NH = 1e-9
 

@@ -3,9 +3,13 @@ from pathlib import Path
 
 import pytest
 
-from pember_peak import cli, kit, ngspice, ratings, spec, spiral_layout, stage, stage_layout, tech
-from pember_peak.kit import InputError
-from pember_peak.ratings import Branch
+from pember_peak import cli
+from pember_peak.cells import stage, stage_layout
+from pember_peak.inputs import kit, ratings, spec, tech
+from pember_peak.simulation import ngspice
+from pember_peak.spirals import layout as spiral_layout
+from pember_peak.inputs.kit import InputError
+from pember_peak.inputs.ratings import Branch
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/cml_la.toml"

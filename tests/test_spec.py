@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from pember_peak import cli, spec
-from pember_peak.kit import InputError, read_toml
+from pember_peak import cli
+from pember_peak.inputs import spec
+from pember_peak.inputs.kit import InputError, read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/cml_la.toml"
@@ -276,7 +277,8 @@ def test_bad_stage_writes_nothing(tmp_path, capsys, position, old, new, message)
 
 
 def coil_nh() -> float:
-    from pember_peak import spiral_model, tech
+    from pember_peak.inputs import tech
+    from pember_peak.spirals import model as spiral_model
 
     values = spiral_model.coefficients(tech.load())
     return spiral_model.inductance(spec.load(SPEC).stages[0].coil, values) * 1e9

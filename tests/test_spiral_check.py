@@ -4,8 +4,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pember_peak import kit, spec, spiral_check, spiral_layout, tech
-from pember_peak.kit import InputError
+from pember_peak.inputs import kit, spec, tech
+from pember_peak.spirals import check as spiral_check, layout as spiral_layout
+from pember_peak.inputs.kit import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/cml_la.toml"

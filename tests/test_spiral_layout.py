@@ -5,9 +5,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pember_peak import cli, kit, spec, spiral, spiral_check, spiral_layout, tech
-from pember_peak.kit import InputError
-from pember_peak.spiral import Spiral
+from pember_peak import cli
+from pember_peak.inputs import kit, spec, tech
+from pember_peak.spirals import check as spiral_check, geometry as spiral, layout as spiral_layout
+from pember_peak.inputs.kit import InputError
+from pember_peak.spirals.geometry import Spiral
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/cml_la.toml"

@@ -5,8 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pember_peak import benches, cli, extract, figures, ngspice, spec
-from pember_peak.kit import read_toml
+from pember_peak import cli
+from pember_peak.extraction import extract
+from pember_peak.inputs import spec
+from pember_peak.simulation import decks as benches, figures, ngspice
+from pember_peak.inputs.kit import read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
 STAGES = ("cml_stage1", "cml_stage2", "cml_stage3")

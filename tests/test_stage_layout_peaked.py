@@ -5,8 +5,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pember_peak import cli, extract, kit, ratings, spec, spiral_layout, spiral_model, stage, stage_layout, tech
-from pember_peak.kit import InputError
+from pember_peak import cli
+from pember_peak.cells import stage, stage_layout
+from pember_peak.extraction import extract
+from pember_peak.inputs import kit, ratings, spec, tech
+from pember_peak.spirals import layout as spiral_layout, model as spiral_model
+from pember_peak.inputs.kit import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/cml_la.toml"

@@ -4,9 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from pember_peak import kit, ratings, spec, spiral_layout, stage, stage_layout, tech
-from pember_peak.kit import InputError
-from pember_peak.spiral import Spiral
+from pember_peak.cells import stage, stage_layout
+from pember_peak.inputs import kit, ratings, sizes, spec, tech
+from pember_peak.spirals import layout as spiral_layout
+from pember_peak.inputs.kit import InputError
+from pember_peak.spirals.geometry import Spiral
 
 ROOT = Path(__file__).resolve().parents[1]
 BASE = spec.load(ROOT / "specs/cml_la.toml").stages[0].sizes
@@ -62,14 +64,14 @@ def point(kit_values, pair=(80.0, 0.13), tail=(320.0, 0.2), load=(4.0, None), co
         tail_w=tail[0], tail_l=tail[1], tail_fingers=fingers(tail[0], units), rated_current=rated), coil
 
 
-def builds(kit_values, sizes, coil) -> list:
+def builds(kit_values, drawn, coil) -> list:
     """What the generator's own checks refuse in this stage: its sizes, its coil and every branch's rating."""
     root, rules, _, coil_rules = kit_values
-    stage.check_sizes(sizes, rules)
+    sizes.check_sizes(drawn, rules)
     if coil is not None:
         spiral_layout.check(coil, coil_rules)
-    _, branches = stage_layout.draw(sizes, root, rules, coil, coil_rules)
-    return ratings.over_rating(branches, sizes.rated_current)
+    _, branches = stage_layout.draw(drawn, root, rules, coil, coil_rules)
+    return ratings.over_rating(branches, drawn.rated_current)
 
 
 def drawable(width: float, ohms: float) -> bool:
@@ -91,8 +93,8 @@ GRID = (
 
 @pytest.mark.parametrize("group, changes", GRID, ids=[f"{group}-{index}" for index, (group, _) in enumerate(GRID)])
 def test_every_size_of_the_range_builds(kit_values, group, changes):
-    sizes, coil = point(kit_values, **changes)
-    assert builds(kit_values, sizes, coil) == []
+    drawn, coil = point(kit_values, **changes)
+    assert builds(kit_values, drawn, coil) == []
 
 
 COILS = [(turns, d) for turns in TURNS for d in DIAMETERS if turns == 1 or d > 25.26]
@@ -100,15 +102,15 @@ COILS = [(turns, d) for turns in TURNS for d in DIAMETERS if turns == 1 or d > 2
 
 @pytest.mark.parametrize("turns, d", COILS)
 def test_every_coil_of_the_range_builds_on_the_stage(kit_values, turns, d):
-    sizes, _ = point(kit_values)
-    assert builds(kit_values, sizes, Spiral(w=2.0, s=2.1, d=d, turns=turns)) == []
+    drawn, _ = point(kit_values)
+    assert builds(kit_values, drawn, Spiral(w=2.0, s=2.1, d=d, turns=turns)) == []
 
 
 @pytest.mark.parametrize("load", SHORT_LOADS)
 def test_a_load_under_the_kits_least_length_is_refused(kit_values, load):
-    sizes, coil = point(kit_values, load=load)
+    drawn, coil = point(kit_values, load=load)
     with pytest.raises(InputError, match=r"stage\.load_l: .* is under the kit's rule Rppd\.e"):
-        builds(kit_values, sizes, coil)
+        builds(kit_values, drawn, coil)
 
 
 def test_the_range_leaves_out_only_the_shortest_loads():
@@ -118,24 +120,24 @@ def test_the_range_leaves_out_only_the_shortest_loads():
 def test_a_case_a_stage_builds_at_the_range_corners(kit_values):
     for pair in ((10.0, 0.13), (120.0, 0.5)):
         for load in (LOADS[0], LOADS[-1]):
-            sizes, _ = point(kit_values, pair=pair, load=load, coil=None)
-            assert builds(kit_values, sizes, None) == []
+            drawn, _ = point(kit_values, pair=pair, load=load, coil=None)
+            assert builds(kit_values, drawn, None) == []
 
 
 def test_a_coil_of_two_turns_under_its_least_diameter_is_refused(kit_values):
     _, _, _, coil_rules = kit_values
     least = spiral_layout.minimum_d(Spiral(w=2.0, s=2.1, d=60.0, turns=2), coil_rules)
     assert 25.0 < least < 26.0
-    sizes, _ = point(kit_values)
+    drawn, _ = point(kit_values)
     with pytest.raises(InputError):
-        builds(kit_values, sizes, Spiral(w=2.0, s=2.1, d=20.0, turns=2))
+        builds(kit_values, drawn, Spiral(w=2.0, s=2.1, d=20.0, turns=2))
 
 
 def test_a_current_just_past_a_units_straps_is_refused(kit_values):
     # one unit a side takes the whole current on its strapped stripes
     root, rules, _, coil_rules = kit_values
-    sizes, coil = point(kit_values, pair=(10.0, 0.13))
-    one = dataclasses.replace(sizes, pair_fingers=2)
+    drawn, coil = point(kit_values, pair=(10.0, 0.13))
+    one = dataclasses.replace(drawn, pair_fingers=2)
     _, branches = stage_layout.draw(one, root, rules, coil, coil_rules)
     tightest = ratings.headroom(branches, one.rated_current)
     limit = tightest.capacity_ma / tightest.share

@@ -3,8 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from pember_peak import cli, kit, stage
-from pember_peak.kit import InputError
+from pember_peak import cli
+from pember_peak.cells import stage
+from pember_peak.inputs import kit, sizes
+from pember_peak.inputs.kit import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/cml_la.toml"
@@ -26,28 +28,28 @@ def base_table():
 def sizes_with(**changes):
     table = base_table()
     table.update(changes)
-    return stage.sizes_from_table(table)
+    return sizes.sizes_from_table(table)
 
 
 def test_default_sizes_pass(rules):
-    stage.check_sizes(stage.load_sizes(SPEC), rules)
+    sizes.check_sizes(sizes.load_sizes(SPEC), rules)
 
 
 def test_currents_parse_in_ma():
-    assert stage.parse_current("2.6m", "x") == pytest.approx(2.6)
-    assert stage.parse_current("400u", "x") == pytest.approx(0.4)
-    assert stage.parse_current("3mA", "x") == pytest.approx(3.0)
+    assert sizes.parse_current("2.6m", "x") == pytest.approx(2.6)
+    assert sizes.parse_current("400u", "x") == pytest.approx(0.4)
+    assert sizes.parse_current("3mA", "x") == pytest.approx(3.0)
 
 
 def test_refuses_zero_current(rules):
     with pytest.raises(InputError, match=r"stage\.rated_current: must be more than zero"):
-        stage.check_sizes(sizes_with(rated_current="0m"), rules)
+        sizes.check_sizes(sizes_with(rated_current="0m"), rules)
 
 
 def test_lengths_parse_in_um():
-    assert stage.parse_length("130n", "x") == pytest.approx(0.13)
-    assert stage.parse_length("0.13um", "x") == pytest.approx(0.13)
-    assert stage.parse_length("4u", "x") == pytest.approx(4.0)
+    assert sizes.parse_length("130n", "x") == pytest.approx(0.13)
+    assert sizes.parse_length("0.13um", "x") == pytest.approx(0.13)
+    assert sizes.parse_length("4u", "x") == pytest.approx(4.0)
 
 
 # each kit rule, at its value and one grid step under it
@@ -60,15 +62,15 @@ def test_lengths_parse_in_um():
     ("load_l", "0.5u", "0.495u", "Rppd.e"),
 ])
 def test_refuses_just_past_each_rule(rules, field, at_rule, under, rule_name):
-    stage.check_sizes(sizes_with(**{field: at_rule}), rules)
+    sizes.check_sizes(sizes_with(**{field: at_rule}), rules)
     with pytest.raises(InputError, match=rf"stage\.{field}.*{rule_name}"):
-        stage.check_sizes(sizes_with(**{field: under}), rules)
+        sizes.check_sizes(sizes_with(**{field: under}), rules)
 
 
 def test_refuses_finger_over_model_range(rules):
-    stage.check_sizes(sizes_with(pair_w="120u"), rules)
+    sizes.check_sizes(sizes_with(pair_w="120u"), rules)
     with pytest.raises(InputError, match=r"stage\.pair_w.*over the model"):
-        stage.check_sizes(sizes_with(pair_w="120.06u"), rules)
+        sizes.check_sizes(sizes_with(pair_w="120.06u"), rules)
 
 
 @pytest.mark.parametrize("field, value", [
@@ -80,7 +82,7 @@ def test_refuses_finger_over_model_range(rules):
 ])
 def test_refuses_off_grid(rules, field, value):
     with pytest.raises(InputError, match=rf"stage\.{field}.*grid"):
-        stage.check_sizes(sizes_with(**{field: value}), rules)
+        sizes.check_sizes(sizes_with(**{field: value}), rules)
 
 
 @pytest.mark.parametrize("field, value", [
@@ -103,21 +105,21 @@ def test_refuses_garbled_size(field, value):
 
 def test_refuses_pair_fingers_not_in_twos(rules):
     with pytest.raises(InputError, match=r"stage\.pair_fingers: 9 per side; the pair is drawn in two-finger units"):
-        stage.check_sizes(sizes_with(pair_w="45u", pair_fingers=9), rules)
-    stage.check_sizes(sizes_with(pair_w="40u", pair_fingers=10), rules)
+        sizes.check_sizes(sizes_with(pair_w="45u", pair_fingers=9), rules)
+    sizes.check_sizes(sizes_with(pair_w="40u", pair_fingers=10), rules)
 
 
 def test_refuses_missing_and_unknown_size():
     table = base_table()
     del table["tail_l"]
     with pytest.raises(InputError, match=r"stage\.tail_l: missing"):
-        stage.sizes_from_table(table)
+        sizes.sizes_from_table(table)
     table = base_table()
     del table["rated_current"]
     with pytest.raises(InputError, match=r"stage\.rated_current: missing"):
-        stage.sizes_from_table(table)
+        sizes.sizes_from_table(table)
     with pytest.raises(InputError, match=r"stage\.pair_m: unknown"):
-        stage.sizes_from_table({**base_table(), "pair_m": 2})
+        sizes.sizes_from_table({**base_table(), "pair_m": 2})
 
 
 def test_missing_pdk_root_is_named():
@@ -139,7 +141,7 @@ def test_garbled_spec_file(tmp_path):
     path = tmp_path / "bad.toml"
     path.write_text("[stage\npair_w = 4u\n")
     with pytest.raises(InputError, match="not valid TOML"):
-        stage.load_sizes(path)
+        sizes.load_sizes(path)
 
 
 def test_bad_input_writes_nothing(tmp_path, capsys):
@@ -160,13 +162,13 @@ def test_missing_pdk_root_writes_nothing(tmp_path, monkeypatch, capsys):
 
 
 def test_schematic_lists_every_port_and_unit():
-    sizes = stage.load_sizes(SPEC)
-    text = stage.spice(sizes, "specs/cml_la.toml", stage.UNPEAKED)
+    drawn = sizes.load_sizes(SPEC)
+    text = stage.spice(drawn, "specs/cml_la.toml", stage.UNPEAKED)
     assert text.splitlines()[0].startswith("* generated by pember-peak")
     assert f".subckt cml_stage {' '.join(stage.PORTS)}" in text
-    assert sum(line.startswith("XMA") for line in text.splitlines()) == sizes.pair_units
-    assert sum(line.startswith("XMB") for line in text.splitlines()) == sizes.pair_units
-    assert sum(line.startswith("XMT") for line in text.splitlines()) == sizes.tail_units
+    assert sum(line.startswith("XMA") for line in text.splitlines()) == drawn.pair_units
+    assert sum(line.startswith("XMB") for line in text.splitlines()) == drawn.pair_units
+    assert sum(line.startswith("XMT") for line in text.splitlines()) == drawn.tail_units
 
 
 @pytest.mark.parametrize("value, message", [
@@ -189,9 +191,9 @@ def test_garbled_rule_value_names_the_file(value, message):
     ("6.1u", False),    # 0.305 um, at or above 0.3 um
 ])
 def test_refuses_an_uncontacted_narrow_finger(rules, pair_w, refused):
-    sizes = sizes_with(pair_w=pair_w, pair_fingers=20)
+    drawn = sizes_with(pair_w=pair_w, pair_fingers=20)
     if refused:
         with pytest.raises(InputError, match=r"stage\.pair_w: a finger of .* no multiple of 10 nm"):
-            stage.check_sizes(sizes, rules)
+            sizes.check_sizes(drawn, rules)
     else:
-        stage.check_sizes(sizes, rules)
+        sizes.check_sizes(drawn, rules)

@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from pember_peak import kit, ngspice, tech
-from pember_peak.kit import InputError
+from pember_peak.inputs import kit, tech
+from pember_peak.simulation import ngspice
+from pember_peak.inputs.kit import InputError
 
 NEEDED = (
     "libs.tech/ngspice/models/cornerMOSlv.lib",

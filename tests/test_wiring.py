@@ -4,8 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from pember_peak import cli, extract, spec, wiring
-from pember_peak.kit import InputError
+from pember_peak import cli
+from pember_peak.extraction import extract, wiring
+from pember_peak.inputs import spec
+from pember_peak.inputs.kit import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/extracted"

@@ -2,10 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from .inputs import kit, ratings, spec, tech
-from .spirals import geometry as spiral
 from .cells import stage
+from .inputs import kit, ratings, sizes, spec, tech
 from .inputs.kit import InputError
+from .spirals import geometry as spiral
 
 DEFAULT_SPEC = "specs/cml_la.toml"
 L_TOLERANCE = 0.01
@@ -34,7 +34,7 @@ def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | 
     values = spiral_model.coefficients(technology)
     for one in chosen.stages:
         stage.check_peaking(one.peaking, one.coil)
-        stage.check_sizes(one.sizes, rules, one.where)
+        sizes.check_sizes(one.sizes, rules, one.where)
         spiral_layout.check(one.coil, coil_rules, f"{one.where}.spiral")
         if one.peaking.case == "B":
             drawn = spiral_model.elements(one.coil, values).inductance

@@ -9,8 +9,8 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
-from pember_peak import ngspice  # noqa: E402
-from pember_peak.figures import WINDOWS  # noqa: E402
+from pember_peak.simulation import ngspice  # noqa: E402
+from pember_peak.simulation.figures import WINDOWS  # noqa: E402
 
 ME = "tests/cases/make_cases.py"
 CAPACITANCE = 50e-15

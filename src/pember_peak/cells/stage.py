@@ -1,13 +1,7 @@
-import re
-from dataclasses import dataclass
-from pathlib import Path
-
-from ..spirals import geometry as spiral
 from ..inputs.kit import InputError
 from ..inputs.peaking import CASES, Peaking
-from ..inputs.sizes import (CELL, CONTACT_STEP_UM, CONTACTED_FINGER_UM, COUNT_FIELDS, CURRENT_FIELDS,  # noqa: F401
-                            LENGTH_FIELDS, MODEL_FINGER_MAX_UM, Stage, StageSizes, cell_name, check_sizes, fmt,
-                            load_sizes, on_grid, parse_count, parse_current, parse_length, sizes_from_table)
+from ..inputs.sizes import CELL, fmt, StageSizes
+from ..spirals import geometry as spiral
 from ..spirals.geometry import Spiral
 
 PORTS = ("inp", "inn", "outp", "outn", "vtail", "vdd", "vss")

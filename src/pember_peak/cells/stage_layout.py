@@ -4,12 +4,12 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..inputs import kit, ratings
-from ..spirals import layout as spiral_layout
 from . import stage
+from ..inputs import kit, ratings
 from ..inputs.ratings import Branch
+from ..inputs.sizes import CELL, fmt, StageSizes
+from ..spirals import layout as spiral_layout
 from ..spirals.geometry import Spiral
-from .stage import StageSizes, fmt
 
 LAYERS = {
     "Activ": (1, 0),
@@ -367,7 +367,7 @@ def fixed_rating_ma(sizes: StageSizes, root: Path, rules_values: dict) -> float:
 
 
 def draw(sizes: StageSizes, root: Path, rules_values: dict, coil: Spiral | None = None,
-         coil_rules: spiral_layout.CoilRules | None = None, name: str = stage.CELL):
+         coil_rules: spiral_layout.CoilRules | None = None, name: str = CELL):
     """The stage's layout, and every branch of its current path with the share of the rated current it carries.
 
     The pair is drawn in two halves mirrored about x = 0: the units driven by inp, their drains on outn, on the

@@ -10,10 +10,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..inputs import kit, tech
-from ..spirals import model as spiral_model
 from . import wiring
+from ..inputs import kit, tech
 from ..inputs.kit import InputError
+from ..spirals import model as spiral_model
 from ..spirals.geometry import Spiral
 
 # the coil body: what the kit's deck reads as the inductor2 inside its IND marker

@@ -3,10 +3,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import peaking
-from ..spirals import geometry as spiral
-from ..cells import stage
+from . import peaking, sizes
 from .kit import InputError, read_toml
+from ..spirals import geometry as spiral
 
 PREFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6,
             "G": 1e9}
@@ -176,9 +175,9 @@ def stages_from_data(tables, choice: dict) -> tuple:
             raise InputError(f"{where}.spiral: missing table")
         l_s = parse_quantity(table.pop("l_s"), "H", f"{where}.l_s")
         coil = coil_from_table(table.pop("spiral"), f"{where}.spiral")
-        sizes = stage.sizes_from_table(table, where)
+        drawn = sizes.sizes_from_table(table, where)
         peaked = peaking.choose(choice["case"], choice["l_p"], l_s, choice["k"], l_s_field=f"{where}.l_s")
-        stages.append(stage.Stage(position, sizes, coil, peaked))
+        stages.append(sizes.Stage(position, drawn, coil, peaked))
     return tuple(stages)
 
 

@@ -1,7 +1,7 @@
 from pathlib import Path
 
+from ..inputs.sizes import fmt, Stage
 from ..spirals.model import SHORTED
-from ..cells.stage import Stage, fmt
 
 GENERATOR = "pember-peak build"
 IUNIT = "0.12m"

@@ -6,10 +6,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..inputs import kit, spec
 from . import layout as spiral_layout
-from ..inputs.kit import InputError
 from .geometry import INSTANCE
+from ..inputs import kit, spec
+from ..inputs.kit import InputError
 
 # w and s may differ from the model by this many grid steps, d by D_TOLERANCE_UM, and turns not at all
 STEPS = 1

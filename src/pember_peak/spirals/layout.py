@@ -3,10 +3,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..inputs import kit
 from . import geometry as spiral
-from ..inputs.kit import InputError
 from .geometry import CELL, INSTANCE, Spiral
+from ..inputs import kit
+from ..inputs.kit import InputError
 
 LAYERS = {
     "Activ": (1, 0),

@@ -2,8 +2,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-from pember_peak import kit, spiral, spiral_layout, tech
-from pember_peak.spiral import Spiral
+from pember_peak.inputs import kit, tech
+from pember_peak.spirals import geometry as spiral, layout as spiral_layout
+from pember_peak.spirals.geometry import Spiral
 
 HERE = Path(__file__).resolve().parent
 ME = "tests/cases/spirals/make_sweep.py"
