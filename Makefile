@@ -21,7 +21,7 @@ venv: $(VENV)/.installed
 
 # signoff holds the committed views and benches to these fresh ones
 build: venv
-	$(BIN)/pember-peak build specs/cml_la.toml --views build/cells --models build/models --benches build/benches
+	$(BIN)/pember-peak build specs/cml_la.toml --views build/cells --models build/models --benches build/benches --lef build/lef
 	$(BIN)/python -m pember_peak.extraction.extract spiral
 	for cell in $(STAGES); do $(BIN)/python -m pember_peak.extraction.extract $$cell --parasitics rc || exit 1; done
 

@@ -12,9 +12,9 @@ L_TOLERANCE = 0.01
 
 
 def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | None = None,
-          bench_folder: Path | None = None) -> list[Path]:
-    """Check every input, then write the schematic and layout of each stage and of the spiral, the spiral's model,
-    and the benches.
+          bench_folder: Path | None = None, lef_folder: Path | None = None) -> list[Path]:
+    """Check every input, then write the schematic, layout and abstract of each stage and of the spiral, the
+    spiral's model, and the benches.
 
     Each stage is drawn as the specification's peaking case, A (none) or B (shunt), and the spiral cell holds
     stage 1's coil.
@@ -27,8 +27,9 @@ def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | 
     source = spec_path.as_posix()
 
     from .simulation import decks as benches
-    from .spirals import layout as spiral_layout, model as spiral_model
     from .cells import stage_layout
+    from .outputs import lef
+    from .spirals import layout as spiral_layout, model as spiral_model
 
     coil_rules = spiral_layout.coil_rules(technology, rules)
     values = spiral_model.coefficients(technology)
@@ -55,22 +56,27 @@ def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | 
                 f"{one.where}: the {worst.name} ({worst.layer}, {worst.size:g}) would carry "
                 f"{worst.carried_ma(one.sizes.rated_current):.3g} mA at {one.where}.rated_current, "
                 f"over its rating of {worst.capacity_ma:.3g} mA")
-        cells.append((one.cell, netlist, layout))
+        cells.append((one.cell, netlist, layout, stage.PORTS))
 
     first = chosen.stages[0].coil
-    cells.append((spiral.CELL, spiral.spice(first, source), spiral_layout.draw(first, coil_rules).layout))
+    cells.append((spiral.CELL, spiral.spice(first, source), spiral_layout.draw(first, coil_rules).layout,
+                  spiral.PORTS))
+    abstracts = {cell: lef.text(lef.abstract(drawing, cell, ports), drawing.dbu, source)
+                 for cell, _, drawing, ports in cells}
     library = spiral_model.library_text(technology)
     decks = benches.decks(chosen, source)
 
     written = []
-    for cell, text, drawing in cells:
+    for cell, text, drawing, _ in cells:
         spice_path = (views or out / "cells") / f"{cell}.spice"
         gds_path = out / "build" / "gds" / f"{cell}.gds"
-        spice_path.parent.mkdir(parents=True, exist_ok=True)
-        gds_path.parent.mkdir(parents=True, exist_ok=True)
+        lef_path = (lef_folder or out / "lef") / f"{cell}.lef"
+        for path in (spice_path, gds_path, lef_path):
+            path.parent.mkdir(parents=True, exist_ok=True)
         spice_path.write_text(text)
         drawing.write(str(gds_path))
-        written += [spice_path, gds_path]
+        lef_path.write_text(abstracts[cell])
+        written += [spice_path, gds_path, lef_path]
 
     library_path = (models or out / "models") / f"{spiral_model.SUBCKT}.spice"
     library_path.parent.mkdir(parents=True, exist_ok=True)
@@ -95,6 +101,7 @@ def main(argv=None) -> int:
     build_parser.add_argument("--views", help="folder for the SPICE views instead of OUT/cells")
     build_parser.add_argument("--models", help="folder for the model library instead of OUT/models")
     build_parser.add_argument("--benches", help="folder for the benches instead of OUT/benches")
+    build_parser.add_argument("--lef", help="folder for the abstracts instead of OUT/lef")
     args = parser.parse_args(argv)
 
     try:
@@ -102,7 +109,8 @@ def main(argv=None) -> int:
             views = Path(args.views) if args.views else None
             models = Path(args.models) if args.models else None
             bench_folder = Path(args.benches) if args.benches else None
-            for path in build(Path(args.spec), Path(args.out), views, models, bench_folder):
+            lef_folder = Path(args.lef) if args.lef else None
+            for path in build(Path(args.spec), Path(args.out), views, models, bench_folder, lef_folder):
                 print(f"wrote {path}")
     except InputError as exc:
         print(f"pember-peak: {exc}", file=sys.stderr)
