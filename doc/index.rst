@@ -15,4 +15,5 @@ CTLE.
    spirals
    spiral_lvs
    extraction
+   views
    design_review
