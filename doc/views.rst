@@ -26,7 +26,7 @@ them into one file of each kind under ``build/views/``.
      - ``veriloga/CELL.va``
      - ``build/views/cml_la.va.list``, one path per line
    * - datasheet rows
-     - ``doc/datasheet/CELL.rst``
+     - ``doc/datasheet/CELL.inc``
      - ``build/views/cml_la_datasheet.rst``
 
 The cells are ``cml_stage1`` to ``cml_stage3`` and ``spiral``. The bias cell and the chain get

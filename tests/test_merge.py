@@ -31,7 +31,7 @@ def per_cell_files(tmp_path: Path) -> merge.Folders:
         (folders.lef / f"{cell}.lef").write_text(
             f"# lef\nVERSION 5.8 ;\n\nMACRO {cell}\n    CLASS BLOCK ;\n    PIN a\n    END a\nEND {cell}\n\nEND LIBRARY\n")
         (folders.veriloga / f"{cell}.va").write_text(f"// model\nmodule {cell}(a, b);\nendmodule\n")
-        (folders.datasheet / f"{cell}.rst").write_text(f".. rows\n\n{cell}\n{'-' * len(cell)}\n")
+        (folders.datasheet / f"{cell}.inc").write_text(f".. rows\n\n{cell}\n{'-' * len(cell)}\n")
     return folders
 
 
@@ -59,7 +59,7 @@ def test_every_cell_is_merged_once(tmp_path):
 
 @pytest.mark.parametrize("folder, suffix, what", [
     ("cells", ".spice", "SPICE view"), ("gds", ".gds", "layout"), ("lef", ".lef", "LEF abstract"),
-    ("veriloga", ".va", "Verilog-A model"), ("datasheet", ".rst", "datasheet rows"),
+    ("veriloga", ".va", "Verilog-A model"), ("datasheet", ".inc", "datasheet rows"),
 ])
 def test_a_cell_missing_from_a_folder_fails_by_name(tmp_path, folder, suffix, what):
     folders = per_cell_files(tmp_path)

@@ -138,7 +138,7 @@ def relative(path: Path, root: Path) -> str:
         return path.resolve().as_posix()
 
 
-def merge(cells, folders: Folders, out: Path, root: Path, datasheet_suffix: str = ".rst") -> list:
+def merge(cells, folders: Folders, out: Path, root: Path, datasheet_suffix: str = ".inc") -> list:
     """The top-level views from the per-cell files; refuses a missing cell and two cells of one name, naming them."""
     if len(set(cells)) != len(cells):
         twice = next(cell for cell in cells if cells.count(cell) > 1)
