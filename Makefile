@@ -43,6 +43,13 @@ spiral-check: venv
 range-sweep: venv
 	$(BIN)/python studies/stage_range.py
 
+# each cell's datasheet rows from the last whole run of the config, at COMMIT, the commit whose tree made it
+.PHONY: datasheet
+datasheet: venv
+	@test -n "$(COMMIT)" || { echo "make datasheet: name the commit that made the run, COMMIT=..." >&2; exit 2; }
+	$(BIN)/python -m pember_peak.outputs.datasheet build/signoff/$(basename $(notdir $(CONFIG))) \
+		--command "signoff run $(CONFIG)" --commit $(COMMIT)
+
 pending:
 	@echo "signoff/pending, what is not met yet:"
 	@grep -vE '^\s*(#|$$)' signoff/pending

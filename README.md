@@ -24,7 +24,10 @@ benches in `benches/` again after the specification changes. `make` and `make ch
 `build/` instead, and signoff holds each committed view to the fresh one. `make spiral-check`
 measures every spiral in `build/gds/spiral.gds` against stage 1's coil in the specification.
 `make range-sweep` runs a covering set of the sizing's range through `signoff` drc and lvs, outside
-CI.
+CI. `make datasheet COMMIT=...` writes each cell's datasheet rows into `doc/datasheet/` from the
+folder that the last whole `signoff run signoff/cml_la.toml` left in `build/`, and names that run
+and COMMIT, the commit whose tree made it. It refuses a run whose committed inputs or configuration
+differ from that commit's.
 
 `bash .ci/run` installs what is missing (make, patch and git from Debian, the Python packages into
 `.venv`) and calls `make check`. It fails when signoff fails.
