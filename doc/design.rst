@@ -222,11 +222,14 @@ come with the chain, and until then each case stands in ``signoff/pending``.
        conductance must stay positive from 10 MHz to 100 GHz.
      - ``stageN_tran.settle_ns`` and ``stageN_ac.gin_min_ms``, rows ``stage1_settle`` to
        ``stage3_settle`` and ``stage1_gin`` to ``stage3_gin`` (binding)
+   * - input capacitance
+     - Stage 1's input capacitance per side at 1 GHz, at the chain's own input level, must be at
+       most 150 fF at every corner, so that a CTLE can drive it.
+     - ``stage1_ac.cin_ff``, row ``stage1_cin`` (binding)
 
-The chain's input capacitance is not a row of the specification. The first pair is set by offset
-and by the headroom at the CTLE's low level, so its size is not bounded by the load that a CTLE
-stage can drive. The figure is reported in the datasheet, and the CTLE of the next release is
-sized to drive it.
+The first pair is set today by offset and by the headroom at the CTLE's low level, and the 80/0.13
+um pair misses the input capacitance row (see the datasheet). The sizing will hold that bound as a
+hard constraint.
 
 Any isolated p-well pair that a later sizing uses must carry its well junction in the netlist that
 the transient bench runs on, because that junction loads the tail node in common mode.

@@ -60,6 +60,12 @@ def test_printed_capacitance_equals_values_file():
     assert abs(float(cells[3]) - 239.485) <= 0.05
 
 
+@pytest.mark.parametrize("value, text", [(239.485, "239.5"), (2.20049, "2.200"), (0.0, "0.000"),
+                                         (3.9907e-05, "3.991e-05")])
+def test_four_figures_keep_trailing_zeros(value, text):
+    assert datasheet.number(value) == text
+
+
 def test_project_config_lists_stage1_cin_for_stage1():
     config = datasheet.load_config("signoff/cml_la.toml", ROOT)
     assert set(config.cells) == {"cml_stage1", "cml_stage2", "cml_stage3", "spiral"}
@@ -182,7 +188,7 @@ def test_swapped_corners_keep_worst_and_move_values(case, tt, fast):
     edit(case / "run/spec/values.csv", "stage1_cin,tt,239.485,", f"stage1_cin,tt,{tt},")
     edit(case / "run/spec/values.csv", "stage1_cin,fast,255.066,", f"stage1_cin,fast,{fast},")
     cells = row_cells(made(case)["cml_stage1"], "stage1_cin")
-    assert (cells[3], cells[5]) == (f"{float(tt):.4g}", f"{float(fast):.4g}")
+    assert (cells[3], cells[5]) == (f"{float(tt):#.4g}", f"{float(fast):#.4g}")
 
 
 @pytest.mark.parametrize("slow, status", [("0.09", "missed"), ("0.1", "met")])

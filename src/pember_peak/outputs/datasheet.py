@@ -325,7 +325,7 @@ def sections(config: Config, run: Run) -> list:
 
 
 def number(value: float) -> str:
-    return f"{value:.4g}"
+    return f"{value:#.4g}"
 
 
 def list_table(header: list, rows: list) -> list:
