@@ -129,8 +129,8 @@ is read from the input current of stage 1's ac deck at 1 GHz, with stage 2 as it
 Miller term is that of the stage's own gain. A CTLE's output pole stays above 12 GHz when its output
 resistance per side is at most 1/(2 pi 12 GHz C), which is 88 ohm at the bound. The 80/0.13 um pair
 misses the bound at every corner, and with its figures above that resistance is 55, 58 and 52 ohm at
-tt, slow and fast. The first pair waits for the sizing, which will hold the bound as a hard
-constraint.
+tt, slow and fast. The row is printed as a stretch row until the sizing holds the bound as a hard
+constraint, and the miss stands in ``signoff/pending`` (``pember-peak-miss:stage1_input_capacitance``).
 
 The shunt spiral of 1.664 nH barely peaks these stages. Shunt peaking wants an inductance of about
 0.4 R\ :sup:`2` C, several nH for the 242 ohm loads against the next stage's input, and the

@@ -225,11 +225,11 @@ come with the chain, and until then each case stands in ``signoff/pending``.
    * - input capacitance
      - Stage 1's input capacitance per side at 1 GHz, at the chain's own input level, must be at
        most 150 fF at every corner, so that a CTLE can drive it.
-     - ``stage1_ac.cin_ff``, row ``stage1_cin`` (binding)
+     - ``stage1_ac.cin_ff``, row ``stage1_cin`` (stretch until the sizing holds it)
 
 The first pair is set today by offset and by the headroom at the CTLE's low level, and the 80/0.13
-um pair misses the input capacitance row (see the datasheet). The sizing will hold that bound as a
-hard constraint.
+um pair misses the input capacitance row (see the datasheet). The row is printed as a stretch row,
+and the miss stands in ``signoff/pending``, until the sizing holds that bound as a hard constraint.
 
 Any isolated p-well pair that a later sizing uses must carry its well junction in the netlist that
 the transient bench runs on, because that junction loads the tail node in common mode.

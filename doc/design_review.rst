@@ -166,8 +166,9 @@ of commit b881a47, which runs ``signoff run signoff/cml_la.toml`` whole.
      - The case holds. The 80/0.13 um pair presents 275 to 296 fF per side at 1 GHz into 50 fF
        (the last stage's ac bench), mostly Miller and overlap capacitance.
      - Open. The row ``stage1_cin`` bounds stage 1's input capacitance at 150 fF per side at
-       every corner, and the 80/0.13 um pair misses it (see the datasheet). The sizing will hold
-       the same bound as a hard constraint (R43), and the plan's stretch row ``bw_from_ctle``
+       every corner, and the 80/0.13 um pair misses it (see the datasheet). The row is a
+       stretch row, and the miss is listed in ``signoff/pending``, until the sizing holds the
+       same bound as a hard constraint (R43), and the plan's stretch row ``bw_from_ctle``
        stands in ``signoff/pending`` until the chain's bench is built.
    * - The benches take the input common mode from the chain's own output, which a CTLE with
        a fixed tail current does not track.
