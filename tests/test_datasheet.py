@@ -72,7 +72,9 @@ def test_project_config_lists_stage1_cin_for_stage1():
     assert config.corners == ("tt", "slow", "fast")
     rows = {row.name: row for row in config.rows_of("cml_stage1")}
     assert (rows["stage1_cin"].max, rows["stage1_cin"].min, rows["stage1_cin"].unit) == (150.0, None, "fF")
-    assert not rows["stage1_cin"].stretch
+    # a stretch row only while its miss is listed
+    listed = "pember-peak-miss:stage1_input_capacitance" in (ROOT / "signoff/pending").read_text()
+    assert rows["stage1_cin"].stretch == listed
 
 
 # refusals, each by name
