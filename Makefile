@@ -21,7 +21,9 @@ venv: $(VENV)/.installed
 
 # signoff holds the committed views and benches to these fresh ones
 build: venv
-	$(BIN)/pember-peak build specs/cml_la.toml --views build/cells --models build/models --benches build/benches
+	$(BIN)/pember-peak build specs/cml_la.toml --views build/cells --models build/models --benches build/benches \
+		--veriloga build/veriloga
+	$(BIN)/python -m pember_peak.outputs.veriloga compile build/veriloga build/osdi
 	$(BIN)/python -m pember_peak.extraction.extract spiral
 	for cell in $(STAGES); do $(BIN)/python -m pember_peak.extraction.extract $$cell --parasitics rc || exit 1; done
 

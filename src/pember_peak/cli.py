@@ -12,9 +12,9 @@ L_TOLERANCE = 0.01
 
 
 def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | None = None,
-          bench_folder: Path | None = None) -> list[Path]:
+          bench_folder: Path | None = None, veriloga_folder: Path | None = None) -> list[Path]:
     """Check every input, then write the schematic and layout of each stage and of the spiral, the spiral's model,
-    and the benches.
+    the benches and each cell's Verilog-A model.
 
     Each stage is drawn as the specification's peaking case, A (none) or B (shunt), and the spiral cell holds
     stage 1's coil.
@@ -26,6 +26,7 @@ def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | 
     chosen = spec.load(spec_path)
     source = spec_path.as_posix()
 
+    from .outputs import veriloga
     from .simulation import decks as benches
     from .spirals import layout as spiral_layout, model as spiral_model
     from .cells import stage_layout
@@ -61,6 +62,7 @@ def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | 
     cells.append((spiral.CELL, spiral.spice(first, source), spiral_layout.draw(first, coil_rules).layout))
     library = spiral_model.library_text(technology)
     decks = benches.decks(chosen, source)
+    models_va = veriloga.views(chosen, technology, source)
 
     written = []
     for cell, text, drawing in cells:
@@ -82,6 +84,12 @@ def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | 
     for name, text in decks.items():
         (folder / name).write_text(text)
         written.append(folder / name)
+
+    folder = veriloga_folder or out / veriloga.FOLDER
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in models_va.items():
+        (folder / name).write_text(text)
+        written.append(folder / name)
     return written
 
 
@@ -95,6 +103,7 @@ def main(argv=None) -> int:
     build_parser.add_argument("--views", help="folder for the SPICE views instead of OUT/cells")
     build_parser.add_argument("--models", help="folder for the model library instead of OUT/models")
     build_parser.add_argument("--benches", help="folder for the benches instead of OUT/benches")
+    build_parser.add_argument("--veriloga", help="folder for the Verilog-A models instead of OUT/veriloga")
     args = parser.parse_args(argv)
 
     try:
@@ -102,7 +111,8 @@ def main(argv=None) -> int:
             views = Path(args.views) if args.views else None
             models = Path(args.models) if args.models else None
             bench_folder = Path(args.benches) if args.benches else None
-            for path in build(Path(args.spec), Path(args.out), views, models, bench_folder):
+            veriloga_folder = Path(args.veriloga) if args.veriloga else None
+            for path in build(Path(args.spec), Path(args.out), views, models, bench_folder, veriloga_folder):
                 print(f"wrote {path}")
     except InputError as exc:
         print(f"pember-peak: {exc}", file=sys.stderr)
