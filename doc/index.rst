@@ -15,4 +15,5 @@ CTLE.
    spirals
    spiral_lvs
    extraction
+   veriloga
    design_review
