@@ -21,12 +21,18 @@ venv: $(VENV)/.installed
 
 # signoff holds the committed views and benches to these fresh ones
 build: venv
-	$(BIN)/pember-peak build specs/cml_la.toml --views build/cells --models build/models --benches build/benches --lef build/lef
+	$(BIN)/pember-peak build specs/cml_la.toml --views build/cells --models build/models --benches build/benches \
+		--lef build/lef --veriloga build/veriloga
+	$(BIN)/python -m pember_peak.outputs.veriloga compile build/veriloga build/osdi
+	$(BIN)/python -m pember_peak.outputs.merge --cells build/cells --lef build/lef --veriloga build/veriloga \
+		--models build/models --out build/views
 	$(BIN)/python -m pember_peak.extraction.extract spiral
 	for cell in $(STAGES); do $(BIN)/python -m pember_peak.extraction.extract $$cell --parasitics rc || exit 1; done
 
+# the committed per-cell views written again, then merged into one view of each kind in build/views
 views: venv
 	$(BIN)/pember-peak build specs/cml_la.toml
+	$(BIN)/python -m pember_peak.outputs.merge
 
 signoff: build
 	signoff run $(CONFIG)

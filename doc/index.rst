@@ -16,4 +16,5 @@ CTLE.
    spiral_lvs
    extraction
    views
+   veriloga
    design_review

@@ -12,9 +12,10 @@ L_TOLERANCE = 0.01
 
 
 def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | None = None,
-          bench_folder: Path | None = None, lef_folder: Path | None = None) -> list[Path]:
+          bench_folder: Path | None = None, lef_folder: Path | None = None,
+          veriloga_folder: Path | None = None) -> list[Path]:
     """Check every input, then write the schematic, layout and abstract of each stage and of the spiral, the
-    spiral's model, and the benches.
+    spiral's model, the benches and each cell's Verilog-A model.
 
     Each stage is drawn as the specification's peaking case, A (none) or B (shunt), and the spiral cell holds
     stage 1's coil.
@@ -26,9 +27,9 @@ def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | 
     chosen = spec.load(spec_path)
     source = spec_path.as_posix()
 
-    from .simulation import decks as benches
     from .cells import stage_layout
-    from .outputs import lef
+    from .outputs import lef, veriloga
+    from .simulation import decks as benches
     from .spirals import layout as spiral_layout, model as spiral_model
 
     coil_rules = spiral_layout.coil_rules(technology, rules)
@@ -65,6 +66,7 @@ def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | 
                  for cell, _, drawing, ports in cells}
     library = spiral_model.library_text(technology)
     decks = benches.decks(chosen, source)
+    models_va = veriloga.views(chosen, technology, source)
 
     written = []
     for cell, text, drawing, _ in cells:
@@ -88,6 +90,12 @@ def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | 
     for name, text in decks.items():
         (folder / name).write_text(text)
         written.append(folder / name)
+
+    folder = veriloga_folder or out / veriloga.FOLDER
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in models_va.items():
+        (folder / name).write_text(text)
+        written.append(folder / name)
     return written
 
 
@@ -102,6 +110,7 @@ def main(argv=None) -> int:
     build_parser.add_argument("--models", help="folder for the model library instead of OUT/models")
     build_parser.add_argument("--benches", help="folder for the benches instead of OUT/benches")
     build_parser.add_argument("--lef", help="folder for the abstracts instead of OUT/lef")
+    build_parser.add_argument("--veriloga", help="folder for the Verilog-A models instead of OUT/veriloga")
     args = parser.parse_args(argv)
 
     try:
@@ -110,7 +119,9 @@ def main(argv=None) -> int:
             models = Path(args.models) if args.models else None
             bench_folder = Path(args.benches) if args.benches else None
             lef_folder = Path(args.lef) if args.lef else None
-            for path in build(Path(args.spec), Path(args.out), views, models, bench_folder, lef_folder):
+            veriloga_folder = Path(args.veriloga) if args.veriloga else None
+            for path in build(Path(args.spec), Path(args.out), views, models, bench_folder, lef_folder=lef_folder,
+                              veriloga_folder=veriloga_folder):
                 print(f"wrote {path}")
     except InputError as exc:
         print(f"pember-peak: {exc}", file=sys.stderr)
