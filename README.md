@@ -19,8 +19,10 @@ Two commands do all set-up on a fresh machine:
 | `make` | the main job: makes the virtual environment, builds every schematic, layout and own extracted netlist, and runs `signoff run signoff/cml_la.toml` |
 | `make check` | the tests: pytest, the build of every layout and netlist from source, the spiral's geometry check, a printout of `signoff/pending`, and `signoff run signoff/cml_la.toml` whole |
 
-`make views` writes the committed SPICE views in `cells/`, the model library in `models/` and the
-benches in `benches/` again after the specification changes. `make` and `make check` build into
+`make views` writes the committed per-cell views again after the specification changes (the SPICE
+views in `cells/`, the LEF abstracts in `lef/`, the Verilog-A models in `veriloga/`, the model
+library in `models/` and the benches in `benches/`), and merges them with the layouts and the
+datasheet rows into one file of each kind in `build/views/`. `make` and `make check` build into
 `build/` instead, and signoff holds each committed view to the fresh one. `make spiral-check`
 measures every spiral in `build/gds/spiral.gds` against stage 1's coil in the specification.
 `make range-sweep` runs a covering set of the sizing's range through `signoff` drc and lvs, outside
@@ -47,7 +49,8 @@ lists every row, cell and fault of the specification that is not built or met ye
 | `$PDK_ROOT/ihp-sg13g2` | the process kit: models, PCells, DRC rule values |
 | ngspice with the kit's OSDI models | benches and the tests' own simulations |
 | Magic, netgen and KLayout | run by `signoff` for extraction, LVS and DRC |
-| Python 3.11 with the `klayout` module | the layout generator |
+| Python 3.11 with the `klayout` module | the layout generator and the LEF writer |
+| OpenVAF (`openvaf` on PATH) | compiles the Verilog-A models in the build and for the tests' comparisons |
 
 Every package that the plan names is served from PyPI here: klayout.db draws the layouts, scipy
 solves the spiral's 2-D capacitance check, and sympy comes with the peaking part.
@@ -59,9 +62,12 @@ solves the spiral's 2-D capacitance check, and sympy comes with the peaking part
 | `src/pember_peak/` | the package and its command `pember-peak` |
 | `specs/cml_la.toml` | the specification: supply, temperature, interface, targets, peaking choice, stage sizes and spiral |
 | `cells/` | generated SPICE subcircuits, one cell per file |
+| `lef/` | generated LEF abstracts, one cell per file |
+| `veriloga/` | generated Verilog-A small-signal models, one cell per file |
+| `data/smallsignal/` | each stage's small-signal figures at tt, from which its Verilog-A model is written |
 | `models/` | the generated ngspice library of the spiral's 2-pi model |
 | `benches/` | generated ngspice decks of each stage in the form that `signoff` runs them, and their figure script |
 | `signoff/` | `cml_la.toml`, the locked limits and `pending` |
 | `tests/` | pytest, with `tests/cases/` for inputs the project wrote |
 | `studies/` | characterisation studies whose tables the documents include (`python studies/stage_headroom.py`, `make range-sweep`) |
-| `doc/` | datasheet, design notes and the design review table |
+| `doc/` | datasheet (with the generated rows of each cell in `doc/datasheet/`), design notes, the views and the design review table |
