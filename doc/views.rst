@@ -80,7 +80,22 @@ Every other piece of metal on Metal1 to TopMetal2, the kit's PCells included, go
 its layer. The pieces are written as trapezoids, so the spirals' 45 degree edges become POLYGON
 statements and no polygon has a hole. Cut layers carry no OBS, because the metal on both sides of
 every cut is already covered. ``signoff``'s lef check judges each abstract against its layout
-(size, each pin on its own net's metal, and all metal under a PIN or OBS).
+(size, each pin on its own net's metal, and all metal under a PIN or OBS). In ``bash .ci/run`` on
+a clean clone of commit f3cc70e it passed all 12 items of the four cells, and the rebuilt check
+held the committed abstracts to the built ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - SIZE (um)
+     - pins
+   * - ``cml_stage1`` to ``cml_stage3``
+     - 257.48 by 104.60
+     - 7
+   * - ``spiral``
+     - 104.65 by 106.60
+     - 3
 
 Merged views
 ------------
