@@ -17,4 +17,5 @@ CTLE.
    extraction
    views
    veriloga
+   invariants
    design_review

@@ -180,7 +180,7 @@ def test_each_resonance_is_refined(case):
     assert len(plan) == 1 + len(zt.resonances(stage))
     for (natural, damping), (kind, points, start, stop) in zip(zt.resonances(stage), plan[1:]):
         assert kind == "lin" and points == transistor.REFINED_POINTS
-        # the peak's half-power width is about 2 damping natural either side
+        # the half-power points lie about one damping width either side, so two widths cover them
         assert start <= natural * (1 - min(2 * damping, 0.5)) and stop >= natural * (1 + min(2 * damping, 0.5))
 
 
