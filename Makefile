@@ -49,6 +49,11 @@ spiral-check: venv
 range-sweep: venv
 	$(BIN)/python studies/stage_range.py
 
+# the bandwidth ordering of peaking cases A to F on the reference device, symbolic and in ngspice, in about a minute
+.PHONY: case-order
+case-order: venv
+	$(BIN)/python studies/case_order.py
+
 # each cell's datasheet rows from the last whole run of the config, at COMMIT, the commit whose tree made it
 .PHONY: datasheet
 datasheet: venv
