@@ -17,4 +17,5 @@ CTLE.
    extraction
    views
    veriloga
+   case_order
    design_review
