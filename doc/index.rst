@@ -18,4 +18,5 @@ CTLE.
    views
    veriloga
    invariants
+   case_order
    design_review
