@@ -26,7 +26,8 @@ datasheet rows into one file of each kind in `build/views/`. `make` and `make ch
 `build/` instead, and signoff holds each committed view to the fresh one. `make spiral-check`
 measures every spiral in `build/gds/spiral.gds` against stage 1's coil in the specification.
 `make range-sweep` runs a covering set of the sizing's range through `signoff` drc and lvs, outside
-CI. `make datasheet COMMIT=...` writes each cell's datasheet rows into `doc/datasheet/` from the
+CI. `make case-order` runs the study of the peaking cases A to F on a five-stage chain of
+the reference device (about a minute) and writes its table into `doc/case_order.inc`. `make datasheet COMMIT=...` writes each cell's datasheet rows into `doc/datasheet/` from the
 folder that the last whole `signoff run signoff/cml_la.toml` left in `build/`, and names that run
 and COMMIT, the commit whose tree made it. It refuses a run whose committed inputs or configuration
 differ from that commit's.
