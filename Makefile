@@ -49,6 +49,11 @@ spiral-check: venv
 range-sweep: venv
 	$(BIN)/python studies/stage_range.py
 
+# the stage's extracted wiring over the covering set, fitted for the chain's small-signal model; outside check
+.PHONY: wiring-fit
+wiring-fit: venv
+	$(BIN)/python studies/wiring_fit.py
+
 # the bandwidth ordering of peaking cases A to F on the reference device, symbolic and in ngspice, in about a minute
 .PHONY: case-order
 case-order: venv

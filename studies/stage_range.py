@@ -170,16 +170,19 @@ def private_temp(scratch: Path) -> None:
     tempfile.tempdir = None
 
 
-def command(words: list, folder: Path, timeout: float) -> subprocess.CompletedProcess:
+def command(words: list, folder: Path, timeout: float, env: dict | None = None) -> subprocess.CompletedProcess:
     try:
-        return subprocess.run(words, cwd=folder, capture_output=True, text=True, timeout=timeout)
+        return subprocess.run(words, cwd=folder, capture_output=True, text=True, timeout=timeout, env=env)
     except subprocess.TimeoutExpired:
         shown = ["python"] + words[1:] if words[0] == sys.executable else words
         raise InputError(f"{' '.join(shown)} timed out after {timeout:g} s") from None
 
 
-def build(point: Point, folder: Path) -> None:
-    """Write the point's schematic, layout, model library and own extraction, after the generator's own checks."""
+def build(point: Point, folder: Path) -> Path:
+    """Write the point's schematic, layout, model library and own extraction, after the generator's own checks.
+
+    Returns the own extracted netlist.
+    """
     root = kit.kit_root()
     rules = kit.drc_rules(root)
     technology = tech.load()
@@ -209,14 +212,21 @@ def build(point: Point, folder: Path) -> None:
     layout.write(str(folder / f"build/gds/{sizes.CELL}.gds"))
     spiral_model.write_library(folder / f"models/{spiral_model.SUBCKT}.spice", technology)
 
-    # own extraction
+    # own extraction, with this tree's package ahead of any installed one
+    path = os.pathsep.join(filter(None, [str(ROOT / "src"), os.environ.get("PYTHONPATH")]))
     extraction = command([sys.executable, "-m", "pember_peak.extraction.extract", sizes.CELL, "--parasitics", "rc"],
-                         folder, EXTRACT_TIMEOUT_S)
+                         folder, EXTRACT_TIMEOUT_S, dict(os.environ, PYTHONPATH=path))
     if extraction.returncode != 0:
         tail = (extraction.stderr or extraction.stdout).strip().splitlines()[-3:]
         raise InputError(f"own extraction exited {extraction.returncode}: {' / '.join(tail)}")
+    netlist = folder / f"build/own/{sizes.CELL}.spice"
+    if not netlist.is_file():
+        raise InputError(f"own extraction left no netlist {netlist.relative_to(folder)}")
+    return netlist
 
-    # signoff configuration
+
+def configure(folder: Path) -> None:
+    """The signoff configuration of a built point, with the project's locked limits."""
     shutil.copy(LIMITS, folder / "signoff" / LIMITS.name)
     (folder / CONFIG).write_text(config_text())
 
@@ -227,6 +237,7 @@ def run(point: Point, folder: Path) -> Outcome:
     # anything that stops a point before signoff has judged it counts against both checks
     try:
         build(point, folder)
+        configure(folder)
         finished = command(["signoff", "run", CONFIG, "--only", "drc,lvs"], folder, SIGNOFF_TIMEOUT_S)
     except InputError as exc:
         reason = (f"not run: {exc}",)
