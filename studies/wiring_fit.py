@@ -32,11 +32,11 @@ JOBS = 2
 
 # the terms of each quantity, chosen for the structures that carry it
 TERMS = {
-    "out_ground": ("one", "load_w*load_l", "load_w", "load_w/load_l", "pair_w", "units"),
-    "in_ground": ("pair_w*pair_l", "row", "strapped*pair_w", "tail_strapped*units"),
+    "out_ground": ("pair_w", "strapped", "strapped*units", "load_w", "load_w*load_l"),
+    "in_ground": ("pair_w*pair_l", "units", "strapped*units", "tail_strapped*units", "row"),
     "out_stripe": ("pair_w/gap", "strapped*pair_w", "strapped*pair_w/pair_l"),
     "in_stripe": ("one", "pair_w*pair_l", "units", "strapped*units", "tail_strapped*units"),
-    "out_across": ("strapped", "finger_w/gap", "pair_l", "case_a"),
+    "out_across": ("one", "strapped", "strapped*finger_w/gap", "pair_l", "case_a"),
     "in_across": ("one", "strapped", "pair_l"),
     "miller": ("strapped*pair_w", "pair_w*pair_l", "units", "strapped*units", "strapped*pair_w/gap"),
     "cross": ("strapped*finger_w", "strapped*finger_w/gap"),
