@@ -15,6 +15,7 @@ CTLE.
    spirals
    spiral_lvs
    extraction
+   wiring_fit
    views
    veriloga
    invariants
