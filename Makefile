@@ -54,6 +54,11 @@ range-sweep: venv
 case-order: venv
 	$(BIN)/python studies/case_order.py
 
+# stage 1's input offset from the kit's mismatch terms against a 40-sample Monte Carlo at tt, in about 30 s
+.PHONY: offset-mc
+offset-mc: venv
+	$(BIN)/python studies/offset_mc.py
+
 # each cell's datasheet rows from the last whole run of the config, at COMMIT, the commit whose tree made it
 .PHONY: datasheet
 datasheet: venv

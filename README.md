@@ -27,7 +27,9 @@ datasheet rows into one file of each kind in `build/views/`. `make` and `make ch
 measures every spiral in `build/gds/spiral.gds` against stage 1's coil in the specification.
 `make range-sweep` runs a covering set of the sizing's range through `signoff` drc and lvs, outside
 CI. `make case-order` runs the study of the peaking cases A to F on a five-stage chain of
-the reference device (about a minute) and writes its table into `doc/case_order.inc`. `make datasheet COMMIT=...` writes each cell's datasheet rows into `doc/datasheet/` from the
+the reference device (about a minute) and writes its table into `doc/case_order.inc`. `make offset-mc` holds stage 1's input-referred offset from the kit's mismatch
+terms to a 40-sample Monte Carlo of local mismatch at tt (about 30 s) and writes its record into
+`data/offset/` and its table into `doc/offset.inc`. `make datasheet COMMIT=...` writes each cell's datasheet rows into `doc/datasheet/` from the
 folder that the last whole `signoff run signoff/cml_la.toml` left in `build/`, and names that run
 and COMMIT, the commit whose tree made it. It refuses a run whose committed inputs or configuration
 differ from that commit's.
@@ -66,9 +68,10 @@ solves the spiral's 2-D capacitance check, and sympy comes with the peaking part
 | `lef/` | generated LEF abstracts, one cell per file |
 | `veriloga/` | generated Verilog-A small-signal models, one cell per file |
 | `data/smallsignal/` | each stage's small-signal figures at tt, from which its Verilog-A model is written |
+| `data/offset/` | the samples and figures of the offset study |
 | `models/` | the generated ngspice library of the spiral's 2-pi model |
 | `benches/` | generated ngspice decks of each stage in the form that `signoff` runs them, and their figure script |
 | `signoff/` | `cml_la.toml`, the locked limits and `pending` |
 | `tests/` | pytest, with `tests/cases/` for inputs the project wrote |
-| `studies/` | characterisation studies whose tables the documents include (`python studies/stage_headroom.py`, `make range-sweep`) |
+| `studies/` | characterisation studies whose tables the documents include (`python studies/stage_headroom.py`, `make range-sweep`, `make offset-mc`) |
 | `doc/` | datasheet (with the generated rows of each cell in `doc/datasheet/`), design notes, the views and the design review table |
