@@ -19,4 +19,5 @@ CTLE.
    veriloga
    invariants
    case_order
+   offset
    design_review
