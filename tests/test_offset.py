@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from pember_peak.inputs import spec, tech
+from pember_peak.inputs import sizes, spec, tech
 from pember_peak.inputs.kit import InputError
 from pember_peak.model import offset
 
@@ -23,11 +23,11 @@ def record():
 
 @pytest.fixture(scope="module")
 def landed():
-    """Stage 1 as the specification draws it: 80/0.13 um per side in ten units of two 4 um fingers."""
-    sizes = spec.load(ROOT / "specs/cml_la.toml").stages[0].sizes
-    assert (sizes.pair_w, sizes.pair_l, sizes.pair_fingers) == (80.0, 0.13, 20)
-    assert (sizes.load_w, sizes.load_l) == (4.0, 3.465)
-    return sizes
+    """Stage 1 as first landed: 80/0.13 um per side in ten units of two 4 um fingers, loads of 4/3.465 um."""
+    return sizes.sizes_from_table({
+        "pair_w": "80u", "pair_l": "0.13u", "pair_fingers": 20, "tail_w": "320u", "tail_l": "0.2u",
+        "tail_fingers": 40, "load_w": "4u", "load_l": "3.465u", "rated_current": "3m",
+    })
 
 
 def test_kit_terms_are_those_of_the_hand_figures(record):
@@ -219,12 +219,14 @@ def test_garbled_offset_for_the_bound_is_refused(value):
 
 # the committed Monte Carlo
 
-def test_formula_agrees_with_the_monte_carlo(record, landed):
+def test_formula_agrees_with_the_monte_carlo(record):
     study = offset.read_record(SAMPLES, FIGURES)
     figures = study.figures
     assert len(study.samples) == RECORDED_SAMPLES
 
-    terms = offset.stage_offset(landed, figures["gm_over_id"], record, series_ohm=figures["series_ohm"])
+    # the record must be of stage 1 as the specification draws it now
+    drawn = spec.load(ROOT / "specs/cml_la.toml").stages[0].sizes
+    terms = offset.stage_offset(drawn, figures["gm_over_id"], record, series_ohm=figures["series_ohm"])
     for name, value in terms.terms.items():
         assert figures[f"{name}_v"] == pytest.approx(value, rel=1e-6), f"the record's {name} term is stale"
 
