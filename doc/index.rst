@@ -20,4 +20,5 @@ CTLE.
    veriloga
    invariants
    case_order
+   offset
    design_review
