@@ -54,6 +54,11 @@ range-sweep: venv
 case-order: venv
 	$(BIN)/python studies/case_order.py
 
+# the extracted and schematic figures of three-stage chains at chosen points of the range, at every corner; minutes
+.PHONY: stage-points
+stage-points: venv
+	$(BIN)/python studies/stage_points.py
+
 # each cell's datasheet rows from the last whole run of the config, at COMMIT, the commit whose tree made it
 .PHONY: datasheet
 datasheet: venv

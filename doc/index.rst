@@ -19,4 +19,5 @@ CTLE.
    veriloga
    invariants
    case_order
+   stage_points
    design_review

@@ -170,9 +170,9 @@ def private_temp(scratch: Path) -> None:
     tempfile.tempdir = None
 
 
-def command(words: list, folder: Path, timeout: float) -> subprocess.CompletedProcess:
+def command(words: list, folder: Path, timeout: float, env: dict | None = None) -> subprocess.CompletedProcess:
     try:
-        return subprocess.run(words, cwd=folder, capture_output=True, text=True, timeout=timeout)
+        return subprocess.run(words, cwd=folder, capture_output=True, text=True, timeout=timeout, env=env)
     except subprocess.TimeoutExpired:
         shown = ["python"] + words[1:] if words[0] == sys.executable else words
         raise InputError(f"{' '.join(shown)} timed out after {timeout:g} s") from None

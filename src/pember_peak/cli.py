@@ -13,12 +13,13 @@ L_TOLERANCE = 0.01
 
 def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | None = None,
           bench_folder: Path | None = None, lef_folder: Path | None = None,
-          veriloga_folder: Path | None = None) -> list[Path]:
+          veriloga_folder: Path | None = None, with_veriloga: bool = True) -> list[Path]:
     """Check every input, then write the schematic, layout and abstract of each stage and of the spiral, the
     spiral's model, the benches and each cell's Verilog-A model.
 
     Each stage is drawn as the specification's peaking case, A (none) or B (shunt), and the spiral cell holds
-    stage 1's coil.
+    stage 1's coil. A stage's Verilog-A model needs its characterised figures, which a specification built for
+    the first time has not got yet; with_veriloga=False leaves every Verilog-A model out.
     """
     root = kit.kit_root()
     rules = kit.drc_rules(root)
@@ -66,7 +67,7 @@ def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | 
                  for cell, _, drawing, ports in cells}
     library = spiral_model.library_text(technology)
     decks = benches.decks(chosen, source)
-    models_va = veriloga.views(chosen, technology, source)
+    models_va = veriloga.views(chosen, technology, source) if with_veriloga else {}
 
     written = []
     for cell, text, drawing, _ in cells:
@@ -92,7 +93,8 @@ def build(spec_path: Path, out: Path, views: Path | None = None, models: Path | 
         written.append(folder / name)
 
     folder = veriloga_folder or out / veriloga.FOLDER
-    folder.mkdir(parents=True, exist_ok=True)
+    if models_va:
+        folder.mkdir(parents=True, exist_ok=True)
     for name, text in models_va.items():
         (folder / name).write_text(text)
         written.append(folder / name)
@@ -111,6 +113,8 @@ def main(argv=None) -> int:
     build_parser.add_argument("--benches", help="folder for the benches instead of OUT/benches")
     build_parser.add_argument("--lef", help="folder for the abstracts instead of OUT/lef")
     build_parser.add_argument("--veriloga", help="folder for the Verilog-A models instead of OUT/veriloga")
+    build_parser.add_argument("--no-veriloga", action="store_true",
+                              help="write no Verilog-A models, for stages whose figures are not characterised yet")
     args = parser.parse_args(argv)
 
     try:
@@ -121,7 +125,7 @@ def main(argv=None) -> int:
             lef_folder = Path(args.lef) if args.lef else None
             veriloga_folder = Path(args.veriloga) if args.veriloga else None
             for path in build(Path(args.spec), Path(args.out), views, models, bench_folder, lef_folder=lef_folder,
-                              veriloga_folder=veriloga_folder):
+                              veriloga_folder=veriloga_folder, with_veriloga=not args.no_veriloga):
                 print(f"wrote {path}")
     except InputError as exc:
         print(f"pember-peak: {exc}", file=sys.stderr)

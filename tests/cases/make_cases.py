@@ -10,6 +10,7 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
 from pember_peak.simulation import ngspice  # noqa: E402
+from pember_peak.simulation import stage_points as points  # noqa: E402
 from pember_peak.simulation.figures import WINDOWS  # noqa: E402
 
 ME = "tests/cases/make_cases.py"
@@ -256,6 +257,69 @@ def broken() -> None:
     (folder / "garbled.txt").write_text("\n".join(rows) + "\n")
 
 
+def points_rows() -> list:
+    """Rows of one point, landed, at every stage and corner, each figure a plain number that names its place."""
+    rows = []
+    for stage in points.STAGES:
+        for index, corner in enumerate(points.CORNERS):
+            values = [f"{stage}.{index}{figure:02d}" for figure in range(len(points.FIGURES))]
+            rows.append(",".join(["landed", str(stage), corner, *values]))
+    return rows
+
+
+def stage_points() -> None:
+    folder = HERE / "stage_points"
+    folder.mkdir(exist_ok=True)
+    header = ",".join(points.COLUMNS)
+    rows = points_rows()
+
+    def write(name, what, lines):
+        (folder / f"{name}.csv").write_text("\n".join([f"# made by {ME}: {what}", *lines]) + "\n")
+
+    write("good", "point landed at every stage and corner", [header, *rows])
+    write("short", "good.csv without its last row, stage 3 at fast", [header, *rows[:-1]])
+    write("cut_row", "good.csv with its fifth row cut after the tenth field", [header, *rows[:4],
+                                                                              ",".join(rows[4].split(",")[:10]),
+                                                                              *rows[5:]])
+    dropped = points.COLUMNS.index("oob_peak_db")
+    write("no_oob_peak", "good.csv without its oob_peak_db column",
+          [",".join(line.split(",")[:dropped] + line.split(",")[dropped + 1:]) for line in [header, *rows]])
+    garbled = rows[4].split(",")
+    garbled[points.COLUMNS.index("tail_vds")] = "0.33x"
+    write("garbled", "good.csv with tail_vds of stage 2 at slow garbled", [header, *rows[:4], ",".join(garbled),
+                                                                          *rows[5:]])
+    nan = rows[8].split(",")
+    nan[points.COLUMNS.index("bw_ghz")] = "nan"
+    write("nan", "good.csv with bw_ghz of stage 3 at fast nan", [header, *rows[:8], ",".join(nan)])
+    write("repeated", "good.csv with its second row twice", [header, *rows[:2], rows[1], *rows[2:]])
+    typical = rows[0].replace(",tt,", ",typical,")
+    write("unknown_corner", "good.csv with its first row at corner typical", [header, typical, *rows[1:]])
+    write("no_rows", "a header and no row", [header])
+    write("empty", "nothing after this line", [])
+
+    # an op bench's log as ngspice prints it, and signoff's values of its rows
+    log = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "in_cm = 9.1762252655e-01",
+           "out_cm = 9.1762250558e-01", "tail_vds = 3.3672508939e-01", "tail_margin = 1.8783907387e-01",
+           "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "idd_ma = 2.3105900000e+00",
+           "idd_ma_ctle_lo = 2.1754800000e+00"]
+
+    def write_log(name, what, lines):
+        (folder / f"{name}.log").write_text("\n".join([f"* made by {ME}: {what}", *lines]) + "\n")
+
+    write_log("op", "every figure of an op bench once", log)
+    write_log("op_twice", "tail_vds printed twice", [*log, "tail_vds = 3.1e-01"])
+    write_log("op_no_idd", "no idd_ma, only idd_ma_ctle_lo", [line for line in log if not line.startswith("idd_ma ")])
+    write_log("op_nan", "tail_margin printed as nan", [line if not line.startswith("tail_margin") else
+                                                       "tail_margin = nan" for line in log])
+    values = [points.VALUES_HEADER, "stage1_tail_vds,tt,0.33672508939,V,layout",
+              "stage1_idd,tt,2.31059,mA,layout"]
+    for name, lines in (("values_layout", values),
+                        ("values_mixed", [*values, "stage1_tail_vds,slow,0.26666583359,V,schematic"]),
+                        ("values_garbled", [*values, "stage1_idd,slow,2.1x,mA,layout"])):
+        (folder / name).mkdir(exist_ok=True)
+        (folder / name / "values.csv").write_text("\n".join(lines) + "\n")
+
+
 if __name__ == "__main__":
     responses()
     conductances()
@@ -265,3 +329,4 @@ if __name__ == "__main__":
     settling()
     short_stop()
     broken()
+    stage_points()
