@@ -17,10 +17,15 @@ is the planning study's middle stage, as the covering set of the range sweep giv
 covering set that give every stage a gain above 3 dB and every tail a drain-source voltage above
 0.1 V at all three corners. They were chosen from ``python studies/stage_points.py --screen``,
 which benches the schematic chain of every case B point of the covering set and writes the table
-below. A point without figures there failed in its figure script, mostly because its gain never
-falls 3 dB within the sweep, so bw_ghz is nan.
+below. A point without figures there printed nan for a bandwidth figure, because its gain, or its
+gain with every spiral shorted, never falls 3 dB within the sweep.
 
 .. include:: stage_points_screen.inc
+
+Four points of the covering set meet both bounds on the schematic. The two that were chosen keep
+margins of at least 1.8 dB and 0.15 V. Of the other two, one lies within 0.04 V of the tail bound
+(narrowest load, longest devices) and one within 0.3 dB of the gain bound (short wide pair, long
+narrow tail), which extraction can take away.
 
 The study itself holds each extra point to the same two bounds on its extracted chain and fails
 the point if either is missed.
@@ -145,9 +150,11 @@ figures of each point. The figures files hold all of them.
 
 .. include:: stage_points.inc
 
-At every point the extracted bandwidths lie well below the schematic ones, so most of the
-bandwidth that the schematic predicts is lost in the wiring, which a model of the devices alone
-does not show.
+In the run of these tables (``make stage-points`` at commit 5b958fe), the extracted bandwidth of
+every stage is 36 to 84 % of its schematic bandwidth, and the extracted gain differs from the
+schematic gain by -0.20 to +0.92 dB, the most at the slow corner of ``six_turns``. A model of the
+devices alone will therefore miss both the 0.3 dB gain and the 5 % bandwidth tolerances at some
+points, and the wiring must be part of it.
 
 Tests
 -----
