@@ -64,6 +64,11 @@ case-order: venv
 offset-mc: venv
 	$(BIN)/python studies/offset_mc.py
 
+# the extracted and schematic figures of three-stage chains at chosen points of the range, at every corner; minutes
+.PHONY: stage-points
+stage-points: venv
+	$(BIN)/python studies/stage_points.py
+
 # each cell's datasheet rows from the last whole run of the config, at COMMIT, the commit whose tree made it
 .PHONY: datasheet
 datasheet: venv

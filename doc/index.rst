@@ -21,4 +21,5 @@ CTLE.
    invariants
    case_order
    offset
+   stage_points
    design_review
