@@ -8,7 +8,7 @@ export OMP_NUM_THREADS := 1
 CONFIG := signoff/cml_la.toml
 STAGES := cml_stage1 cml_stage2 cml_stage3
 
-.PHONY: all venv build views signoff test spiral-check check pending clean
+.PHONY: all venv tables build views signoff test spiral-check check pending clean
 
 all: signoff
 
@@ -19,8 +19,22 @@ $(VENV)/.installed: pyproject.toml
 
 venv: $(VENV)/.installed
 
+# gm/ID tables of sg13_lv_nmos, one file per corner, built again when the generator or the kit's MOS models change
+GMID_CORNERS := tt27 ss85 ff-40 ss-40 ff85 sf85 fs-40
+GMID_TABLES := $(GMID_CORNERS:%=build/gmid/%.npz)
+# nproc obeys OMP_NUM_THREADS, which is exported as 1 above
+GMID_JOBS ?= $(shell n=$$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc); echo $$(( n < 3 ? n : 3 )))
+KIT_MOS_MODELS := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib \
+	$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_*.lib)
+
+$(GMID_TABLES) &: src/pember_peak/tables/gmid.py src/pember_peak/simulation/ngspice.py $(KIT_MOS_MODELS) \
+		| $(VENV)/.installed
+	$(BIN)/python -m pember_peak.tables.gmid build --out build/gmid --jobs $(GMID_JOBS)
+
+tables: $(GMID_TABLES)
+
 # signoff holds the committed views and benches to these fresh ones
-build: venv
+build: venv tables
 	$(BIN)/pember-peak build specs/cml_la.toml --views build/cells --models build/models --benches build/benches \
 		--lef build/lef --veriloga build/veriloga
 	$(BIN)/python -m pember_peak.outputs.veriloga compile build/veriloga build/osdi
@@ -37,7 +51,7 @@ views: venv
 signoff: build
 	signoff run $(CONFIG)
 
-test: venv
+test: venv tables
 	$(BIN)/python -m pytest -q
 
 # every spiral of the built spiral cell held to stage 1's coil in the specification
