@@ -12,6 +12,7 @@ CTLE.
    design
    specification
    technology
+   gmid
    spirals
    spiral_lvs
    extraction
