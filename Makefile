@@ -19,7 +19,8 @@ $(VENV)/.installed: pyproject.toml
 
 venv: $(VENV)/.installed
 
-# gm/ID tables of sg13_lv_nmos, one file per corner, built again when the generator or the kit's MOS models change
+# gm/ID tables of single fingers of sg13_lv_nmos, one file per corner, built again when the generator, the model's
+# finger limit or the kit's MOS models change
 GMID_CORNERS := tt27 ss85 ff-40 ss-40 ff85 sf85 fs-40
 GMID_TABLES := $(GMID_CORNERS:%=build/gmid/%.npz)
 # nproc obeys OMP_NUM_THREADS, which is exported as 1 above
@@ -27,8 +28,8 @@ GMID_JOBS ?= $(shell n=$$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc); ech
 KIT_MOS_MODELS := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib \
 	$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_*.lib)
 
-$(GMID_TABLES) &: src/pember_peak/tables/gmid.py src/pember_peak/simulation/ngspice.py $(KIT_MOS_MODELS) \
-		| $(VENV)/.installed
+$(GMID_TABLES) &: src/pember_peak/tables/gmid.py src/pember_peak/simulation/ngspice.py \
+		src/pember_peak/inputs/sizes.py $(KIT_MOS_MODELS) | $(VENV)/.installed
 	$(BIN)/python -m pember_peak.tables.gmid build --out build/gmid --jobs $(GMID_JOBS)
 
 tables: $(GMID_TABLES)
