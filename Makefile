@@ -54,6 +54,11 @@ range-sweep: venv
 wiring-fit: venv
 	$(BIN)/python studies/wiring_fit.py
 
+# the stage's extracted wire resistance over the covering set at each style, fitted for the chain's model; outside check
+.PHONY: resistance-fit
+resistance-fit: venv
+	$(BIN)/python studies/resistance_fit.py
+
 # the bandwidth ordering of peaking cases A to F on the reference device, symbolic and in ngspice, in about a minute
 .PHONY: case-order
 case-order: venv

@@ -50,6 +50,8 @@ RING_MARGIN = 1.0
 LOAD_GAP = 1.5
 # a gate contact's Metal1 pad, square, with room for one Via1 and the kit's least Metal1 area
 PAD = 0.3
+# a load head pad's Via1 cuts keep this far inside its sides and its ends
+HEAD_VIA1_MARGIN = (0.06, 0.05)
 # the input rails and the vtail rail carry no current and take the pads' Via1
 RAIL_WIDTH = 0.3
 # how far above its active's bottom a strapped drain starts
@@ -111,8 +113,7 @@ class Drawing:
 
     def cuts(self, layer: str, area: db.DBox, size: float, space: float) -> int:
         """Fill an area with as many square cuts as fit, centred, and return their number."""
-        columns = max(1, int((area.width() + space + 1e-9) // (size + space)))
-        rows = max(1, int((area.height() + space + 1e-9) // (size + space)))
+        columns, rows = fill(area.width(), area.height(), size, space)
         return self.array(layer, area.center(), columns, rows, size, space)
 
     def via1(self, x_center: float, y1: float, y2: float):
@@ -198,6 +199,19 @@ def mirror(box: db.DBox) -> db.DBox:
     return db.DBox(-box.right, box.bottom, -box.left, box.top)
 
 
+def fill(width: float, height: float, size: float, space: float) -> tuple:
+    """The columns and rows of square cuts that fit in an area, at least one of each."""
+    columns = max(1, int((width + space + 1e-9) // (size + space)))
+    rows = max(1, int((height + space + 1e-9) // (size + space)))
+    return columns, rows
+
+
+def array_shape(count: int) -> tuple:
+    """The columns and rows of the squarest array of at least count cuts."""
+    columns = math.ceil(math.sqrt(count) - 1e-9)
+    return columns, math.ceil(count / columns - 1e-9)
+
+
 def cut_rules(rules: Rules, cut: str, columns: int, rows: int) -> tuple:
     """Size, space and the enclosure that the metals on both sides need, of one cut array."""
     if cut == "TopVia2":
@@ -213,9 +227,7 @@ def drop_plan(rules: Rules, rated: float, least: float) -> tuple:
     side = max(least, rules.TM1_a, rules.TM2_a, ratings.width_for_ma("Metal2", rated, rules.grid))
     arrays = {}
     for metal, cut in DROP:
-        count = ratings.cuts_for_ma(cut, rated)
-        columns = math.ceil(math.sqrt(count) - 1e-9)
-        rows = math.ceil(count / columns - 1e-9)
+        columns, rows = array_shape(ratings.cuts_for_ma(cut, rated))
         size, space, enclosure = cut_rules(rules, cut, columns, rows)
         arrays[cut] = (columns, rows)
         span = max(columns, rows) * size + (max(columns, rows) - 1) * space
@@ -349,8 +361,11 @@ def read_load(layout: db.Layout, sizes: StageSizes, rules) -> Load:
 
     # the PCell contacts each head with one bar; it is rated as the minimum cuts that fit along it
     length = min(bar.width() for bar in bars)
-    cuts = int((length + rules.Cnt_b + 1e-9) // (rules.Cnt_a + rules.Cnt_b))
-    return Load(cell, heads[0], heads[1], cuts, cell.dbbox())
+    return Load(cell, heads[0], heads[1], contact_cuts(rules, length), cell.dbbox())
+
+
+def contact_cuts(rules, length: float) -> int:
+    return int((length + rules.Cnt_b + 1e-9) // (rules.Cnt_a + rules.Cnt_b))
 
 
 def fixed_rating_ma(sizes: StageSizes, root: Path, rules_values: dict) -> float:
@@ -762,7 +777,7 @@ def draw_loads(d: Drawing, load: Load, sizes: StageSizes, bus: db.DBox, ring_top
 
     # each head's pad grows away from the resistor by as many rows of cuts as the current needs
     low_pad, rows = head_pad(d, low, rated, downward=True)
-    via1 = d.twin_cuts("Via1", low_pad.enlarged(-0.06, -0.05), rules.V1_a, rules.V1_b)
+    via1 = d.twin_cuts("Via1", low_pad.enlarged(*(-margin for margin in HEAD_VIA1_MARGIN)), rules.V1_a, rules.V1_b)
     d.twin("Metal2", low_pad.left, low_pad.bottom, low_pad.right, low_pad.top)
     d.twin("Metal3", low_pad.left, low_pad.bottom, low_pad.right, low_pad.top)
     via2 = d.twin_cuts("Via2", db.DBox(low_pad.left + rules.Vn_c1, low_pad.bottom + rules.Vn_c1,
@@ -771,7 +786,8 @@ def draw_loads(d: Drawing, load: Load, sizes: StageSizes, bus: db.DBox, ring_top
     strap_w = ratings.width_for_ma("Metal3", rated, rules.grid)
     d.twin("Metal3", tap - strap_w / 2, bus.bottom, tap + strap_w / 2, low_pad.top)
     high_pad, _ = head_pad(d, high, rated, downward=False)
-    top_via1 = d.twin_cuts("Via1", high_pad.enlarged(-0.06, -0.05), rules.V1_a, rules.V1_b)
+    top_via1 = d.twin_cuts("Via1", high_pad.enlarged(*(-margin for margin in HEAD_VIA1_MARGIN)), rules.V1_a,
+                           rules.V1_b)
 
     # the bus carries, on each side of the tap, the current of the units beyond it
     drains = [pair.stripe_x(k, 1) for k in range(pair.count)]
@@ -792,17 +808,31 @@ def head_pad(d: Drawing, head: db.DBox, rated: float, downward: bool) -> tuple:
 
     Returns the pad and its rows of cuts.
     """
-    r = d.rules
-    pitch = r.V1_a + r.V1_b
-    per_row = max(1, int((head.width() - 0.12 + r.V1_b + 1e-9) // pitch))
-    rows = math.ceil(ratings.cuts_for_ma("Via1", rated) / per_row - 1e-9)
-    grow = snap((rows - 1) * pitch)
+    rows, grow = head_rows(d.rules, head.width(), rated)
     if not grow:
         return head, rows
     pad = db.DBox(head.left, head.bottom - grow, head.right, head.top) if downward else \
         db.DBox(head.left, head.bottom, head.right, head.top + grow)
     d.twin("Metal1", pad.left, pad.bottom, pad.right, pad.top)
     return pad, rows
+
+
+def head_rows(rules: Rules, width: float, rated: float) -> tuple:
+    """The rows of Via1 cuts that a load head of this width needs for the rated current, and how far its pad grows."""
+    pitch = rules.V1_a + rules.V1_b
+    per_row = max(1, int((width - 2 * HEAD_VIA1_MARGIN[0] + rules.V1_b + 1e-9) // pitch))
+    rows = math.ceil(ratings.cuts_for_ma("Via1", rated) / per_row - 1e-9)
+    return rows, snap((rows - 1) * pitch)
+
+
+def head_cuts(rules: Rules, width: float, height: float, rated: float) -> dict:
+    """The Via1 and Via2 cuts on a load head's pad as draw_loads places them, from the head's size and the current."""
+    rows, grow = head_rows(rules, width, rated)
+    side, end = HEAD_VIA1_MARGIN
+    via1 = fill(width - 2 * side, height + grow - 2 * end, rules.V1_a, rules.V1_b)
+    space = rules.Vn_b1 if rows > rules.Vn_b1_nr else rules.Vn_b
+    via2 = fill(width - 2 * rules.Vn_c1, height + grow - 2 * rules.Vn_c1, rules.Vn_a, space)
+    return {"Via1": via1[0] * via1[1], "Via2": via2[0] * via2[1]}
 
 
 def draw_rail(d: Drawing, highs, top_cuts: int, rated: float, branches):

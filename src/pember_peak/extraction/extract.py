@@ -223,15 +223,12 @@ def magic_script(cell: str, extraction: tech.Extraction, parasitics: str) -> str
     return "\n".join(lines)
 
 
-def magic(gds: Path, cell: str, folder: Path, root: Path, extraction: tech.Extraction,
-          parasitics: str = "c") -> dict:
-    """Magic's netlists of the cut layout, by pass: one per capacitance style, and rc where parasitics is rc.
+def run_magic(gds: Path, cell: str, folder: Path, root: Path, script: str, names: list) -> dict:
+    """Run one Magic script on the cut layout and return the netlists it was to write, by name.
 
     A run that exits non-zero, reports an error in its log or leaves a netlist unwritten fails with the
     log's path; every netlist of an earlier run is removed first, so none can pass as this run's.
     """
-    if parasitics not in ("c", "rc"):
-        raise InputError(f"parasitics {parasitics!r}: use c or rc")
     rc = root / MAGIC_RC
     if not rc.is_file():
         raise InputError(f"the kit's Magic start-up file is missing: {rc}")
@@ -243,7 +240,7 @@ def magic(gds: Path, cell: str, folder: Path, root: Path, extraction: tech.Extra
     for old in folder.glob("*.ext"):
         old.unlink()
     shutil.copyfile(gds, folder / "cut.gds")
-    (folder / "extract.tcl").write_text(magic_script(cell, extraction, parasitics))
+    (folder / "extract.tcl").write_text(script)
 
     log_path = folder / "magic.log"
     environ = dict(os.environ, PDK_ROOT=str(root.parent), PDK=root.name)
@@ -261,18 +258,70 @@ def magic(gds: Path, cell: str, folder: Path, root: Path, extraction: tech.Extra
     if reported:
         raise InputError(f"Magic reported an error extracting {cell} ({reported[0][:80]}); see {log_path}")
 
-    passes = list(PASSES) + ([RESISTANCE] if parasitics == "rc" else [])
     texts = {}
-    for which in passes:
+    for which in names:
         written = folder / netlist_name(cell, which)
         if not written.is_file():
             raise InputError(f"Magic wrote no {which} netlist of {cell}; see {log_path}")
         texts[which] = written.read_text()
+    return texts
+
+
+def magic(gds: Path, cell: str, folder: Path, root: Path, extraction: tech.Extraction,
+          parasitics: str = "c") -> dict:
+    """Magic's netlists of the cut layout, by pass: one per capacitance style, and rc where parasitics is rc."""
+    if parasitics not in ("c", "rc"):
+        raise InputError(f"parasitics {parasitics!r}: use c or rc")
+    passes = list(PASSES) + ([RESISTANCE] if parasitics == "rc" else [])
+    texts = run_magic(gds, cell, folder, root, magic_script(cell, extraction, parasitics), passes)
     circuit = folder / f"{cell}_flat.ext"
     if not circuit.is_file():
-        raise InputError(f"Magic wrote no extracted circuit {circuit.name}; see {log_path}")
+        raise InputError(f"Magic wrote no extracted circuit {circuit.name}; see {folder / 'magic.log'}")
     texts[CIRCUIT] = circuit.read_text()
     return texts
+
+
+def resistance_script(cell: str, extraction: tech.Extraction) -> str:
+    """One Magic run on the flattened layout: the wire resistance at each extraction style."""
+    flat = f"{cell}_flat"
+    lines = ["gds read cut.gds", f"load {cell}", f"flatten {flat}", f"load {flat}", "select top cell",
+             "ext2spice hierarchy off", "ext2spice cthresh 0"]
+    for corner in PASSES:
+        lines += [
+            f"extract style {style_name(extraction, corner)}",
+            "extract all",
+            "ext2sim labels on",
+            "ext2sim",
+            "extresist tolerance 10",
+            "extresist all",
+            "ext2spice extresist on",
+            f"ext2spice -o {netlist_name(cell, f'{corner}.{RESISTANCE}')}",
+        ]
+    lines += ["quit -noprompt", ""]
+    return "\n".join(lines)
+
+
+def resistance_styles(cell: str, gds: Path, schematic_path: Path, folder: Path) -> dict:
+    """Magic's netlists with wire resistance of the cell at each extraction style, by style.
+
+    The netlist that extract writes carries the typical style's resistance alone; these serve the studies that
+    need the others. Each coil is cut out and its stubs labelled as extract does it.
+    """
+    try:
+        text = Path(schematic_path).read_text()
+    except FileNotFoundError:
+        raise InputError(f"{schematic_path}: no such schematic") from None
+    _, coils = schematic(text, cell)
+    if not Path(gds).is_file():
+        raise InputError(f"{gds}: no such layout")
+    root = kit.kit_root()
+    technology = tech.load()
+    folder = Path(folder)
+    cut(Path(gds), cell, coils, folder / "cut.gds")
+    names = [f"{corner}.{RESISTANCE}" for corner in PASSES]
+    texts = run_magic(folder / "cut.gds", cell, folder / "magic", root,
+                      resistance_script(cell, technology.extraction), names)
+    return {corner: texts[f"{corner}.{RESISTANCE}"] for corner in PASSES}
 
 
 # the factor that takes a capacitor from its typical value to the corner's; exact at the kit's three values

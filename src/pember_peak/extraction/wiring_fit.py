@@ -136,6 +136,21 @@ def terms(sizes: StageSizes, coil: Spiral | None, constants: dict) -> dict:
     }
 
 
+def check_range(ranges: dict, sizes: StageSizes, coil: Spiral | None, fit: str) -> None:
+    """Refuse a stage whose sizes lie outside a fit's range, naming the size and the fit."""
+    if sizes.pair_fingers < 2 or sizes.pair_fingers % 2:
+        raise InputError(f"pair_fingers: {sizes.pair_fingers}; the pair is drawn in two-finger units")
+    if sizes.tail_fingers < 2 or sizes.tail_fingers % 2:
+        raise InputError(f"tail_fingers: {sizes.tail_fingers}; the tail is drawn in two-finger units")
+    for name, value in range_values(sizes, coil).items():
+        least, greatest = ranges[name]
+        slack = 1e-9 * max(1.0, abs(greatest))
+        if not (least - slack <= value <= greatest + slack):
+            unit = RANGE_UNITS.get(name, " um")
+            raise InputError(f"{name}: {value:g}{unit} is outside the fitted range {least:g} to "
+                             f"{greatest:g}{unit} of {fit}")
+
+
 @dataclass(frozen=True)
 class Fit:
     """The fitted wiring of the stage generator's layouts, per extraction style and quantity, in fF per term."""
@@ -148,17 +163,7 @@ class Fit:
 
     def check(self, sizes: StageSizes, coil: Spiral | None) -> None:
         """Refuse a stage whose sizes lie outside the fitted points' range, naming the size."""
-        if sizes.pair_fingers < 2 or sizes.pair_fingers % 2:
-            raise InputError(f"pair_fingers: {sizes.pair_fingers}; the pair is drawn in two-finger units")
-        if sizes.tail_fingers < 2 or sizes.tail_fingers % 2:
-            raise InputError(f"tail_fingers: {sizes.tail_fingers}; the tail is drawn in two-finger units")
-        for name, value in range_values(sizes, coil).items():
-            least, greatest = self.ranges[name]
-            slack = 1e-9 * max(1.0, abs(greatest))
-            if not (least - slack <= value <= greatest + slack):
-                unit = RANGE_UNITS.get(name, " um")
-                raise InputError(f"{name}: {value:g}{unit} is outside the fitted range {least:g} to "
-                                 f"{greatest:g}{unit} of the wiring fit ({self.source})")
+        check_range(self.ranges, sizes, coil, f"the wiring fit ({self.source})")
 
     def femtofarads(self, sizes: StageSizes, coil: Spiral | None, style: str, quantity: str) -> float:
         if style not in STYLES:
@@ -189,25 +194,38 @@ def number(text: str, where: str) -> float:
     return value
 
 
-def load(path=FIT) -> Fit:
-    """The fit that studies/wiring_fit.py wrote, checked whole: its header, every quantity at every style, the
-    range of every size and the layout's constants."""
+@dataclass(frozen=True)
+class Table:
+    """What a fit file holds, checked against what its reader expects."""
+
+    coefficients: dict
+    residuals: dict
+    ranges: dict
+    constants: dict
+    rules: dict
+    source: str
+
+
+def read_table(path, what: str, generator: str, command: str, quantities, terms, residual_kinds, constants,
+               rules=()) -> Table:
+    """A fit file that a study wrote, checked whole: its header, every quantity at every style, the range of every
+    size and the constants and kit rules that its terms need."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:
-        raise InputError(f"{path}: no such wiring fit; run make wiring-fit") from None
+        raise InputError(f"{path}: no such {what}; run {command}") from None
     except (OSError, UnicodeDecodeError) as exc:
         raise InputError(f"{path}: cannot be read ({exc})") from None
     if not lines:
-        raise InputError(f"{path}: empty wiring fit")
+        raise InputError(f"{path}: empty {what}")
     match = HEADER.match(lines[0])
-    if not match or match.group(1) != GENERATOR:
-        raise InputError(f"{path}:1: the first line does not name {GENERATOR}, its command and commit")
+    if not match or match.group(1) != generator:
+        raise InputError(f"{path}:1: the first line does not name {generator}, its command and commit")
     if len(lines) < 2 or lines[1] != ",".join(COLUMNS):
         raise InputError(f"{path}:2: expected the column line '{','.join(COLUMNS)}'")
 
-    coefficients, residuals, bounds, constants, seen = {}, {}, {}, {}, set()
+    coefficients, residuals, bounds, found_constants, found_rules, seen = {}, {}, {}, {}, {}, set()
     for number_, row in enumerate(csv.reader(lines[2:]), start=3):
         where = f"{path}:{number_}"
         if not row:
@@ -216,35 +234,40 @@ def load(path=FIT) -> Fit:
             raise InputError(f"{where}: {len(row)} fields where {len(COLUMNS)} are expected")
         kind, style, quantity, name, text = row
         value = number(text, where)
-        key = (kind, style, quantity, "" if kind in RESIDUALS else name)
+        key = (kind, style, quantity, "" if kind in residual_kinds else name)
         if key in seen:
             raise InputError(f"{where}: a second {kind} row of {' '.join(filter(None, key[1:])) or name}")
         seen.add(key)
-        if kind in ("coefficient",) + RESIDUALS:
+        if kind in ("coefficient",) + tuple(residual_kinds):
             if style not in STYLES:
                 raise InputError(f"{where}: unknown style {style!r}")
-            if quantity not in QUANTITIES:
+            if quantity not in quantities:
                 raise InputError(f"{where}: unknown quantity {quantity!r}")
         if kind == "constant":
-            if name not in CONSTANTS:
+            if name not in constants:
                 raise InputError(f"{where}: unknown constant {name!r}")
-            constants[name] = value
+            found_constants[name] = value
+        elif kind == "rule" and rules:
+            if name not in rules:
+                raise InputError(f"{where}: unknown rule {name!r}")
+            found_rules[name] = value
         elif kind in ("least", "greatest"):
             if name not in RANGES:
                 raise InputError(f"{where}: unknown size {name!r}")
             bounds[kind, name] = value
-        elif kind in RESIDUALS:
+        elif kind in residual_kinds:
             residuals.setdefault((style, quantity), {})[kind] = value
         elif kind == "coefficient":
-            if name not in TERMS:
+            if name not in terms:
                 raise InputError(f"{where}: unknown term {name!r}")
             coefficients.setdefault((style, quantity), {})[name] = value
         else:
             raise InputError(f"{where}: unknown kind {kind!r}")
 
-    missing = [name for name in CONSTANTS if name not in constants]
-    if missing:
-        raise InputError(f"{path}: no constant {missing[0]}")
+    for names, found, kind in ((constants, found_constants, "constant"), (rules, found_rules, "rule")):
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise InputError(f"{path}: no {kind} {missing[0]}")
     ranges = {}
     for name in RANGES:
         if ("least", name) not in bounds or ("greatest", name) not in bounds:
@@ -254,10 +277,18 @@ def load(path=FIT) -> Fit:
             raise InputError(f"{path}: the fitted range of {name} runs from {least:g} down to {greatest:g}")
         ranges[name] = (least, greatest)
     for style in STYLES:
-        for quantity in QUANTITIES:
+        for quantity in quantities:
             if (style, quantity) not in coefficients:
                 raise InputError(f"{path}: no fit of {quantity} at the {style} style")
-            for kind in RESIDUALS:
+            for kind in residual_kinds:
                 if kind not in residuals.get((style, quantity), {}):
                     raise InputError(f"{path}: no {kind} of {quantity} at the {style} style")
-    return Fit(coefficients, residuals, ranges, constants, f"{match.group(2)} at commit {match.group(3)}")
+    return Table(coefficients, residuals, ranges, found_constants, found_rules,
+                 f"{match.group(2)} at commit {match.group(3)}")
+
+
+def load(path=FIT) -> Fit:
+    """The fit that studies/wiring_fit.py wrote, checked whole: its header, every quantity at every style, the
+    range of every size and the layout's constants."""
+    table = read_table(path, "wiring fit", GENERATOR, "make wiring-fit", QUANTITIES, TERMS, RESIDUALS, CONSTANTS)
+    return Fit(table.coefficients, table.residuals, table.ranges, table.constants, table.source)
