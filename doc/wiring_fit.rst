@@ -133,3 +133,179 @@ tell those apart rest on few points. Left out of the fit, the landed stage's out
 
 inp's ground wiring grows with the gate area by 0.091 fF per um² at typical. The device model counts
 its own gate capacitance apart from it, and whether the two overlap was not checked.
+
+Wire resistance
+---------------
+
+The chain's model takes each stage's wire resistance from a second fit, made in the same way.
+``make resistance-fit`` builds every point of the covering set with the range sweep's own build,
+runs Magic's resistance pass on the cut layout once more at each extraction style, reduces each
+netlist's wire resistors to the lumped resistances below and fits each of them at each style by
+least squares. It writes ``data/wiring/resistance_points.csv`` (every reduced figure of every
+point and style), ``data/wiring/resistance_fit.csv`` (the coefficients, the residuals, the fitted
+range, the layout constants and the kit rules that the terms need) and the tables below. It takes
+about 30 s on two workers and is not part of ``make check``.
+``pember_peak.extraction.resistance_fit.load`` reads the fit, and ``Fit.stage(sizes, coil, style)``
+gives a ``StageResistance`` of one side in ohm at the typical, worst or best style, with no coil for
+case A. It refuses the sizes outside the fitted range in the same way as the wiring fit.
+
+Reductions
+~~~~~~~~~~
+
+A wire resistor is one of Magic's resistors whose two nodes lie on one net, as
+``wiring.net_name`` maps them (outp.n3 and outp.t6 are both outp). The elements of each coil's
+2-pi network are passed over by their names, and any other resistor between two nets stops the
+reduction. Magic writes each single-finger device with its drain and source in either order and
+names each terminal after a piece of its net, so every terminal is found by its net. A pair device
+has its gate on inp or inn and its other terminals on that side's output and on tail, a tail device
+has its gate on vtail and its channel on tail and vss, and each load has one head on its output and
+the other on its top net (on vdd in case A). A pin is the node of its net's own name, and so is each
+coil's stub, where the own extraction puts its label.
+
+Each reduction is a nodal solve of one net's resistor network, with one node grounded and currents
+drawn at the terminals. Where the terminals of a set are spread over the net, each draws current in
+proportion to its device's width, and the reduction is the power over the square of the current.
+A shorted form ties every terminal of a set to one node instead. A node that wire resistors do not
+join to the rest of its net, a terminal that cannot be found and a conductance matrix that is
+singular (condition number over 10\ :sup:`12`) stop the study, naming the node, device or net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Network (outp side in brackets)
+     - Fitted
+   * - r_gate
+     - inp (inn), from the pin to the gates of the units it drives, spread
+     - yes
+   * - r_gate_shorted
+     - the same with the gates tied
+     - no
+   * - r_drain, r_load, r_out
+     - outn (outp), a T from one inner node to the drains, the load's output head and the pin
+     - yes
+   * - r_drain_shorted
+     - outn, from the load's output head to the drains tied
+     - no
+   * - r_out_shorted
+     - outn, from the pin to the drains tied
+     - no
+   * - r_top
+     - topn (topp), from the coil's LB stub to the load's top head, 0 in case A
+     - yes
+   * - r_vdd
+     - vdd, from the pin to the coil's LA stub, or to the load's top head in case A
+     - yes
+   * - r_source
+     - tail, from the sources of side A to those of side B, each side spread
+     - yes
+   * - r_source_shorted
+     - the same with each side's sources tied
+     - no
+   * - r_tail
+     - tail, from every pair source to the tail devices' drains (common mode only)
+     - no
+
+The T of the output net is exact for the three terminals. r_load is the rise of the pin over the
+load's head while the drains pass their current to the load, so it is the resistance that the
+load's current shares with the pin. r_drain is the rest of the resistance from the drains to the
+load, and r_out the rest of that from the pin to the load. The two-point forms with the drains tied
+come close to the sums of the arms (5.09 ohm against r_drain + r_load and 1.77 ohm against
+r_drain + r_out at the landed stage).
+
+r_gate is fitted in its spread form. To first order in frequency, a resistor network that charges
+the gates of equal units presents the spread form in series with their whole capacitance, both at
+the pin and in the delay to the mean gate voltage that sets the drain current, because every gate
+draws current in proportion to its width. The shorted form ties the gates and so leaves out part of
+each unit's own branch, which carries that unit's current alone, so it is a lower bound. On the
+landed stage the two forms come to 3.90 and 3.70 ohm at typical. Each side of the half circuit is
+degenerated by half of r_source.
+
+Every figure is the mean of the two sides. The sides agree within 0.07 ohm at every point and
+style, except r_vdd of case A (below). At the landed stage the study solves every reduction of
+every style again in ngspice (``resistance.SpiceSolver``, an operating point of the net's resistor
+network alone) and stops if any differs by more than 1 %. The tests hold a hand-made stage
+(``tests/cases/resistance/hand.spice``) to figures worked by hand and to ngspice, and the landed
+stage's inp net, cut from its netlist, to ngspice.
+
+Extraction styles
+~~~~~~~~~~~~~~~~~
+
+Magic's resistances differ between the styles: Metal1 is 0.110, 0.135 and 0.085 ohm/sq, Metal2 to
+Metal5 0.088, 0.103 and 0.073 ohm/sq, a poly contact 15, 20 and 8 ohm and a Via1 to Via4 9, 20 and
+5 ohm at ``ngspice()``, ``ngspice(hrhc)`` and ``ngspice(lrlc)``. The own extraction's netlist
+carries the typical style's resistance alone, at every corner. The study's own run at the typical
+style gives the same network as that netlist, and the study stops where a figure of the two differs
+by more than one part in a million.
+
+Resistance terms
+~~~~~~~~~~~~~~~~
+
+Each quantity is a sum of terms of the stage's sizes, with strapped, units, finger_w and row as in
+the wiring fit, light = 1 - strapped, case_b = 1 - case_a and rated the rated current in mA. The
+load's path is counted in cuts, as the generator draws them for the load's width and the rated
+current: contacts is the contact bar of an rppd head in minimum cuts, head_via1 and head_via2 the
+Via1 and Via2 cuts on a head's pad, and each drop from a coil's lead to the Metal2 under it holds
+1 TopVia2 and drop_topvia1, drop_via4, drop_via3 and drop_via2 cuts. The study takes the rppd's
+head width (load_w - 0.04 um), head height (0.3 um) and contact bar (load_w - 0.14 um) from the
+kit's PCell at two sizes and stops if they do not hold. It also stops where any count differs from
+the drawn layout at any point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Terms
+   * - r_gate
+     - 1/units, strapped/units, row
+   * - r_drain
+     - finger_w/units, strapped/(finger_w*units), light/units
+   * - r_load
+     - one, 1/contacts, 1/head_vias (1/head_via1 + 1/head_via2)
+   * - r_out
+     - one, load_w
+   * - r_top
+     - case_b, case_b/contacts, case_b*top_vias (1/head_via1 + 1/drop_via4 + 1/drop_via3 +
+       1/drop_via2), case_b/drop_topvia1
+   * - r_vdd
+     - case_a*(1/contacts+1/head_via1)
+   * - r_source
+     - row/rated, strapped/(finger_w*units), finger_w/units
+
+The coefficients of the cut terms come out near Magic's resistance of one cut. At typical r_top
+takes 15.9 ohm a contact, 8.9 ohm a Via and 2.1 ohm a TopVia1, and 21.2, 19.8 and 3.8 ohm at the
+worst style (Magic's 20, 20 and 4 ohm). A gate unit costs 23.8 ohm, and 9.1 ohm more where it is
+strapped. An unstrapped drain costs 19.0 ohm a unit and a strapped one 15.9 ohm over its finger
+width in um, each with 0.16 ohm more per um of finger width. No quantity takes more than four terms, which leaves at least 11 of the 15 points to
+spare.
+
+Resistance figures
+~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``make resistance-fit`` at commit 5251808. A residual is the fitted
+value less the measured one at a point of the fit, and the last column of the fit's table gives the
+worst error at a point when that point is left out of the fit.
+
+.. include:: resistance_fit.inc
+
+Limits of the resistance fit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The landed stage's load path carries 10.5 ohm at typical (r_load 3.4 ohm and r_top 7.1 ohm) and
+20.4 ohm at the worst style, against the coil's own 11.9 ohm at typical. r_vdd is 0 in case B because Magic
+names every piece that carries a vdd label vdd and ext2spice ties them. The pin on the vdd rail and
+the two LA stubs, which the own extraction labels vdd, are therefore one node of the netlist. Magic's
+own resistance file of the landed stage (its ``.res.ext``, from a run kept with ``--scratch``)
+holds 4.7 and 5.8 ohm between a node of the rail and two of those pieces. The fit follows the
+netlist, and the layout has that resistance in series with each coil.
+
+Magic puts the output's pin node at a corner of its pin on the bus, and r_out and the split between
+r_drain and r_load depend on where that corner lies. r_out stays under 0.4 ohm at every point and
+style and is fitted within 0.2 ohm, so its relative residual of over 400 % says nothing of its use.
+
+r_drain misses the landed stage by 0.27 ohm at typical (16 % of 1.69 ohm) and 0.78 ohm at the worst
+style, and r_source by 0.22 ohm (29 % of 0.74 ohm). Only three points have unstrapped pair units,
+and the landed stage is one of them. r_vdd of case A rests on the two case-A points and one term, and
+its sides differ by up to 0.79 ohm at typical (2.47 and 3.26 ohm on "case A, greatest sizes and
+current"), because Magic puts the node of the rail's pin at one end of the rail. In differential mode each
+side sees half of the resistance between the two top heads, which the study does not record.

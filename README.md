@@ -26,7 +26,8 @@ datasheet rows into one file of each kind in `build/views/`. `make` and `make ch
 `build/` instead, and signoff holds each committed view to the fresh one. `make spiral-check`
 measures every spiral in `build/gds/spiral.gds` against stage 1's coil in the specification.
 `make range-sweep` runs a covering set of the sizing's range through `signoff` drc and lvs, outside
-CI. `make case-order` runs the study of the peaking cases A to F on a five-stage chain of
+CI. `make resistance-fit` reduces the stage's extracted wire resistance at every point of that set and
+at each extraction style and fits it for the chain's model (about 30 s), into `data/wiring/`. `make case-order` runs the study of the peaking cases A to F on a five-stage chain of
 the reference device (about a minute) and writes its table into `doc/case_order.inc`. `make offset-mc` holds stage 1's input-referred offset from the kit's mismatch
 terms to a 40-sample Monte Carlo of local mismatch at tt (about 30 s) and writes its record into
 `data/offset/` and its table into `doc/offset.inc`. `make datasheet COMMIT=...` writes each cell's datasheet rows into `doc/datasheet/` from the
