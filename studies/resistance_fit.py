@@ -55,7 +55,7 @@ CUT_BRANCHES = {
 }
 
 FIGURES = tuple(field.name for field in fields(resistance.SideResistance)) + (
-    "r_source", "r_source_shorted", "r_tail")
+    "r_source", "r_source_shorted", "r_tail", "r_vss")
 
 
 def load_constants(root, rules: dict) -> dict:
@@ -208,7 +208,8 @@ def points_csv(points, measured: dict, stamp: str) -> str:
                          *(f"{value:g}" if value != "" else "" for value in values.values()),
                          *(f"{found['figures'][name]:.{DIGITS}f}" for name in FIGURES),
                          f"{found['side_mismatch_ohm']:.{DIGITS}f}"])
-    return wiring_study.rows_text(header("sizes in um and mA, resistance per side in ohm", stamp), rows)
+    return wiring_study.rows_text(header("sizes in um and mA, resistance in ohm, per side but for r_source, "
+                                         "r_source_shorted, r_tail and r_vss", stamp), rows)
 
 
 def fit_csv(results: dict, bounds: dict, fixed: dict, rules: dict, count: int, stamp: str) -> str:
@@ -243,7 +244,7 @@ def include(points, measured: dict, results: dict, stamp: str, seconds: float, s
     lines += table(["Figure (landed stage, ohm)", "Typical", "Worst", "Best"], rows)
 
     # every point at typical
-    short = ("r_gate", "r_drain", "r_load", "r_out", "r_top", "r_vdd", "r_source", "r_tail")
+    short = ("r_gate", "r_drain", "r_load", "r_out", "r_top", "r_vdd", "r_source", "r_tail", "r_vss")
     rows = []
     for point in points:
         figures = measured[point.name]["typical"]["figures"]

@@ -44,6 +44,8 @@ HAND_STAGE = {
     "r_source_shorted": 0.75 + 2 + 2 + 0.5,
     # sources at 5.25, 5.75, 5.25 and 5.25 V above the tail device with 0.25 A each
     "r_tail": 5.375,
+    # the 8 um tail device's 2/3 A at 0.5 + 2/3 V and the 4 um one's 1/3 A at 0.5 + 1 V
+    "r_vss": 2 / 3 * (0.5 + 2 / 3) + 1 / 3 * (0.5 + 1),
 }
 
 
@@ -113,6 +115,37 @@ def test_the_landed_gate_net_in_ngspice(tmp_path):
     assert by_numpy[0] == pytest.approx(float(point_row("landed", "typical")["r_gate"]), abs=PRINTED_OHM)
 
 
+def landed_tail_sources(network) -> dict:
+    sources = {}
+    for device in network.devices:
+        if wiring.net_name(device.nodes[1]) == "vtail":
+            node = next(node for node in (device.nodes[0], device.nodes[2]) if wiring.net_name(node) == "vss")
+            sources[node] = sources.get(node, 0.0) + device.width_um
+    return sources
+
+
+def test_the_landed_ground_net_in_ngspice(tmp_path):
+    network = resistance.read(CASES / "landed_vss.spice")
+    sources = landed_tail_sources(network)
+    assert len(network.devices) == LANDED.sizes.tail_fingers
+    assert sum(sources.values()) == pytest.approx(LANDED.sizes.tail_w)
+    by_numpy = resistance.ground(network, sources)
+    solver = resistance.SpiceSolver(tmp_path / "spice")
+    by_spice = resistance.ground(network, sources, solver)
+    print(f"landed r_vss {by_numpy:.4f} ohm; ngspice {by_spice:.4f} ohm")
+    assert solver.runs == 1
+    assert by_spice == pytest.approx(by_numpy, rel=SPICE_TOLERANCE)
+    assert by_numpy == pytest.approx(float(point_row("landed", "typical")["r_vss"]), abs=PRINTED_OHM)
+
+
+def test_the_ground_net_needs_its_pin(tmp_path):
+    text = (CASES / "landed_vss.spice").read_text()
+    lines = [line for line in text.splitlines() if " vss " not in f"{line} "]
+    network = resistance.read(write(tmp_path, "\n".join(lines) + "\n"))
+    with pytest.raises(InputError, match="no node vss, the ground pin"):
+        resistance.ground(network, landed_tail_sources(network))
+
+
 def test_a_case_a_stage_hangs_its_loads_from_the_rail(tmp_path):
     found = resistance.reduce(resistance.read(write(tmp_path, case_a_text())))
     assert found.case == "A"
@@ -134,12 +167,13 @@ def test_the_sides_are_averaged_and_their_difference_kept_in_either_order(tmp_pa
     (("R4 inp.n1 inp.t1 2\n", ""), r"inp\.t1 is not joined to inp by the wire resistance of inp"),
     (("X3 outn.t1 inp.t1 tail.t1", "X3 outp.t1 inp.t1 tail.t1"), r"the pair device X3 has its gate on inp and its "
                                                                     r"channel on outp and tail, not on outn and tail"),
-    (("X9 tail.t4 vtail vss vss", "X9 tail.t4 vtail tail.t0 vss"), r"the tail device X9 has its channel on tail and "
-                                                                    r"tail"),
+    (("X9 tail.t4 vtail vss.t0 vss", "X9 tail.t4 vtail tail.t0 vss"), r"the tail device X9 has its channel on "
+                                                                       r"tail and tail"),
+    (("R33 vss.n0 vss 0.5", "R33 vss.n0 vss.n1 0.5"), r"vss\.t0 is not joined to vss by the wire resistance of vss"),
     (("R28 vdd vdd.n0 0.2", "R28 vdd vdd.n0 0.2\nR29 outp outn 1"), r"the resistor R29 joins outp and outn, two nets"),
     (("X10 vss vss vss vss sg13_lv_nmos", "X10 vss vss vss vss sg13_hv_nmos"), r"X10 is a sg13_hv_nmos"),
-    (("X9 tail.t4 vtail vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=8u l=0.2u",
-      "X9 tail.t4 vtail vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u l=0.2u"), r"the sg13_lv_nmos X9 has no width"),
+    (("X9 tail.t4 vtail vss.t0 vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=8u l=0.2u",
+      "X9 tail.t4 vtail vss.t0 vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u l=0.2u"), r"the sg13_lv_nmos X9 has no width"),
     (("X12 outp.t2 topp.t0 vss rppd", "X12 outn.t2 topp.t0 vss rppd"), r"2 loads have a head on outn, not one"),
     (("X11 topn.t0 outn.t2", "X11 vss.t0 outn.t2"), r"the load X11 of outn hangs from vss, not from topn or vdd"),
     (("X11 topn.t0 outn.t2", "X11 vdd.t9 outn.t2"), r"one load hangs from its coil and the other from vdd"),
@@ -237,7 +271,7 @@ def test_the_coil_path_costs_what_magic_charges_a_cut(fit):
 
 
 def test_the_styles_order_best_typical_worst(fit):
-    for quantity in ("r_gate", "r_drain", "r_load", "r_top", "r_source"):
+    for quantity in ("r_gate", "r_drain", "r_load", "r_top", "r_source", "r_vss"):
         found = [getattr(fit.stage(LANDED.sizes, LANDED.coil, style), quantity) for style in ("best", "typical",
                                                                                               "worst")]
         assert found[0] < found[1] < found[2], quantity

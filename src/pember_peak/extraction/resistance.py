@@ -13,6 +13,7 @@ COIL_MODEL = "inductor2"
 SUPPLY = "vdd"
 TAIL = "tail"
 BIAS = "vtail"
+GROUND = "vss"
 
 # a solve whose conductance matrix is worse conditioned than this is taken as singular
 CONDITION_MAX = 1e12
@@ -79,13 +80,15 @@ class SideResistance:
 
 @dataclass(frozen=True)
 class Reduction:
-    """The reduced wire resistance of a stage: each side's, and the tail net's between the sides and to the tail."""
+    """The reduced wire resistance of a stage: each side's, the tail net's between the sides and to the tail, and the
+    ground net's from the tail devices' sources to the vss pin."""
 
     case: str
     sides: dict
     r_source: float
     r_source_shorted: float
     r_tail: float
+    r_vss: float
 
     def figures(self) -> dict:
         """Every figure as the mean of the two sides, and the largest difference between the sides in ohm."""
@@ -94,7 +97,8 @@ class Reduction:
             first, second = (getattr(self.sides[side.input], field.name) for side in SIDES)
             means[field.name] = (first + second) / 2
             apart = max(apart, abs(first - second))
-        means.update(r_source=self.r_source, r_source_shorted=self.r_source_shorted, r_tail=self.r_tail)
+        means.update(r_source=self.r_source, r_source_shorted=self.r_source_shorted, r_tail=self.r_tail,
+                     r_vss=self.r_vss)
         return {"figures": means, "side_mismatch_ohm": apart}
 
 
@@ -268,14 +272,14 @@ def add(found: dict, node: str, width: float) -> None:
 
 
 def terminals(network: Network) -> tuple:
-    """Each side's terminals, the tail devices' drains and the stage's peaking case.
+    """Each side's terminals, the tail devices' drains and sources and the stage's peaking case.
 
     Magic writes a single-finger device with its drain and source in either order and names each terminal
     after a piece of its net (outp.t6), so a terminal is told by the net that wiring.net_name maps it to.
     """
     sides = {side.input: Terminals({}, {}, {}, "", "") for side in SIDES}
     by_input = {side.input: side for side in SIDES}
-    tail_drains = {}
+    tail_drains, tail_sources = {}, {}
     for device in network.devices:
         if device.model != tech.NMOS:
             continue
@@ -294,10 +298,11 @@ def terminals(network: Network) -> tuple:
             add(sides[side.input].sources, ends[TAIL], device.width_um)
         elif nets[1] == BIAS:
             ends = {nets[0]: drain, nets[2]: source}
-            if set(ends) != {TAIL, "vss"}:
+            if set(ends) != {TAIL, GROUND}:
                 raise InputError(f"{network.source}: the tail device {device.name} has its channel on {nets[0]} "
-                                 f"and {nets[2]}, not on {TAIL} and vss")
+                                 f"and {nets[2]}, not on {TAIL} and {GROUND}")
             add(tail_drains, ends[TAIL], device.width_um)
+            add(tail_sources, ends[GROUND], device.width_um)
 
     cases = set()
     for side in SIDES:
@@ -324,7 +329,7 @@ def terminals(network: Network) -> tuple:
         raise InputError(f"{network.source}: no tail device has its gate on {BIAS}")
     if len(cases) != 1:
         raise InputError(f"{network.source}: one load hangs from its coil and the other from {SUPPLY}")
-    return sides, tail_drains, cases.pop()
+    return sides, tail_drains, tail_sources, cases.pop()
 
 
 def coil_ends(network: Network, side: Side) -> tuple:
@@ -351,6 +356,12 @@ def gate(network: Network, net: str, gates: dict, solver=solve) -> tuple:
     spread_out = effective(network, net, combine(spread(gates), {pin: -1.0}), pin, solver=solver)
     shorted = effective(network, net, {"gates": 1.0, pin: -1.0}, pin, tied(gates, "gates"), solver=solver)
     return spread_out, shorted
+
+
+def ground(network: Network, sources: dict, solver=solve) -> float:
+    """From the tail devices' sources, with equal current per um of width drawn at each, to the vss pin."""
+    pin = net_node(network, GROUND, "ground pin")
+    return effective(network, GROUND, combine(spread(sources), {pin: -1.0}), pin, solver=solver)
 
 
 def reduce_side(network: Network, side: Side, found: Terminals, case: str, solver=solve) -> SideResistance:
@@ -384,7 +395,7 @@ def reduce_side(network: Network, side: Side, found: Terminals, case: str, solve
 
 def reduce(network: Network, solver=solve) -> Reduction:
     """Every reduced resistance of a stage's extracted netlist, in ohm."""
-    sides, tail_drains, case = terminals(network)
+    sides, tail_drains, tail_sources, case = terminals(network)
     reduced = {side.input: reduce_side(network, side, sides[side.input], case, solver) for side in SIDES}
 
     # across the tail net between the sides, and from both sides' sources to the tail devices
@@ -396,7 +407,7 @@ def reduce(network: Network, solver=solve) -> Reduction:
                                  tied(first, "first") | tied(second, "second"), solver=solver)
     both = combine(first, second)
     r_tail = effective(network, TAIL, combine(spread(both), spread(tail_drains, -1.0)), reference, solver=solver)
-    return Reduction(case, reduced, r_source, r_source_shorted, r_tail)
+    return Reduction(case, reduced, r_source, r_source_shorted, r_tail, ground(network, tail_sources, solver))
 
 
 # the same solve in ngspice, to check the reduction

@@ -16,7 +16,7 @@ COLUMNS = wiring_fit.COLUMNS
 RANGES = wiring_fit.RANGES
 RESIDUALS = ("residual_ohm", "residual_percent", "left_out_ohm")
 
-QUANTITIES = ("r_gate", "r_drain", "r_load", "r_out", "r_top", "r_vdd", "r_source")
+QUANTITIES = ("r_gate", "r_drain", "r_load", "r_out", "r_top", "r_vdd", "r_source", "r_vss")
 
 # the layout facts that the terms need, measured from the kit's PCells when the fit is made
 CONSTANTS = {
@@ -41,6 +41,7 @@ FIT_TERMS = {
     "r_top": ("case_b", "case_b/contacts", "case_b*top_vias", "case_b/drop_topvia1"),
     "r_vdd": ("case_a*(1/contacts+1/head_via1)",),
     "r_source": ("row/rated", "strapped/(finger_w*units)", "finger_w/units"),
+    "r_vss": ("tail_row/rated", "1/tail_units"),
 }
 TERMS = tuple(dict.fromkeys(term for terms in FIT_TERMS.values() for term in terms))
 
@@ -52,6 +53,8 @@ class StageResistance:
     The output net is a T from one inner node: r_drain to the pair's drains, r_load to the load's output head and
     r_out to the output pin. r_top lies between the coil's LB stub and the load's top head, and r_vdd between the
     supply pin and the coil's LA stub (the load's top head in case A). Half of r_source degenerates each side.
+    r_vss lies between the tail devices' sources and the vss pin and carries the whole tail current, so it is the
+    stage's own figure rather than a side's.
     """
 
     r_gate: float
@@ -61,6 +64,7 @@ class StageResistance:
     r_top: float
     r_vdd: float
     r_source: float
+    r_vss: float
 
 
 def cuts(sizes: StageSizes, coil: Spiral | None, constants: dict, rules) -> dict:
@@ -83,6 +87,8 @@ def terms(sizes: StageSizes, coil: Spiral | None, constants: dict, rules) -> dic
     finger = sizes.pair_w / sizes.pair_fingers
     row = units * (constants["unit_pitch_um"] + 2 * sizes.pair_l)
     count = cuts(sizes, coil, constants, rules)
+    tail_units = sizes.tail_fingers // 2
+    tail_row = tail_units * (constants["unit_pitch_um"] + 2 * sizes.tail_l)
 
     # a heavy unit is strapped along its stripes on Metal2 and Metal3, as the generator draws it
     strapped = 1.0 if sizes.rated_current / units > constants["light_unit_ma"] else 0.0
@@ -106,6 +112,8 @@ def terms(sizes: StageSizes, coil: Spiral | None, constants: dict, rules) -> dic
         "case_b*top_vias": case_b * (1 / count["head_via1"] + drop_vias),
         "case_b/drop_topvia1": case_b / count["drop_topvia1"],
         "case_a*(1/contacts+1/head_via1)": case_a * (1 / count["contacts"] + 1 / count["head_via1"]),
+        "tail_row/rated": tail_row / sizes.rated_current,
+        "1/tail_units": 1 / tail_units,
     }
 
 

@@ -10,8 +10,9 @@ X5 outp.t0 inn.t0 tail.t2 vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u
 X6 tail.t3 inn.t0 outp.t0 vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u
 X7 outp.t1 inn.t1 tail.t3 vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u
 X8 tail.t2 inn.t1 outp.t1 vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u
-* tail device and a dummy
-X9 tail.t4 vtail vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=8u l=0.2u
+* tail devices, the second written with its source first, and a dummy
+X9 tail.t4 vtail vss.t0 vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=8u l=0.2u
+X13 vss.t1 vtail tail.t4 vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=4u l=0.2u
 X10 vss vss vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u
 * loads, the second written with its heads the other way round
 X11 topn.t0 outn.t2 vss rppd l=3u w=4u postsim=1
@@ -47,6 +48,10 @@ R24 tail.n1 tail.n2 2
 R25 tail.t2 tail.n2 1
 R26 tail.t3 tail.n2 1
 R27 tail.n1 tail.t4 4
+* ground net: the tail sources 1 and 3 ohm from n0, n0 0.5 ohm from the pin
+R31 vss.t0 vss.n0 1
+R32 vss.t1 vss.n0 3
+R33 vss.n0 vss 0.5
 * supply: one piece, both coils' LA stubs on the pin's own node
 R28 vdd vdd.n0 0.2
 * XLSA: its body cut from the layout, its elements written from the 2-pi model
