@@ -89,6 +89,11 @@ offset-mc: venv
 stage-points: venv
 	$(BIN)/python studies/stage_points.py
 
+# the chain model's stage figures against the extracted stage points, in seconds
+.PHONY: model-check
+model-check: tables
+	$(BIN)/python studies/model_check.py
+
 # each cell's datasheet rows from the last whole run of the config, at COMMIT, the commit whose tree made it
 .PHONY: datasheet
 datasheet: venv

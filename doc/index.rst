@@ -13,6 +13,7 @@ CTLE.
    specification
    technology
    gmid
+   model
    spirals
    spiral_lvs
    extraction

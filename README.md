@@ -25,12 +25,24 @@ library in `models/` and the benches in `benches/`), and merges them with the la
 datasheet rows into one file of each kind in `build/views/`. `make` and `make check` build into
 `build/` instead, and signoff holds each committed view to the fresh one. `make spiral-check`
 measures every spiral in `build/gds/spiral.gds` against stage 1's coil in the specification.
-`make range-sweep` runs a covering set of the sizing's range through `signoff` drc and lvs, outside
-CI. `make resistance-fit` reduces the stage's extracted wire resistance at every point of that set and
-at each extraction style and fits it for the chain's model (about 30 s), into `data/wiring/`. `make case-order` runs the study of the peaking cases A to F on a five-stage chain of
-the reference device (about a minute) and writes its table into `doc/case_order.inc`. `make offset-mc` holds stage 1's input-referred offset from the kit's mismatch
-terms to a 40-sample Monte Carlo of local mismatch at tt (about 30 s) and writes its record into
-`data/offset/` and its table into `doc/offset.inc`. `make datasheet COMMIT=...` writes each cell's datasheet rows into `doc/datasheet/` from the
+`make tables` builds the gm/ID tables of sg13_lv_nmos at the seven corners that the sizing uses into
+`build/gmid/` (about a minute on three jobs, 100 MB, not committed; `GMID_JOBS` sets the jobs).
+`make test` and `make build` build them first.
+
+The studies run outside CI and write the tables that the documents include:
+
+| command | what it does |
+|---|---|
+| `make range-sweep` | a covering set of the sizing's range through `signoff` drc and lvs |
+| `make wiring-fit` | the covering set's extracted wiring capacitance at the three styles, fitted for the chain's model (about 25 s), into `data/wiring/` |
+| `make resistance-fit` | the covering set's extracted wire resistance, reduced and fitted for the chain's model (about 30 s), into `data/wiring/` |
+| `make stage-points` | extracted and schematic figures of three-stage chains at four points of the range at every corner (minutes), into `data/stage_points/` |
+| `make model-check` | the chain model's stage figures against the stage points, into `doc/model_check.inc` (seconds) |
+| `make case-order` | the peaking cases A to F on a five-stage chain of the reference device (about a minute), into `doc/case_order.inc` |
+| `make offset-mc` | stage 1's offset from the kit's mismatch terms against a 40-sample Monte Carlo at tt (about 30 s), into `data/offset/` and `doc/offset.inc` |
+
+`python studies/model_benchmark.py` prints the chain model's time per evaluation.
+`make datasheet COMMIT=...` writes each cell's datasheet rows into `doc/datasheet/` from the
 folder that the last whole `signoff run signoff/cml_la.toml` left in `build/`, and names that run
 and COMMIT, the commit whose tree made it. It refuses a run whose committed inputs or configuration
 differ from that commit's.
@@ -70,9 +82,11 @@ solves the spiral's 2-D capacitance check, and sympy comes with the peaking part
 | `veriloga/` | generated Verilog-A small-signal models, one cell per file |
 | `data/smallsignal/` | each stage's small-signal figures at tt, from which its Verilog-A model is written |
 | `data/offset/` | the samples and figures of the offset study |
+| `data/wiring/` | the covering set's extracted wiring and wire resistance, and their fits |
+| `data/stage_points/` | the stage points' specifications and their extracted and schematic figures |
 | `models/` | the generated ngspice library of the spiral's 2-pi model |
 | `benches/` | generated ngspice decks of each stage in the form that `signoff` runs them, and their figure script |
 | `signoff/` | `cml_la.toml`, the locked limits and `pending` |
 | `tests/` | pytest, with `tests/cases/` for inputs the project wrote |
-| `studies/` | characterisation studies whose tables the documents include (`python studies/stage_headroom.py`, `make range-sweep`, `make offset-mc`) |
+| `studies/` | characterisation studies whose tables the documents include (`python studies/stage_headroom.py` and the make targets above) |
 | `doc/` | datasheet (with the generated rows of each cell in `doc/datasheet/`), design notes, the views and the design review table |
