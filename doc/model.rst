@@ -104,4 +104,6 @@ Time per evaluation
 
 ``python studies/model_benchmark.py`` evaluates the landed chain at the three corners and the three
 input levels, each with its response with the coils shorted and its response behind a CTLE, and
-prints the time per point. No test times it.
+prints the time per point. No test times it. At commit 855c7a3 (``python studies/model_benchmark.py
+--rounds 3``) it gave a median of 114 ms and at most 320 ms per point on eight cores shared with
+other runs. Most of the time goes to the nodal solve at 801 frequencies.
