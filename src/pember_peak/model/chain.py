@@ -76,6 +76,11 @@ def wiring() -> wiring_fit.Fit:
     return wiring_fit.load()
 
 
+@lru_cache(maxsize=4096)
+def stage_wiring(drawn, coil, style: str) -> wiring_fit.StageWiring:
+    return wiring().stage(drawn, coil, style)
+
+
 class Network:
     """Nodal admittances of the differential half circuit, each a constant, a capacitance or an inductance."""
 
@@ -189,7 +194,7 @@ def add_stage(network: Network, stage, point: op.StageOp, where: Conditions, por
     k = stage.position
     device = point.pair
     coil = stage.coil if stage.peaking.case != "A" else None
-    laid = wiring().stage(drawn, coil, where.cap)
+    laid = stage_wiring(drawn, coil, where.cap)
     wires = op.wire(stage, where)
 
     # input pin to the gates, and the sources that half the tail's wire degenerates
@@ -327,6 +332,12 @@ def stage_responses(half: Half, voltages: np.ndarray, frequency: np.ndarray) -> 
     return responses
 
 
+def peak_db(response: Response) -> float:
+    """The most that the gain rises over its 10 MHz value anywhere in the sweep, in dB."""
+    level = figures.magnitude_db(response.gain)
+    return float(np.max(level) - level[0])
+
+
 def evaluate(stages, where: Conditions, vin: float | None = None, ctle_coil_h: float | None = None,
              frequency: np.ndarray = FREQUENCY) -> Evaluation:
     """Every stage's figures in the chain and the chain's own, with stage 1's input at vin or the chain's level."""
@@ -341,12 +352,12 @@ def evaluate(stages, where: Conditions, vin: float | None = None, ctle_coil_h: f
     stage_figures = []
     for response, flat in zip(stage_responses(peaked, voltages, frequency),
                               stage_responses(plain, plain_voltages, frequency)):
-        stage_figures.append(figures.peaked_figures(response, flat))
+        stage_figures.append(figures.peaked_figures(response, flat) | {"peak_db": peak_db(response)})
 
     whole = Response(frequency, voltages[:, peaked.outputs[-1]], np.ones(frequency.size, dtype=complex), "model chain")
     flat = Response(frequency, plain_voltages[:, plain.outputs[-1]], np.ones(frequency.size, dtype=complex),
                     "model chain, spirals shorted")
-    chain = figures.peaked_figures(whole, flat)
+    chain = figures.peaked_figures(whole, flat) | {"peak_db": peak_db(whole)}
 
     ctle = None
     if ctle_coil_h is not None:

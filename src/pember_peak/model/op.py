@@ -74,7 +74,12 @@ def wire(stage: Stage, where: Conditions) -> resistance_fit.StageResistance:
     The own extraction writes Magic's wire resistance at the default style at every corner, so the model takes it
     there too; only the capacitance follows the corner's style.
     """
-    return resistances().stage(stage.sizes, stage.coil if stage.peaking.case != "A" else None, WIRE_STYLE)
+    return stage_wire(stage.sizes, stage.coil if stage.peaking.case != "A" else None)
+
+
+@lru_cache(maxsize=4096)
+def stage_wire(drawn, coil) -> resistance_fit.StageResistance:
+    return resistances().stage(drawn, coil, WIRE_STYLE)
 
 
 @dataclass(frozen=True)
@@ -150,15 +155,19 @@ def unit_width(stage: Stage) -> float:
 
 def reference_vgs(table: gmid.Table, stage: Stage) -> float:
     """The gate voltage of the stand-in reference: a diode of tail units at iunit each."""
-    density = IUNIT_A / unit_width(stage)
-    length = stage.sizes.tail_l
+    return diode_vgs(table, stage.sizes.tail_l, stage.sizes.tail_finger_w, stage.where)
+
+
+@lru_cache(maxsize=4096)
+def diode_vgs(table: gmid.Table, length: float, finger: float, where: str) -> float:
+    density = IUNIT_A / (2.0 * finger)
     vgs = 0.6
     for _ in range(LEVEL_ROUNDS):
-        following = table.vgs_for(density, max(vgs, gmid.VDS[0]), 0.0, length, finger_um=stage.sizes.tail_finger_w)
+        following = table.vgs_for(density, max(vgs, gmid.VDS[0]), 0.0, length, finger_um=finger)
         if abs(following - vgs) < LEVEL_TOLERANCE_V:
             return following
         vgs = following
-    raise InputError(f"the reference's gate voltage for {stage.where} does not settle in {LEVEL_ROUNDS} rounds")
+    raise InputError(f"the reference's gate voltage for {where} does not settle in {LEVEL_ROUNDS} rounds")
 
 
 def tail_current(table: gmid.Table, stage: Stage, vgs: float, vds: float, vsb: float = 0.0) -> float:
@@ -213,6 +222,36 @@ def stage_op(table: gmid.Table, stage: Stage, where: Conditions, vin: float) -> 
     return StageOp(vin=vin, tail=tail, vout=vout, current=flowing, load_ohm=load_ohm(stage, where),
                    coil_ohm=coil_ohm(stage, where), reference_vgs=vref, tail_vdss=vdss, pair=pair, vdd=where.vdd,
                    wire_ohm=path + wires.r_drain, drain=drain, lift=lift)
+
+
+def switched_current(table: gmid.Table, stage: Stage, where: Conditions, vin: float, half: float) -> float:
+    """The stage's current with its input at vin + half and vin - half, as at full-scale input."""
+    drawn = stage.sizes
+    wires = wire(stage, where)
+    resistance = load_ohm(stage, where) + coil_ohm(stage, where) + wires.r_vdd + wires.r_top + wires.r_load
+    vref = reference_vgs(table, stage)
+
+    def current(tail):
+        return degenerated(table, stage, vref, tail, wires.r_vss)[0]
+
+    def side(tail, gate, share):
+        drain = where.vdd - share * (resistance + wires.r_drain)
+        vds = min(max(drain - tail, gmid.VDS[0]), gmid.VDS[-1])
+        vgs = min(max(gate - tail, 0.0), gmid.VGS[-1])
+        return table.at("id_w", vgs, vds, tail, drawn.pair_l, finger_um=drawn.pair_finger_w) * drawn.pair_w
+
+    # the on side carries nearly all of the tail's current, the off side nearly none
+    def balance(tail):
+        flowing = current(tail)
+        return side(tail, vin + half, flowing) + side(tail, vin - half, 0.0) - flowing
+
+    low, high = gmid.VDS[0], min(gmid.VSB[-1], vin + half)
+    try:
+        tail = brentq(balance, low, high, xtol=1e-7)
+    except ValueError:
+        raise InputError(f"{stage.where} at {where.name}: no tail voltage balances the pair at full-scale input "
+                         f"about {vin:.3f} V") from None
+    return current(tail)
 
 
 def chain_op(stages, where: Conditions, vin: float | None = None, folder: Path = TABLES) -> list:
