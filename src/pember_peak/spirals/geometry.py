@@ -37,6 +37,15 @@ def check(spiral: Spiral, width_min: float, space_min: float, where: str = "spir
         raise InputError(f"{where}.d: {spiral.d:g} um; the inner diameter must be more than zero")
 
 
+def check_grid(spiral: Spiral, grid_um: float, where: str = "spiral") -> None:
+    """Refuse a coil whose w or s is off the kit's grid, or whose d is off twice the grid, naming the field."""
+    grid = round(grid_um * 1000)
+    for field, value, step in (("w", spiral.w, grid), ("s", spiral.s, grid), ("d", spiral.d, 2 * grid)):
+        if abs(value * 1000 / step - round(value * 1000 / step)) > 1e-6:
+            raise InputError(f"{where}.{field}: {value:g} um is off the {step / 1000:g} um grid that a centred coil "
+                             "needs")
+
+
 def instance_parameters(coil: Spiral) -> dict:
     """The kit's inductor2 parameters of a coil, as an instance line carries them."""
     return {"w": f"{coil.w:g}u", "s": f"{coil.s:g}u", "d": f"{coil.d:g}u", "nr_r": coil.turns}

@@ -166,11 +166,7 @@ class Geometry:
 def check(coil: Spiral, rules: CoilRules, where: str = "spiral") -> None:
     """Refuse a coil that breaks a kit rule, lies off the grid or has no room for its crossings, naming the field."""
     spiral.check(coil, rules.tm2_width / 1000, rules.tm2_space / 1000, where)
-    g = rules.grid
-    for field, value, step in (("w", coil.w, g), ("s", coil.s, g), ("d", coil.d, 2 * g)):
-        if abs(value * 1000 / step - round(value * 1000 / step)) > 1e-6:
-            raise InputError(f"{where}.{field}: {value:g} um is off the {step / 1000:g} um grid that a centred coil "
-                             "needs")
+    spiral.check_grid(coil, rules.grid / 1000, where)
 
     # the crossings run w wide and s apart on TopMetal1, and carry a TopVia2 across each track
     enclosure = max(rules.via_tm1_enclosure, rules.via_tm2_enclosure)
