@@ -6,6 +6,9 @@ export PDK ?= ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
 CONFIG := signoff/cml_la.toml
+SPEC := specs/cml_la.toml
+# the peaking choice and the stage sizes that SPEC names, so that a missing one stops the build by name
+SIZES := specs/cml_la.sizes.toml
 STAGES := cml_stage1 cml_stage2 cml_stage3
 
 .PHONY: all venv tables build views signoff test spiral-check check pending clean
@@ -35,8 +38,8 @@ $(GMID_TABLES) &: src/pember_peak/tables/gmid.py src/pember_peak/simulation/ngsp
 tables: $(GMID_TABLES)
 
 # signoff holds the committed views and benches to these fresh ones
-build: venv tables
-	$(BIN)/pember-peak build specs/cml_la.toml --views build/cells --models build/models --benches build/benches \
+build: venv tables $(SPEC) $(SIZES)
+	$(BIN)/pember-peak build $(SPEC) --views build/cells --models build/models --benches build/benches \
 		--lef build/lef --veriloga build/veriloga
 	$(BIN)/python -m pember_peak.outputs.veriloga compile build/veriloga build/osdi
 	$(BIN)/python -m pember_peak.outputs.merge --cells build/cells --lef build/lef --veriloga build/veriloga \
@@ -45,8 +48,8 @@ build: venv tables
 	for cell in $(STAGES); do $(BIN)/python -m pember_peak.extraction.extract $$cell --parasitics rc || exit 1; done
 
 # the committed per-cell views written again, then merged into one view of each kind in build/views
-views: venv
-	$(BIN)/pember-peak build specs/cml_la.toml
+views: venv $(SPEC) $(SIZES)
+	$(BIN)/pember-peak build $(SPEC)
 	$(BIN)/python -m pember_peak.outputs.merge
 
 signoff: build
@@ -56,8 +59,8 @@ test: venv tables
 	$(BIN)/python -m pytest -q
 
 # every spiral of the built spiral cell held to stage 1's coil in the specification
-spiral-check: venv
-	$(BIN)/python -m pember_peak.spirals.check build/gds/spiral.gds specs/cml_la.toml
+spiral-check: venv $(SPEC) $(SIZES)
+	$(BIN)/python -m pember_peak.spirals.check build/gds/spiral.gds $(SPEC)
 
 # drc and lvs of the stage over a covering set of the sizing's range; minutes, so not part of check
 .PHONY: range-sweep

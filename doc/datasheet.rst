@@ -8,8 +8,8 @@ Each of ``cml_stage1``, ``cml_stage2`` and ``cml_stage3`` is one CML gain stage 
 shunt peaking (case B), in signal order. An sg13_lv_nmos differential pair is biased by an
 sg13_lv_nmos tail whose gate is the port ``vtail``, and each drain reaches vdd through an rppd load
 and a shunt spiral on the vdd side of the load. Each takes its sizes and its coil from its own
-``[[stage]]`` table of ``specs/cml_la.toml``. Until the sizing sets them, the three hold the same
-values, below.
+``[[stage]]`` table of ``specs/cml_la.sizes.toml``, the sizes file that ``specs/cml_la.toml`` names.
+Until the sizing sets them, the three hold the same values, below.
 
 .. list-table::
    :header-rows: 1

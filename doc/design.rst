@@ -64,7 +64,7 @@ output buses to cross once, and a mirror image that exchanges the nets cannot ho
 the two sides would no longer extract alike.
 
 Every conductor and cut array on the current path is sized for the stage's rated current
-(``rated_current`` in ``specs/cml_la.toml``, 3 mA), which is the whole tail current through one
+(``rated_current`` in ``specs/cml_la.sizes.toml``, 3 mA), which is the whole tail current through one
 side at the fast corner with the stage fully switched. The generator draws the vss bus, the tail
 bar, the buses, the load straps, the heads' cut arrays and the vdd rail from the ratings of the
 kit's process specification (section 2.15, Maximum Current Densities). A unit whose current is

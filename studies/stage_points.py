@@ -81,6 +81,8 @@ def spec_text(point: stage_range.Point, first_line: str) -> str:
     """The specification of a chain of three like stages of the point, its other tables those of cml_la."""
     with open(SPEC, "rb") as stream:
         landed = tomllib.load(stream)
+    with open(SPEC.parent / landed["sizes"], "rb") as stream:
+        landed["peaking"] = tomllib.load(stream)["peaking"]
     drawn, coil = point.sizes, point.coil
     stage_table = {
         "pair_w": fmt(drawn.pair_w), "pair_l": fmt(drawn.pair_l), "pair_fingers": drawn.pair_fingers,

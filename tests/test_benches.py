@@ -9,6 +9,7 @@ from pember_peak.simulation import decks as benches
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/cml_la.toml"
+SIZES = ROOT / "specs/cml_la.sizes.toml"
 DECKS = sorted(f"stage{position}_{kind}.sp" for position in (1, 2, 3) for kind in benches.KINDS)
 
 # each stage's tail length, width and fingers, all three unlike the specification's 0.2 um and 8 um fingers
@@ -17,8 +18,8 @@ UNITS = {1: "w=20u l=0.26u ng=2", 2: "w=12u l=0.2u ng=2", 3: "w=16u l=0.3u ng=2"
 
 
 def retailed() -> str:
-    parts = SPEC.read_text().split("[[stage]]\n")
-    assert len(parts) == 4, "the specification no longer holds three [[stage]] tables"
+    parts = SIZES.read_text().split("[[stage]]\n")
+    assert len(parts) == 4, "the sizes file no longer holds three [[stage]] tables"
     for position, (length, width, fingers) in TAILS.items():
         text = parts[position]
         for old, new in (('tail_w = "320u"', f'tail_w = "{width}"'), ('tail_l = "0.2u"', f'tail_l = "{length}"'),
@@ -33,7 +34,8 @@ def retailed() -> str:
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("retailed")
     path = folder / "retailed.toml"
-    path.write_text(retailed())
+    path.write_text(SPEC.read_text())
+    (folder / SIZES.name).write_text(retailed())
     assert cli.main(["build", str(path), "--out", str(folder / "project")]) == 0
     return path, folder / "project/benches"
 

@@ -152,12 +152,13 @@ def test_extracted_pair_devices_carry_their_own_areas(stage):
 
 def case_a_project(folder: Path) -> Path:
     """A copy of the project whose stage is drawn without spirals, extracted by signoff from its layout."""
-    spec = SPEC.read_text()
+    sized = (SPEC.parent / "cml_la.sizes.toml").read_text()
     for old, new, count in (('case = "B"', 'case = "A"', 1), ('l_s = "1.664 nH"', 'l_s = "0 nH"', 3)):
-        assert spec.count(old) == count, old
-        spec = spec.replace(old, new)
+        assert sized.count(old) == count, old
+        sized = sized.replace(old, new)
     (folder / "specs").mkdir(parents=True)
-    (folder / "specs/cml_la.toml").write_text(spec)
+    (folder / "specs/cml_la.toml").write_text(SPEC.read_text())
+    (folder / "specs/cml_la.sizes.toml").write_text(sized)
     (folder / "signoff").mkdir()
     shutil.copy(ROOT / "signoff/cml_la.limits.toml", folder / "signoff")
     config = (ROOT / "signoff/cml_la.toml").read_text()

@@ -71,7 +71,9 @@ def test_unknown_layer_and_narrow_metal_fail():
 def test_generator_refuses_a_current_just_past_the_load_contacts(tmp_path, capsys):
     # the rppd head's contact bar rates as 11 cuts, 3.3 mA
     spec = tmp_path / "spec.toml"
-    spec.write_text(SPEC.read_text().replace('rated_current = "3m"', 'rated_current = "3.31m"'))
+    spec.write_text(SPEC.read_text())
+    sizes = SPEC.parent / "cml_la.sizes.toml"
+    (tmp_path / sizes.name).write_text(sizes.read_text().replace('rated_current = "3m"', 'rated_current = "3.31m"'))
     out = tmp_path / "project"
     assert cli.main(["build", str(spec), "--out", str(out)]) == 2
     assert "load head contact" in capsys.readouterr().err

@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -9,10 +10,22 @@ from pember_peak.inputs.kit import InputError, read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/cml_la.toml"
+SIZES = ROOT / "specs/cml_la.sizes.toml"
 
 
 def data():
-    return tomllib.loads(SPEC.read_text())
+    """The specification with its sizes file's tables in place of its sizes key, the form with stage tables."""
+    found = tomllib.loads(SPEC.read_text())
+    del found["sizes"]
+    return {**found, **tomllib.loads(SIZES.read_text())}
+
+
+def write_pair(folder: Path, spec_text: str | None = None, sizes_text: str | None = None) -> Path:
+    """The specification and its sizes file side by side in folder, either text in place of the committed one."""
+    (folder / SIZES.name).write_text(SIZES.read_text() if sizes_text is None else sizes_text)
+    path = folder / SPEC.name
+    path.write_text(SPEC.read_text() if spec_text is None else spec_text)
+    return path
 
 
 def with_value(table: str, field: str, value):
@@ -46,6 +59,36 @@ def test_default_spec_reads_in_base_units():
         assert one.peaking.l_s == pytest.approx(1.664e-9)
         assert one.sizes.pair_fingers == 20
         assert (one.coil.w, one.coil.s, one.coil.d, one.coil.turns) == (2.0, 2.1, 56.0, 4)
+
+
+def test_spec_reads_its_stages_from_the_sizes_file_it_names():
+    assert spec.load(SPEC).stages == load(data()).stages
+    assert spec.from_data(tomllib.loads(SPEC.read_text()), "elsewhere/cml_la.toml", SPEC.parent).stages == \
+        load(data()).stages
+
+
+def test_sizes_file_is_named_relative_to_the_spec(tmp_path):
+    with pytest.raises(InputError, match=rf"^{re.escape((tmp_path / 'cml_la.sizes.toml').as_posix())}: no such "
+                                         "sizes file"):
+        spec.from_data(tomllib.loads(SPEC.read_text()), (tmp_path / "cml_la.toml").as_posix())
+
+
+@pytest.mark.parametrize("tables, named", [
+    (("stage",), "[[stage]]"), (("peaking",), "[peaking]"), (("peaking", "stage"), "[peaking] and [[stage]]"),
+])
+def test_sizes_file_and_stage_tables_together_are_refused(tables, named):
+    both = tomllib.loads(SPEC.read_text())
+    for name in tables:
+        both[name] = data()[name]
+    with pytest.raises(InputError, match=re.escape(f"sizes: names the sizes file 'cml_la.sizes.toml', and the "
+                                                   f"specification carries {named} tables too")):
+        spec.from_data(both, SPEC.as_posix())
+
+
+@pytest.mark.parametrize("value", [3, "", " ", ["cml_la.sizes.toml"], {"path": "cml_la.sizes.toml"}])
+def test_garbled_sizes_key_is_named(value):
+    with pytest.raises(InputError, match=r"^sizes: .* is not the path of a sizes file"):
+        spec.from_data({**tomllib.loads(SPEC.read_text()), "sizes": value}, SPEC.as_posix())
 
 
 def test_each_stage_keeps_its_own_sizes_coil_and_l_s():
@@ -235,26 +278,25 @@ def test_garbled_and_missing_files(tmp_path):
 
 
 def stage_text(text: str, position: int, old: str, new: str) -> str:
-    """The specification with old replaced by new inside the given [[stage]] table only."""
+    """The sizes file with old replaced by new inside the given [[stage]] table only."""
     parts = text.split("[[stage]]\n")
-    assert len(parts) == 4, "the specification no longer holds three [[stage]] tables"
+    assert len(parts) == 4, "the sizes file no longer holds three [[stage]] tables"
     assert parts[position].count(old) == 1, f"stage {position} does not hold {old!r} once"
     parts[position] = parts[position].replace(old, new)
     return "[[stage]]\n".join(parts)
 
 
-@pytest.mark.parametrize("changes, message", [
-    ({'cload = "50 fF"': 'cload = "50 pH"'}, "interface.cload: '50 pH' is not in F"),
-    ({'case = "B"': 'case = "C"', 'l_p = "0 nH"': 'l_p = "0.4 nH"'},
+@pytest.mark.parametrize("source, changes, message", [
+    (SPEC, {'cload = "50 fF"': 'cload = "50 pH"'}, "interface.cload: '50 pH' is not in F"),
+    (SIZES, {'case = "B"': 'case = "C"', 'l_p = "0 nH"': 'l_p = "0.4 nH"'},
      "peaking.case: case C (shunt-series) is not drawn yet"),
 ])
-def test_bad_spec_writes_nothing(tmp_path, capsys, changes, message):
-    text = SPEC.read_text()
+def test_bad_spec_writes_nothing(tmp_path, capsys, source, changes, message):
+    text = source.read_text()
     for old, new in changes.items():
         assert text.count(old) == 1
         text = text.replace(old, new)
-    path = tmp_path / "spec.toml"
-    path.write_text(text)
+    path = write_pair(tmp_path, **{"spec_text" if source == SPEC else "sizes_text": text})
     out = tmp_path / "project"
     assert cli.main(["build", str(path), "--out", str(out)]) == 2
     assert message in capsys.readouterr().err
@@ -268,8 +310,7 @@ def test_bad_spec_writes_nothing(tmp_path, capsys, changes, message):
     (3, 'w = "2 um"', 'w = "1.5 um"', "stage3.spiral.w: 1.5 um is under the kit's rule TM2.a"),
 ])
 def test_bad_stage_writes_nothing(tmp_path, capsys, position, old, new, message):
-    path = tmp_path / "spec.toml"
-    path.write_text(stage_text(SPEC.read_text(), position, old, new))
+    path = write_pair(tmp_path, sizes_text=stage_text(SIZES.read_text(), position, old, new))
     out = tmp_path / "project"
     assert cli.main(["build", str(path), "--out", str(out)]) == 2
     assert message in capsys.readouterr().err
@@ -288,8 +329,8 @@ def coil_nh() -> float:
 @pytest.mark.parametrize("factor, builds", [(0.9899, False), (0.9901, True), (1.0099, True), (1.0101, False)])
 def test_l_s_within_one_percent_of_the_coil_builds(tmp_path, capsys, position, factor, builds):
     l_s = f"{coil_nh() * factor:.5f} nH"
-    path = tmp_path / "spec.toml"
-    path.write_text(stage_text(SPEC.read_text(), position, 'l_s = "1.664 nH"', f'l_s = "{l_s}"'))
+    sized = stage_text(SIZES.read_text(), position, 'l_s = "1.664 nH"', f'l_s = "{l_s}"')
+    path = write_pair(tmp_path, sizes_text=sized)
     code = cli.main(["build", str(path), "--out", str(tmp_path / "project")])
     assert code == (0 if builds else 2), l_s
     if not builds:

@@ -142,7 +142,9 @@ def test_build_writes_the_spiral_views(tmp_path, coil):
 
 def test_bad_spiral_writes_nothing(tmp_path, capsys):
     path = tmp_path / "spec.toml"
-    path.write_text(SPEC.read_text().replace('s = "2.1 um"', 's = "1.995 um"'))
+    path.write_text(SPEC.read_text())
+    sizes = SPEC.parent / "cml_la.sizes.toml"
+    (tmp_path / sizes.name).write_text(sizes.read_text().replace('s = "2.1 um"', 's = "1.995 um"'))
     out = tmp_path / "project"
     assert cli.main(["build", str(path), "--out", str(out)]) == 2
     assert "spiral.s" in capsys.readouterr().err

@@ -14,6 +14,7 @@ from pember_peak.inputs.kit import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/cml_la.toml"
+SIZES = ROOT / "specs/cml_la.sizes.toml"
 SHUNT = 'case = "B"\nl_p = "0 nH"\nl_s = "1.664 nH"\nk = 0.0\n'
 
 IND = (27, 0)
@@ -31,22 +32,25 @@ METALS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4"
 SHUNT_LAYERS = ("Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
 
 
-def spec_text(peaking: str) -> str:
-    """The specification with its [peaking] table's case, l_p and k and every stage's l_s replaced."""
-    text = SPEC.read_text()
+def spec_with(folder: Path, peaking: str) -> Path:
+    """The specification in folder, beside its sizes file with the [peaking] table's case, l_p and k and every
+    stage's l_s replaced."""
+    text = SIZES.read_text()
     fields = dict(line.split(" = ", 1) for line in peaking.splitlines())
     found = re.search(r'^case = .*\nl_p = .*\nk = .*\n', text, re.MULTILINE)
-    assert found, "the specification's [peaking] table no longer reads case, l_p and k in that order"
+    assert found, "the sizes file's [peaking] table no longer reads case, l_p and k in that order"
     text = text.replace(found.group(0), f"case = {fields['case']}\nl_p = {fields['l_p']}\nk = {fields['k']}\n")
-    assert len(re.findall(r"^l_s = .*$", text, re.MULTILINE)) == 3, "the specification no longer gives three l_s"
-    return re.sub(r"^l_s = .*$", f"l_s = {fields['l_s']}", text, flags=re.MULTILINE)
+    assert len(re.findall(r"^l_s = .*$", text, re.MULTILINE)) == 3, "the sizes file no longer gives three l_s"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / SIZES.name).write_text(re.sub(r"^l_s = .*$", f"l_s = {fields['l_s']}", text, flags=re.MULTILINE))
+    path = folder / SPEC.name
+    path.write_text(SPEC.read_text())
+    return path
 
 
 @pytest.fixture(scope="module")
 def peaked(tmp_path_factory):
-    path = tmp_path_factory.mktemp("peaked") / "cml_la_b.toml"
-    path.write_text(spec_text(SHUNT))
-    return spec.load(path).stages[0]
+    return spec.load(spec_with(tmp_path_factory.mktemp("peaked"), SHUNT)).stages[0]
 
 
 @pytest.fixture(scope="module")
@@ -298,8 +302,7 @@ def test_the_two_sides_mirror_each_other(drawn, peaked, coil_rules):
 
 
 def test_build_draws_case_b_and_keeps_case_a(tmp_path):
-    path = tmp_path / "cml_la_b.toml"
-    path.write_text(spec_text(SHUNT))
+    path = spec_with(tmp_path / "b", SHUNT)
     out = tmp_path / "peaked"
     assert cli.main(["build", str(path), "--out", str(out)]) == 0
     assert schematic_coils((out / "cells/cml_stage1.spice").read_text()) == {
@@ -308,8 +311,7 @@ def test_build_draws_case_b_and_keeps_case_a(tmp_path):
     drawn.read(str(out / "build/gds/cml_stage1.gds"))
     assert region(drawn, IND).merged().count() == 2
 
-    plain_spec = tmp_path / "cml_la_a.toml"
-    plain_spec.write_text(spec_text('case = "A"\nl_p = "0 nH"\nl_s = "0 nH"\nk = 0.0\n'))
+    plain_spec = spec_with(tmp_path / "a", 'case = "A"\nl_p = "0 nH"\nl_s = "0 nH"\nk = 0.0\n')
     plain = tmp_path / "plain"
     assert cli.main(["build", str(plain_spec), "--out", str(plain)]) == 0
     assert schematic_coils((plain / "cells/cml_stage1.spice").read_text()) == {}
@@ -323,8 +325,7 @@ def test_build_draws_case_b_and_keeps_case_a(tmp_path):
     ('case = "D"\nl_p = "1 nH"\nl_s = "1 nH"\nk = 0.3\n', "case D (symmetric transformer)"),
 ])
 def test_build_refuses_the_cases_it_does_not_draw(tmp_path, capsys, peaking, case):
-    path = tmp_path / "spec.toml"
-    path.write_text(spec_text(peaking))
+    path = spec_with(tmp_path, peaking)
     out = tmp_path / "project"
     assert cli.main(["build", str(path), "--out", str(out)]) == 2
     message = capsys.readouterr().err

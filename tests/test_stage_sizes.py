@@ -10,6 +10,7 @@ from pember_peak.inputs.kit import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/cml_la.toml"
+SIZES = ROOT / "specs/cml_la.sizes.toml"
 
 
 @pytest.fixture(scope="module")
@@ -146,7 +147,8 @@ def test_garbled_spec_file(tmp_path):
 
 def test_bad_input_writes_nothing(tmp_path, capsys):
     spec = tmp_path / "spec.toml"
-    spec.write_text(SPEC.read_text().replace('pair_l = "0.13u"', 'pair_l = "0.12u"'))
+    spec.write_text(SPEC.read_text())
+    (tmp_path / SIZES.name).write_text(SIZES.read_text().replace('pair_l = "0.13u"', 'pair_l = "0.12u"'))
     out = tmp_path / "project"
     assert cli.main(["build", str(spec), "--out", str(out)]) == 2
     assert "stage1.pair_l" in capsys.readouterr().err

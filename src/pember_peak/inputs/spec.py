@@ -113,12 +113,30 @@ def table_values(data: dict, name: str, fields: dict | None = None) -> dict:
     return values
 
 
-def from_data(data: dict, source: str) -> Spec:
-    unknown = sorted(set(data) - set(SCHEMA))
+def sizes_path(data: dict, folder: Path) -> Path | None:
+    """The sizes file that the specification names, relative to its own folder, or None where it gives the stages
+    in its own [peaking] and [[stage]] tables."""
+    if "sizes" not in data:
+        return None
+    name = data["sizes"]
+    if not isinstance(name, str) or not name.strip():
+        raise InputError(f"sizes: {name!r} is not the path of a sizes file")
+    both = [table for table, key in (("[peaking]", "peaking"), ("[[stage]]", "stage")) if key in data]
+    if both:
+        raise InputError(f"sizes: names the sizes file {name!r}, and the specification carries {' and '.join(both)} "
+                         "tables too; the stages must be given in one place")
+    return folder / name
+
+
+def from_data(data: dict, source: str, folder=None) -> Spec:
+    """The specification of a TOML table. A sizes file that it names is read from folder, by default the folder of
+    source."""
+    unknown = sorted(set(data) - set(SCHEMA) - {"sizes"})
     if unknown:
         raise InputError(f"{unknown[0]}: unknown table")
+    sized = sizes_path(data, Path(source).parent if folder is None else Path(folder))
     for name in SCHEMA:
-        if name not in data:
+        if name not in data and (sized is None or name not in ("peaking", "stage")):
             raise InputError(f"{name}: missing table")
 
     supply = Supply(**table_values(data, "supply"))
@@ -136,8 +154,13 @@ def from_data(data: dict, source: str) -> Spec:
                          f"supply of {supply.min:g} V")
     targets = Targets(**table_values(data, "targets"))
 
-    values = table_values(data, "peaking")
-    stages = stages_from_data(data["stage"], values)
+    if sized is None:
+        stages = stages_from_data(data["stage"], table_values(data, "peaking"))
+    else:
+        # imported here, because the sizes file's reader imports this module
+        from .sizes_file import read_sizes
+
+        _, stages = read_sizes(sized)
     return Spec(source, supply, temperature, interface, targets, stages)
 
 

@@ -5,10 +5,11 @@ cell: the SPICE subcircuit, the layout drawn with klayout.db from the kit's own 
 benches that judge them. Its first product is `cml_la`, a three-stage differential CML limiting
 amplifier at 1.2 V that sits behind a wireline CTLE. Today the tool builds the chain's three gain
 stages `cml_stage1` to `cml_stage3` with their shunt spirals (case B) and the spiral cell `spiral`
-from `specs/cml_la.toml`, with the spiral's lumped model `models/inductor2.spice` and the benches
-that judge each stage. Every cell passes DRC and LVS (the spirals through the kit's KLayout deck)
-and is extracted on the project's own netlist, and each stage is benched after extraction at the
-three corners of the specification, in a chain of the three stage cells.
+from `specs/cml_la.toml` and its sizes file `specs/cml_la.sizes.toml`, with the spiral's lumped
+model `models/inductor2.spice` and the benches that judge each stage. Every cell passes DRC and LVS
+(the spirals through the kit's KLayout deck) and is extracted on the project's own netlist, and
+each stage is benched after extraction at the three corners of the specification, in a chain of the
+three stage cells.
 
 ## Commands
 
@@ -19,15 +20,23 @@ Two commands do all set-up on a fresh machine:
 | `make` | the main job: makes the virtual environment, builds every schematic, layout and own extracted netlist, and runs `signoff run signoff/cml_la.toml` |
 | `make check` | the tests: pytest, the build of every layout and netlist from source, the spiral's geometry check, a printout of `signoff/pending`, and `signoff run signoff/cml_la.toml` whole |
 
-`make views` writes the committed per-cell views again after the specification changes (the SPICE
-views in `cells/`, the LEF abstracts in `lef/`, the Verilog-A models in `veriloga/`, the model
-library in `models/` and the benches in `benches/`), and merges them with the layouts and the
-datasheet rows into one file of each kind in `build/views/`. `make` and `make check` build into
-`build/` instead, and signoff holds each committed view to the fresh one. `make spiral-check`
-measures every spiral in `build/gds/spiral.gds` against stage 1's coil in the specification.
-`make tables` builds the gm/ID tables of sg13_lv_nmos at the seven corners that the sizing uses into
-`build/gmid/` (about a minute on three jobs, 100 MB, not committed; `GMID_JOBS` sets the jobs).
-`make test` and `make build` build them first.
+The specification `specs/cml_la.toml` names the sizes file `specs/cml_la.sizes.toml`, which holds
+the peaking choice and each stage's sizes, coil and l_s, and from which every cell is drawn. The
+file is where the sizing puts its result. The committed one was written from the stage tables that
+the specification carried before, by
+`python -m pember_peak.inputs.sizes_file write specs/cml_la.toml specs/cml_la.sizes.toml`.
+`make build` and `make views` depend on it, and a missing or unreadable sizes file stops them with
+the file's name, and the field's where one is at fault.
+
+`make views` writes the committed per-cell views again after the specification or its sizes file
+changes (the SPICE views in `cells/`, the LEF abstracts in `lef/`, the Verilog-A models in
+`veriloga/`, the model library in `models/` and the benches in `benches/`), and merges them with the
+layouts and the datasheet rows into one file of each kind in `build/views/`. `make` and `make check`
+build into `build/` instead, and signoff holds each committed view to the fresh one.
+`make spiral-check` measures every spiral in `build/gds/spiral.gds` against stage 1's coil in the
+sizes file. `make tables` builds the gm/ID tables of sg13_lv_nmos at the seven corners that the
+sizing uses into `build/gmid/` (about a minute on three jobs, 100 MB, not committed; `GMID_JOBS`
+sets the jobs). `make test` and `make build` build them first.
 
 The studies run outside CI and write the tables that the documents include:
 
@@ -76,7 +85,8 @@ solves the spiral's 2-D capacitance check, and sympy comes with the peaking part
 | path | contents |
 |---|---|
 | `src/pember_peak/` | the package and its command `pember-peak` |
-| `specs/cml_la.toml` | the specification: supply, temperature, interface, targets, peaking choice, stage sizes and spiral |
+| `specs/cml_la.toml` | the specification: supply, temperature, interface, targets and the name of its sizes file |
+| `specs/cml_la.sizes.toml` | the generated sizes file: peaking choice, and each stage's sizes, l_s and spiral |
 | `cells/` | generated SPICE subcircuits, one cell per file |
 | `lef/` | generated LEF abstracts, one cell per file |
 | `veriloga/` | generated Verilog-A small-signal models, one cell per file |
