@@ -19,9 +19,9 @@ TABLES = Path("build/gmid")
 STYLES = {"typ": "typical", "wcs": "worst", "bcs": "best"}
 IUNIT_A = 0.12e-3
 WIRE_STYLE = "typical"
-DEGENERATION_ROUNDS = 4
+DEGENERATION_ROUNDS = 2
 LEVEL_ROUNDS = 40
-LEVEL_TOLERANCE_V = 1e-6
+LEVEL_TOLERANCE_V = 1e-5
 
 
 @dataclass(frozen=True)
@@ -177,11 +177,14 @@ def tail_current(table: gmid.Table, stage: Stage, vgs: float, vds: float, vsb: f
 
 def degenerated(table: gmid.Table, stage: Stage, vref: float, tail: float, r_vss: float) -> tuple:
     """The tail's current and the lift of its sources over the vss pin, through the ground net's wire."""
-    current = tail_current(table, stage, vref, tail)
+    # at the ends of the tail node's bracket the tail's vds may lie outside the table, so it is held inside
+    def held(vds):
+        return min(max(vds, gmid.VDS[0]), gmid.VDS[-1])
+
+    current = tail_current(table, stage, vref, held(tail))
     for _ in range(DEGENERATION_ROUNDS):
         lift = current * r_vss
-        # at the low end of the tail node's bracket the lifted sources leave less than the table's least vds
-        current = tail_current(table, stage, vref - lift, max(tail - lift, gmid.VDS[0]), lift)
+        current = tail_current(table, stage, vref - lift, held(tail - lift), lift)
     return current, current * r_vss
 
 
@@ -210,7 +213,7 @@ def stage_op(table: gmid.Table, stage: Stage, where: Conditions, vin: float) -> 
     if not low < high:
         raise InputError(f"{stage.where} at {where.name}: input level {vin:.3f} V leaves no room for the tail")
     try:
-        tail = brentq(balance, low, high, xtol=1e-7)
+        tail = brentq(balance, low, high, xtol=1e-6)
     except ValueError:
         raise InputError(f"{stage.where} at {where.name}: no tail voltage between {low:g} and {high:.3f} V balances "
                          f"the pair against the tail at input level {vin:.3f} V") from None
@@ -234,20 +237,23 @@ def switched_current(table: gmid.Table, stage: Stage, where: Conditions, vin: fl
     def current(tail):
         return degenerated(table, stage, vref, tail, wires.r_vss)[0]
 
+    # the tail rises further at full-scale input than at balance, so the body effect is held at the table's end
+    # above it, which the current hardly feels
     def side(tail, gate, share):
         drain = where.vdd - share * (resistance + wires.r_drain)
         vds = min(max(drain - tail, gmid.VDS[0]), gmid.VDS[-1])
         vgs = min(max(gate - tail, 0.0), gmid.VGS[-1])
-        return table.at("id_w", vgs, vds, tail, drawn.pair_l, finger_um=drawn.pair_finger_w) * drawn.pair_w
+        vsb = min(tail, gmid.VSB[-1])
+        return table.at("id_w", vgs, vds, vsb, drawn.pair_l, finger_um=drawn.pair_finger_w) * drawn.pair_w
 
     # the on side carries nearly all of the tail's current, the off side nearly none
     def balance(tail):
         flowing = current(tail)
         return side(tail, vin + half, flowing) + side(tail, vin - half, 0.0) - flowing
 
-    low, high = gmid.VDS[0], min(gmid.VSB[-1], vin + half)
+    low, high = gmid.VDS[0], vin + half
     try:
-        tail = brentq(balance, low, high, xtol=1e-7)
+        tail = brentq(balance, low, high, xtol=1e-6)
     except ValueError:
         raise InputError(f"{stage.where} at {where.name}: no tail voltage balances the pair at full-scale input "
                          f"about {vin:.3f} V") from None

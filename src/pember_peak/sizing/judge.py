@@ -32,6 +32,11 @@ CROSSINGS = (
     Conditions("fs_wcs_cold", "fs", -40.0, 1.26, "worst", "worst"),
 )
 SEARCH_FREQUENCY = np.logspace(7, 11, 201)
+FULL_FREQUENCY = np.logspace(7, 11, 801)
+REFUSED = 100.0
+INFEASIBLE = 10.0
+# a feasible candidate's value never reaches INFEASIBLE, however far it misses the marks
+SCORE_FLOOR = -5.0
 
 
 @dataclass
@@ -50,10 +55,10 @@ class Judgement:
     def energy(self, secondary: float = 0.0) -> float:
         """The optimiser's value: any feasible candidate ranks above every infeasible one."""
         if self.refusal:
-            return 100.0
+            return REFUSED
         if self.violations:
-            return 1.0 + sum(self.violations.values())
-        return -self.score - secondary
+            return INFEASIBLE + sum(self.violations.values())
+        return -max(self.score, SCORE_FLOOR) - secondary
 
 
 @lru_cache(maxsize=None)
@@ -90,6 +95,27 @@ def add(violations: dict, name: str, excess: float) -> None:
         violations[name] = violations.get(name, 0.0) + excess
 
 
+def violations_of(margins_v=(), cin_ff=(), peaks_db=(), idd_ma=(), offset_v=()) -> dict:
+    """Each hard constraint's excess over its bound, normalised, summed over the cases given."""
+    violations = {}
+    for value in margins_v:
+        add(violations, "headroom", MARGIN_FLOOR_V - value)
+    for value in cin_ff:
+        add(violations, "cin", (value - CIN_FF) / CIN_FF)
+    for value in peaks_db:
+        add(violations, "peak", (value - PEAK_DB) / PEAK_DB)
+    for value in idd_ma:
+        add(violations, "current", (value - CURRENT_MA) / CURRENT_MA)
+    for value in offset_v:
+        add(violations, "offset", (value - OFFSET_V) / OFFSET_V)
+    return violations
+
+
+def merge(violations: dict, more: dict) -> None:
+    for name, excess in more.items():
+        add(violations, name, excess)
+
+
 def offset_3sigma(stages, points) -> float:
     technology = op.technology()
     sigmas, gains = [], []
@@ -116,26 +142,24 @@ def judge(stages, frequency: np.ndarray = SEARCH_FREQUENCY, with_ctle: bool = Tr
                 for mark, value in marks(result.chain).items():
                     margins[f"{key}/{mark}"] = value
 
-                add(violations, "headroom", MARGIN_FLOOR_V - min(point.margin for point in result.points))
-                add(violations, "cin", (result.stages[0]["cin_ff"] - CIN_FF) / CIN_FF)
                 peaks = [result.chain["peak_db"], *(one["peak_db"] for one in result.stages)]
-                add(violations, "peak", (max(peaks) - PEAK_DB) / PEAK_DB)
+                merge(violations, violations_of(margins_v=[min(point.margin for point in result.points)],
+                                                cin_ff=[result.stages[0]["cin_ff"]], peaks_db=[max(peaks)]))
 
                 if level == "chain":
                     half = 0.5 * 0.4
                     switched = sum(op.switched_current(table, stage, where, point.vin, half)
                                    for stage, point in zip(stages, result.points)) * 1e3
                     figures[key]["idd_ma"] = switched + REFERENCE_MA
-                    add(violations, "current", (switched + REFERENCE_MA - CURRENT_MA) / CURRENT_MA)
                     figures[key]["offset_mv"] = offset_3sigma(stages, result.points) * 1e3
-                    add(violations, "offset", (figures[key]["offset_mv"] * 1e-3 - OFFSET_V) / OFFSET_V)
+                    merge(violations, violations_of(idd_ma=[figures[key]["idd_ma"]],
+                                                    offset_v=[figures[key]["offset_mv"] * 1e-3]))
 
         for where in CROSSINGS:
             for level, vin in levels(where).items():
                 points = op.chain_op(stages, where, vin)
-                least = min(point.margin for point in points)
                 figures[f"{where.name}/{level}"] = {"margins": [point.margin for point in points]}
-                add(violations, "headroom", MARGIN_FLOOR_V - least)
+                merge(violations, violations_of(margins_v=[min(point.margin for point in points)]))
 
         ctle = None
         if with_ctle:

@@ -35,7 +35,7 @@ VARIABLES = (
     ("pair_l", 0.13, 0.5, False),
     ("pair_finger", 1.25, 10.0, False),
     ("load_w", 1.0, 4.0, False),
-    ("drop", 0.15, 0.45, False),
+    ("drop", 0.22, 0.45, False),
     ("tail_units", 4, 23, True),
     ("tail_finger", 1.25, 10.0, False),
     ("tail_l", 0.13, 0.5, False),
