@@ -14,6 +14,7 @@ CTLE.
    technology
    gmid
    model
+   sizing
    spirals
    spiral_lvs
    extraction

@@ -51,6 +51,16 @@ The studies run outside CI and write the tables that the documents include:
 | `make offset-mc` | stage 1's offset from the kit's mismatch terms against a 40-sample Monte Carlo at tt (about 30 s), into `data/offset/` and `doc/offset.inc` |
 
 `python studies/model_benchmark.py` prints the chain model's time per evaluation.
+
+The sizing writes `specs/cml_la.sizes.toml`, from which every view of the stages is generated, and its
+record in `data/sizing/`:
+
+    .venv/bin/python -m pember_peak.sizing.search specs/cml_la.toml --seed 1 --population 5 \
+        --generations 60 --jobs 7 --sizes specs/cml_la.sizes.toml --record data/sizing/attempt1.json \
+        --verify build/sizing
+
+It runs outside CI (about half an hour on seven cores). `python studies/sizing_benchmark.py` prints its
+evaluations, ngspice runs and time beside the planning searches'.
 `make datasheet COMMIT=...` writes each cell's datasheet rows into `doc/datasheet/` from the
 folder that the last whole `signoff run signoff/cml_la.toml` left in `build/`, and names that run
 and COMMIT, the commit whose tree made it. It refuses a run whose committed inputs or configuration
@@ -93,6 +103,7 @@ solves the spiral's 2-D capacitance check, and sympy comes with the peaking part
 | `data/smallsignal/` | each stage's small-signal figures at tt, from which its Verilog-A model is written |
 | `data/offset/` | the samples and figures of the offset study |
 | `data/wiring/` | the covering set's extracted wiring and wire resistance, and their fits |
+| `data/sizing/` | the sizing's records: its point, its figures on the model and in ngspice, and its cost |
 | `data/stage_points/` | the stage points' specifications and their extracted and schematic figures |
 | `models/` | the generated ngspice library of the spiral's 2-pi model |
 | `benches/` | generated ngspice decks of each stage in the form that `signoff` runs them, and their figure script |
