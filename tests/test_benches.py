@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,18 +13,24 @@ SPEC = ROOT / "specs/cml_la.toml"
 SIZES = ROOT / "specs/cml_la.sizes.toml"
 DECKS = sorted(f"stage{position}_{kind}.sp" for position in (1, 2, 3) for kind in benches.KINDS)
 
-# each stage's tail length, width and fingers, all three unlike the specification's 0.2 um and 8 um fingers
-TAILS = {1: ("0.26u", "400u", 40), 2: ("0.2u", "240u", 40), 3: ("0.3u", "160u", 20)}
+# each stage's tail length, width and fingers, each unlike every sized stage's own tail
+TAILS = {1: ("0.26u", 400, 40), 2: ("0.2u", 240, 40), 3: ("0.3u", 160, 20)}
 UNITS = {1: "w=20u l=0.26u ng=2", 2: "w=12u l=0.2u ng=2", 3: "w=16u l=0.3u ng=2"}
 
 
 def retailed() -> str:
-    parts = SIZES.read_text().split("[[stage]]\n")
+    text = SIZES.read_text()
+    sized = tomllib.loads(text)["stage"]
+    parts = text.split("[[stage]]\n")
     assert len(parts) == 4, "the sizes file no longer holds three [[stage]] tables"
     for position, (length, width, fingers) in TAILS.items():
+        table = sized[position - 1]
+        assert all((length, width / fingers) != (one["tail_l"], float(one["tail_w"][:-1]) / one["tail_fingers"])
+                   for one in sized)
         text = parts[position]
-        for old, new in (('tail_w = "320u"', f'tail_w = "{width}"'), ('tail_l = "0.2u"', f'tail_l = "{length}"'),
-                         ("tail_fingers = 40", f"tail_fingers = {fingers}")):
+        for old, new in ((f'tail_w = "{table["tail_w"]}"', f'tail_w = "{width}u"'),
+                         (f'tail_l = "{table["tail_l"]}"', f'tail_l = "{length}"'),
+                         (f"tail_fingers = {table['tail_fingers']}", f"tail_fingers = {fingers}")):
             assert text.count(old) == 1, f"stage {position} does not hold {old!r} once"
             text = text.replace(old, new)
         parts[position] = text

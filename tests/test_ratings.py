@@ -69,14 +69,26 @@ def test_unknown_layer_and_narrow_metal_fail():
 
 
 def test_generator_refuses_a_current_just_past_the_load_contacts(tmp_path, capsys):
-    # the rppd head's contact bar rates as 11 cuts, 3.3 mA
-    spec = tmp_path / "spec.toml"
-    spec.write_text(SPEC.read_text())
+    # the load width fixes the rppd head's contact cuts, while the bars widen with the rating
+    first = spec.load(SPEC).stages[0]
+    root = kit.kit_root()
+    rules = kit.drc_rules(root)
+    coil_rules = spiral_layout.coil_rules(tech.load(), rules)
+    _, branches = stage_layout.draw(first.sizes, root, rules, first.coil, coil_rules)
+    [contact] = [branch for branch in branches if branch.name == "load head contact"]
+    assert contact.capacity_ma > first.sizes.rated_current
+
+    path = tmp_path / "spec.toml"
+    path.write_text(SPEC.read_text())
     sizes = SPEC.parent / "cml_la.sizes.toml"
-    (tmp_path / sizes.name).write_text(sizes.read_text().replace('rated_current = "3m"', 'rated_current = "3.31m"'))
+    parts = sizes.read_text().split("[[stage]]\n")
+    old = f'rated_current = "{first.sizes.rated_current:g}m"'
+    assert parts[1].count(old) == 1
+    parts[1] = parts[1].replace(old, f'rated_current = "{contact.capacity_ma + 0.01:g}m"')
+    (tmp_path / sizes.name).write_text("[[stage]]\n".join(parts))
     out = tmp_path / "project"
-    assert cli.main(["build", str(spec), "--out", str(out)]) == 2
-    assert "load head contact" in capsys.readouterr().err
+    assert cli.main(["build", str(path), "--out", str(out)]) == 2
+    assert "stage1: the load head contact" in capsys.readouterr().err
     assert not out.exists()
 
 

@@ -11,6 +11,7 @@ from pember_peak.inputs.kit import InputError, read_toml
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/cml_la.toml"
 SIZES = ROOT / "specs/cml_la.sizes.toml"
+SIZED = tomllib.loads(SIZES.read_text())
 
 
 def data():
@@ -54,11 +55,13 @@ def test_default_spec_reads_in_base_units():
     assert found.targets.current_budget == pytest.approx(12e-3)
     assert [one.position for one in found.stages] == [1, 2, 3]
     assert [one.cell for one in found.stages] == ["cml_stage1", "cml_stage2", "cml_stage3"]
-    for one in found.stages:
+    for one, table in zip(found.stages, SIZED["stage"], strict=True):
+        coil = table["spiral"]
         assert one.peaking.case == "B"
-        assert one.peaking.l_s == pytest.approx(1.664e-9)
-        assert one.sizes.pair_fingers == 20
-        assert (one.coil.w, one.coil.s, one.coil.d, one.coil.turns) == (2.0, 2.1, 56.0, 4)
+        assert one.peaking.l_s == pytest.approx(float(table["l_s"].removesuffix(" nH")) * 1e-9)
+        assert one.sizes.pair_fingers == table["pair_fingers"]
+        assert (one.coil.w, one.coil.s, one.coil.d, one.coil.turns) == (
+            2.0, 2.1, float(coil["d"].removesuffix(" um")), coil["nr_r"])
 
 
 def test_spec_reads_its_stages_from_the_sizes_file_it_names():
@@ -97,9 +100,12 @@ def test_each_stage_keeps_its_own_sizes_coil_and_l_s():
     changed["stage"][2]["spiral"]["nr_r"] = 5
     changed["stage"][2]["l_s"] = "2.5 nH"
     found = load(changed)
-    assert [one.sizes.pair_w for one in found.stages] == [80.0, 64.0, 80.0]
-    assert [one.coil.turns for one in found.stages] == [4, 4, 5]
-    assert [one.peaking.l_s for one in found.stages] == pytest.approx([1.664e-9, 1.664e-9, 2.5e-9])
+    first, second, third = load(data()).stages
+    assert third.coil.turns != 5 and second.sizes.pair_w != 64.0
+    assert [one.sizes.pair_w for one in found.stages] == [first.sizes.pair_w, 64.0, third.sizes.pair_w]
+    assert [one.coil.turns for one in found.stages] == [first.coil.turns, second.coil.turns, 5]
+    assert [one.peaking.l_s for one in found.stages] == pytest.approx(
+        [first.peaking.l_s, second.peaking.l_s, 2.5e-9])
 
 
 def test_spec_agrees_with_the_locked_limits():
@@ -303,10 +309,14 @@ def test_bad_spec_writes_nothing(tmp_path, capsys, source, changes, message):
     assert not out.exists()
 
 
+def sized_line(position: int, field: str) -> str:
+    """The line of the sizes file that sets field in the given [[stage]] table."""
+    return f'{field} = "{SIZED["stage"][position - 1][field]}"'
+
+
 @pytest.mark.parametrize("position, old, new, message", [
-    (2, 'l_s = "1.664 nH"', 'l_s = "0 nH"', "stage2.l_s: case B (shunt) needs an L_S above 0"),
-    (3, 'l_s = "1.664 nH"', 'l_s = "1.682 nH"', "stage3.l_s: 1.682 nH, but the coil of stage3.spiral has 1.664 nH"),
-    (2, 'pair_l = "0.13u"', 'pair_l = "0.12u"', "stage2.pair_l: 0.12u is under the kit's rule Gat.a"),
+    (2, sized_line(2, "l_s"), 'l_s = "0 nH"', "stage2.l_s: case B (shunt) needs an L_S above 0"),
+    (2, sized_line(2, "pair_l"), 'pair_l = "0.12u"', "stage2.pair_l: 0.12u is under the kit's rule Gat.a"),
     (3, 'w = "2 um"', 'w = "1.5 um"', "stage3.spiral.w: 1.5 um is under the kit's rule TM2.a"),
 ])
 def test_bad_stage_writes_nothing(tmp_path, capsys, position, old, new, message):
@@ -317,19 +327,30 @@ def test_bad_stage_writes_nothing(tmp_path, capsys, position, old, new, message)
     assert not out.exists()
 
 
-def coil_nh() -> float:
+def coil_nh(position: int) -> float:
     from pember_peak.inputs import tech
     from pember_peak.spirals import model as spiral_model
 
     values = spiral_model.coefficients(tech.load())
-    return spiral_model.inductance(spec.load(SPEC).stages[0].coil, values) * 1e9
+    return spiral_model.inductance(spec.load(SPEC).stages[position - 1].coil, values) * 1e9
+
+
+def test_l_s_off_its_coil_writes_nothing(tmp_path, capsys):
+    coil = coil_nh(3)
+    l_s = round(coil * 1.0108, 5)
+    sized = stage_text(SIZES.read_text(), 3, sized_line(3, "l_s"), f'l_s = "{l_s:.5f} nH"')
+    path = write_pair(tmp_path, sizes_text=sized)
+    out = tmp_path / "project"
+    assert cli.main(["build", str(path), "--out", str(out)]) == 2
+    assert f"stage3.l_s: {l_s:.4g} nH, but the coil of stage3.spiral has {coil:.4g} nH" in capsys.readouterr().err
+    assert not out.exists()
 
 
 @pytest.mark.parametrize("position", [1, 2, 3])
 @pytest.mark.parametrize("factor, builds", [(0.9899, False), (0.9901, True), (1.0099, True), (1.0101, False)])
 def test_l_s_within_one_percent_of_the_coil_builds(tmp_path, capsys, position, factor, builds):
-    l_s = f"{coil_nh() * factor:.5f} nH"
-    sized = stage_text(SIZES.read_text(), position, 'l_s = "1.664 nH"', f'l_s = "{l_s}"')
+    l_s = f"{coil_nh(position) * factor:.5f} nH"
+    sized = stage_text(SIZES.read_text(), position, sized_line(position, "l_s"), f'l_s = "{l_s}"')
     path = write_pair(tmp_path, sizes_text=sized)
     code = cli.main(["build", str(path), "--out", str(tmp_path / "project")])
     assert code == (0 if builds else 2), l_s

@@ -15,7 +15,7 @@ from pember_peak.inputs.kit import InputError
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/cml_la.toml"
 SIZES = ROOT / "specs/cml_la.sizes.toml"
-SHUNT = 'case = "B"\nl_p = "0 nH"\nl_s = "1.664 nH"\nk = 0.0\n'
+SHUNT = 'case = "B"\nl_p = "0 nH"\nk = 0.0\n'
 
 IND = (27, 0)
 IND_PIN = (27, 2)
@@ -33,8 +33,8 @@ SHUNT_LAYERS = ("Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "Top
 
 
 def spec_with(folder: Path, peaking: str) -> Path:
-    """The specification in folder, beside its sizes file with the [peaking] table's case, l_p and k and every
-    stage's l_s replaced."""
+    """The specification in folder, beside its sizes file with the [peaking] table's case, l_p and k replaced, and
+    every stage's l_s too when peaking gives one."""
     text = SIZES.read_text()
     fields = dict(line.split(" = ", 1) for line in peaking.splitlines())
     found = re.search(r'^case = .*\nl_p = .*\nk = .*\n', text, re.MULTILINE)
@@ -42,7 +42,9 @@ def spec_with(folder: Path, peaking: str) -> Path:
     text = text.replace(found.group(0), f"case = {fields['case']}\nl_p = {fields['l_p']}\nk = {fields['k']}\n")
     assert len(re.findall(r"^l_s = .*$", text, re.MULTILINE)) == 3, "the sizes file no longer gives three l_s"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / SIZES.name).write_text(re.sub(r"^l_s = .*$", f"l_s = {fields['l_s']}", text, flags=re.MULTILINE))
+    if "l_s" in fields:
+        text = re.sub(r"^l_s = .*$", f"l_s = {fields['l_s']}", text, flags=re.MULTILINE)
+    (folder / SIZES.name).write_text(text)
     path = folder / SPEC.name
     path.write_text(SPEC.read_text())
     return path
@@ -127,11 +129,13 @@ def schematic_coils(text: str) -> dict:
 def test_schematic_puts_each_spiral_between_vdd_and_its_load(peaked):
     text = stage.spice(peaked.sizes, "test", peaked.peaking, peaked.coil)
     lines = text.splitlines()
-    parameters = "w=2u s=2.1u d=56u nr_r=4"
+    coil = peaked.coil
+    parameters = f"w={coil.w:g}u s={coil.s:g}u d={coil.d:g}u nr_r={coil.turns}"
+    load = f"w={peaked.sizes.load_w:g}u l={peaked.sizes.load_l:g}u"
     assert f"XLSA vdd topn vss inductor2 {parameters}" in lines
     assert f"XLSB vdd topp vss inductor2 {parameters}" in lines
-    assert "XRA topn outn vss rppd w=4u l=3.465u" in lines
-    assert "XRB topp outp vss rppd w=4u l=3.465u" in lines
+    assert f"XRA topn outn vss rppd {load}" in lines
+    assert f"XRB topp outp vss rppd {load}" in lines
     assert not [line for line in lines if line.startswith("XR") and " vdd " in line]
 
 

@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -148,7 +149,10 @@ def test_garbled_spec_file(tmp_path):
 def test_bad_input_writes_nothing(tmp_path, capsys):
     spec = tmp_path / "spec.toml"
     spec.write_text(SPEC.read_text())
-    (tmp_path / SIZES.name).write_text(SIZES.read_text().replace('pair_l = "0.13u"', 'pair_l = "0.12u"'))
+    text = SIZES.read_text()
+    first = f'pair_l = "{tomllib.loads(text)["stage"][0]["pair_l"]}"'
+    assert text.index(first) < text.index("[[stage]]", text.index("[[stage]]") + 1)
+    (tmp_path / SIZES.name).write_text(text.replace(first, 'pair_l = "0.12u"', 1))
     out = tmp_path / "project"
     assert cli.main(["build", str(spec), "--out", str(out)]) == 2
     assert "stage1.pair_l" in capsys.readouterr().err
