@@ -7,7 +7,8 @@ from pember_peak.inputs.kit import InputError
 from pember_peak.model import op
 from pember_peak.simulation import stage_points
 
-STAGES = spec.load("specs/cml_la.toml").stages
+# the stage points were extracted on the chain of the stage that was landed before the sizing
+STAGES = spec.load("data/stage_points/landed.toml").stages
 EXTRACTED = stage_points.read("data/stage_points/extracted.csv")
 MARGIN_BOUND_V = 0.010
 
