@@ -224,8 +224,8 @@ def test_formula_agrees_with_the_monte_carlo(record):
     figures = study.figures
     assert len(study.samples) == RECORDED_SAMPLES
 
-    # the record must be of stage 1 as the specification draws it now
-    drawn = spec.load(ROOT / "specs/cml_la.toml").stages[0].sizes
+    # the record was taken on stage 1 as first landed, before the seeded sizing
+    drawn = spec.load(ROOT / "data/stage_points/landed.toml").stages[0].sizes
     terms = offset.stage_offset(drawn, figures["gm_over_id"], record, series_ohm=figures["series_ohm"])
     for name, value in terms.terms.items():
         assert figures[f"{name}_v"] == pytest.approx(value, rel=1e-6), f"the record's {name} term is stale"

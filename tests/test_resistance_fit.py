@@ -17,7 +17,7 @@ FIT = ROOT / "data/wiring/resistance_fit.csv"
 POINTS = ROOT / "data/wiring/resistance_points.csv"
 CASES = ROOT / "tests/cases/resistance"
 HAND = CASES / "hand.spice"
-LANDED = spec.load(ROOT / "specs/cml_la.toml").stages[0]
+LANDED = spec.load(ROOT / "data/stage_points/landed.toml").stages[0]
 
 # the figures carry four decimals in ohm
 PRINTED_OHM = 1e-4

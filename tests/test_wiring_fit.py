@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FIT = ROOT / "data/wiring/fit.csv"
 POINTS = ROOT / "data/wiring/points.csv"
 CASES = ROOT / "tests/cases/wiring_fit"
-LANDED = spec.load(ROOT / "specs/cml_la.toml").stages[0]
+LANDED = spec.load(ROOT / "data/stage_points/landed.toml").stages[0]
 
 # the figures carry four decimals in fF
 PRINTED_FF = 1e-4
