@@ -111,3 +111,62 @@ three corners, two ngspice runs a corner, in at most 200 runs in all. Each stage
 extraction's form (every finger its own device with its drawn junctions, the rppd as extracted),
 with the fitted wiring and wire resistance as elements where the model places them, and benched by
 the generated benches. The record lays ngspice's figures beside the model's.
+
+Attempt 1
+---------
+
+The first attempt ran ``python -m pember_peak.sizing.search specs/cml_la.toml --seed 1 --population 5
+--generations 60 --jobs 7 --sizes specs/cml_la.sizes.toml --record data/sizing/attempt1.json --verify
+/tmp/attempt1/verify`` at commit 4b63f65. It made 9,150 evaluations of the model in 1,240 s on seven
+cores and 18 ngspice runs to verify its three finalists, against the 4,500 to 8,500 transistor-level
+runs of each planning search (``python studies/sizing_benchmark.py``). Every one of the 150 members of
+its last population meets every hard constraint. The record in ``data/sizing/attempt1.json`` holds the
+point, its figures on the model at every case and the verification beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Pair
+     - Tail
+     - Load
+     - Coil
+   * - 1
+     - 29.43/0.3 um, 6 fingers a side
+     - 292.68/0.175 um, 36 fingers, 2.16 mA
+     - 3.58 by 3.935 um
+     - 4 turns, d 149.5 um, 5.36 nH
+   * - 2
+     - 26.72/0.3 um, 8 fingers a side
+     - 201.63/0.225 um, 26 fingers, 1.56 mA
+     - 2.655 by 3.375 um
+     - 4 turns, d 126.5 um, 4.38 nH
+   * - 3
+     - 13.64/0.47 um, 4 fingers a side
+     - 102.9/0.375 um, 14 fingers, 0.84 mA
+     - 3.77 by 5.9 um
+     - 2 turns, d 116.5 um, 1.11 nH
+
+On the model the chain reaches 10.1 dB and 2.56 GHz at slow (12.5 dB and 3.17 GHz at tt, 15.0 dB and
+4.16 GHz at fast), with no ripple, bw_ratio 1.29 to 1.83, stage 1's input capacitance 119 to 143 fF per
+side, 6.7 to 7.5 mA of supply current at full-scale input with the stand-in reference's 2.88 mA
+counted, and 7.1 to 8.0 mV of offset at 3 sigma. The worst margin is the bandwidth at slow with
+stage 1's input at the CTLE's low end (2.51 GHz, -0.80 of 12.6 GHz). Behind a CTLE-like network at slow
+the chain reaches 2.33 GHz. The point is limited by the offset and input-capacitance bounds together:
+8 mV at 3 sigma needs a first pair of about 9 um2 of gate, and its capacitance then loads stage 1's
+input up to the 150 fF bound, so the gain is bought with a drop and a length that cost bandwidth.
+
+The three cells were drawn from the sizes file, extracted and benched by a whole ``signoff run
+signoff/cml_la.toml`` at commit e564cd4. They pass drc, lvs, pex, lef and rebuilt, and every stage
+row of the specification was simulated on the extracted netlists. The table gives each stage's figures
+into its real successor (stage 3 into cload) from the model, from the transistor-level verification of
+the best finalist and from the extracted cells (``python studies/sizing_record.py``).
+
+.. include:: sizing_attempt1.inc
+
+The verification and the extracted cells agree within 3 % of bandwidth and 0.02 dB of gain on every
+stage at every corner, so the fitted wiring describes the drawn cells. The model itself reads the sized
+stages slower than ngspice does on the same elements, at tt by 3 % on stage 1, 6 % on stage 2 and 14 %
+on stage 3, where on the landed stage and the stage points it agreed within 5 %. The devices' figures agree
+with a direct operating point within 0.4 %, so the cause lies in the half circuit and is not found yet.
+Attempt 2, which refits the wiring on the drawn cells and sizes again, is not run.

@@ -47,11 +47,7 @@ def test_coil_within_tolerance_passes(tmp_path, rules, model, field, offset):
                     "(tolerance 0.005 um)"),
     ("s", 2 * GRID, f"spiral XL1: s {COIL.s + 2 * GRID:g} um measured, the model has {COIL.s:g} um "
                     "(tolerance 0.005 um)"),
-    pytest.param("d", 0.06, f"spiral XL1: d {COIL.d + 0.06:g} um measured, the model has {COIL.d:g} um "
-                            "(tolerance 0.05 um)",
-                 marks=pytest.mark.xfail(strict=True, raises=AssertionError,
-                                         reason="the check prints d to four significant figures, so the 149.56 um "
-                                                "measured on stage 1's coil reads 149.6 um"), id="d"),
+    ("d", 0.06, f"spiral XL1: d {COIL.d + 0.06:g} um measured, the model has {COIL.d:g} um (tolerance 0.05 um)"),
 ])
 def test_coil_just_past_tolerance_fails(tmp_path, rules, model, field, offset, line):
     coil = replace(model, **{field: round(getattr(model, field) + offset, 4)})

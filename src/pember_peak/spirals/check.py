@@ -152,10 +152,10 @@ def compare(found: list, expected: dict, grid_um: float) -> list:
                 continue
             value = worst(values, getattr(model, field))
             if abs(value - getattr(model, field)) > tolerance[field] + 1e-9:
-                lines.append(f"spiral {name}: {field} {value:.4g} um measured, the model has "
+                lines.append(f"spiral {name}: {field} {value:.6g} um measured, the model has "
                              f"{getattr(model, field):g} um (tolerance {tolerance[field]:g} um)")
         if abs(one.d - model.d) > tolerance["d"] + 1e-9:
-            lines.append(f"spiral {name}: d {one.d:.4g} um measured, the model has {model.d:g} um "
+            lines.append(f"spiral {name}: d {one.d:.6g} um measured, the model has {model.d:g} um "
                          f"(tolerance {tolerance['d']:g} um)")
     return lines
 
