@@ -5,7 +5,8 @@ cell: the SPICE subcircuit, the layout drawn with klayout.db from the kit's own 
 benches that judge them. Its first product is `cml_la`, a three-stage differential CML limiting
 amplifier at 1.2 V that sits behind a wireline CTLE. Today the tool builds the chain's three gain
 stages `cml_stage1` to `cml_stage3` with their shunt spirals (case B) and the spiral cell `spiral`
-from `specs/cml_la.toml` and its sizes file `specs/cml_la.sizes.toml`, with the spiral's lumped
+from `specs/cml_la.toml` and its sizes file `specs/cml_la.sizes.toml`, which the seeded sizing
+writes from gm/ID tables and a small-signal model of the whole chain, with the spiral's lumped
 model `models/inductor2.spice` and the benches that judge each stage. Every cell passes DRC and LVS
 (the spirals through the kit's KLayout deck) and is extracted on the project's own netlist, and
 each stage is benched after extraction at the three corners of the specification, in a chain of the
