@@ -7,6 +7,12 @@ Each model keeps the cell's own ports. A stage's model is written from the figur
 extracted stage at tt, and the spiral's model is the 2-pi network of the ``inductor2`` subcircuit
 at the typical corner.
 
+Note that the committed stage figures and models still describe the stage that was landed before the
+sizing. The characterisation refuses each sized stage: the fitted output network of stage 1 is up to
+7.2 % from the measured output impedance (5.9 % for stage 2), against a bound of 5 %, and stage 3's
+own gain does not fall 3 dB within the sweep. The stage models are therefore not valid for the sized
+cells, and the tests that compare them with the extracted stages stand as expected failures.
+
 ``pember-peak build`` writes ``veriloga/CELL.va`` (``--veriloga FOLDER`` names another folder).
 ``make build`` writes them to ``build/veriloga`` and compiles each with openvaf into
 ``build/osdi/CELL.osdi`` through ``python -m pember_peak.outputs.veriloga compile``, which treats
