@@ -230,7 +230,7 @@ def test_side_by_side_refuses_a_model_missing_a_corner_or_off_the_chain_level():
 
 @pytest.fixture(scope="module")
 def spec_tt(tmp_path_factory):
-    """The specification's chain verified at tt: two ngspice runs, about 4 s of wall time."""
+    """The specification's chain run through the verification at tt: two ngspice runs, about 4 s of wall time."""
     return verify.verify(STAGES, ["tt"], tmp_path_factory.mktemp("verify") / "work", budget=2)
 
 

@@ -500,7 +500,7 @@ def record_text(rows: list, first_line: str) -> str:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}",
                                      description="a chain's stages at transistor level in ngspice beside the model")
-    parser.add_argument("spec", type=Path, help="the specification whose stages are verified")
+    parser.add_argument("spec", type=Path, help="the specification whose stages the verification runs")
     parser.add_argument("folder", type=Path, help="a new folder for the netlists, benches and runs")
     parser.add_argument("--corner", action="append", help="a locked corner, by default every one")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
