@@ -8,7 +8,7 @@ import pytest
 
 from pember_peak import cli
 from pember_peak.extraction import extract, wiring
-from pember_peak.inputs import tech
+from pember_peak.inputs import spec, tech
 from pember_peak.simulation import ngspice
 from pember_peak.inputs.kit import read_toml
 from pember_peak.simulation.ngspice import SimulationError
@@ -146,16 +146,19 @@ def test_extracted_pair_devices_carry_their_own_areas(stage):
         assert len(drain) == 1, line
         which = "ad" if drain[0] == 1 else "as"
         areas[wiring.net_name(fields[drain[0]])].append((values[which], values["pd" if which == "ad" else "ps"]))
-    assert len(areas["outp"]) == len(areas["outn"]) == 20
+    fingers = spec.load(SPEC).stages[0].sizes.pair_fingers
+    assert len(areas["outp"]) == len(areas["outn"]) == fingers
     assert sorted(areas["outp"]) == sorted(areas["outn"])
 
 
 def case_a_project(folder: Path) -> Path:
     """A copy of the project whose stage is drawn without spirals, extracted by signoff from its layout."""
     sized = (SPEC.parent / "cml_la.sizes.toml").read_text()
-    for old, new, count in (('case = "B"', 'case = "A"', 1), ('l_s = "1.664 nH"', 'l_s = "0 nH"', 3)):
-        assert sized.count(old) == count, old
-        sized = sized.replace(old, new)
+    assert sized.count('case = "B"') == 1
+    sized = sized.replace('case = "B"', 'case = "A"')
+    coils = re.findall(r'^l_s = "[^"]*"$', sized, flags=re.MULTILINE)
+    assert len(coils) == len(spec.load(SPEC).stages), coils
+    sized = re.sub(r'^l_s = "[^"]*"$', 'l_s = "0 nH"', sized, flags=re.MULTILINE)
     (folder / "specs").mkdir(parents=True)
     (folder / "specs/cml_la.toml").write_text(SPEC.read_text())
     (folder / "specs/cml_la.sizes.toml").write_text(sized)
