@@ -456,16 +456,18 @@ Findings on the peaked stage and the plan's third changes
      - The chain model solves every stage's operating point with stage 1's input at the chain's
        own output level or at either end of the CTLE's range (``op.ctle_levels``, and
        ``op.chain_op`` with ``vin``), so stage 1's drop and the level that stages 2 and 3 see
-       follow stage 1's input. The sizing will hold its constraints at all three levels, and the
-       chain's benches will run at all three with every row bound at each.
+       follow stage 1's input. The sizing (``pember_peak.sizing``) holds its constraints at all
+       three levels at every corner, and the chain's benches will run at all three with every row
+       bound at each.
      - Stage 1's Vds and margin rows at both ends of the CTLE's range
        (``stage1_tail_vds_ctle_lo`` and ``_hi``, ``stage1_tail_margin_ctle_lo`` and ``_hi``) on
        the extracted stage at tt, slow and fast under ``signoff run``. Stages 2 and 3 are benched
        only with stage 1 at the chain's own level, which stands in ``signoff/pending``
        (``pember-peak-miss:ctle_common_mode``). ``tests/test_model_headroom.py`` holds the
        model's margin to the op bench at the chain's own level only, and no test holds the model
-       at the CTLE's ends yet. The sizing (``pember_peak.sizing``, being written) is the part
-       that will cover the three levels. The chain's op, ac and offset benches at three levels are
+       at the CTLE's ends yet. The sizing judges every candidate at the three levels
+       (``sizing.judge``), and its record gives the margins of each stage at each
+       (``data/sizing/attempt1.json``). The chain's op, ac and offset benches at three levels are
        not built yet.
    * - R40
      - Stage 1's input capacitance was only reported, though the CTLE that drives it is a like
@@ -478,15 +480,14 @@ Findings on the peaked stage and the plan's third changes
        bandwidth is a secondary objective of the sizing. The chain model reports stage 1's input
        capacitance per side (``cin_ff``) and the chain's figures behind 250 ohm, a coil and
        20 fF on the CTLE's node.
-     - The row ``stage1_cin`` (at most 150 fF per side, printed as a stretch row) on the
-       extracted stage at tt, slow and fast under ``signoff run``. The drawn pair reads 228 to
-       255 fF (``make stage-points`` at commit 5b958fe), and the miss stands in
-       ``signoff/pending`` as ``pember-peak-miss:stage1_input_capacitance``.
+     - The binding row ``stage1_cin`` (at most 150 fF per side) on the extracted stage at tt,
+       slow and fast under ``signoff run``. The sized stage 1 reads 125.4 to 141.9 fF (the whole
+       run of commit e564cd4), where the earlier 80/0.13 um pair read 228 to 255 fF.
        ``tests/test_model_ngspice.py`` holds the model's half circuit with the CTLE drive to
        ngspice on the same network within 1e-4 at slow. Nothing measures the drawn chain behind a
        CTLE yet. The row ``bw_from_ctle`` stands in ``signoff/pending`` until its bench
-       ``ac_ctle`` is built, and the sizing (``pember_peak.sizing``, being written) is the part
-       that will carry the objective.
+       ``ac_ctle`` is built. The sizing carries it as a secondary objective, and its attempt 1
+       reaches 2.33 GHz behind the network at slow on the model.
    * - R43
      - Fed from an ideal source, a sizing buys stage 1's headroom at the CTLE's low end with a
        first pair so large that no CTLE can drive it. A planning chain that met 12.4 GHz and
@@ -498,12 +499,10 @@ Findings on the peaked stage and the plan's third changes
        every corner and input level. The chain's bandwidth behind a CTLE-like network is the
        stretch row ``bw_from_ctle`` and a secondary objective (see R40). The datasheet states
        the CTLE output resistance that the input needs, 88 ohm per side at the bound.
-     - Not built yet: the sizing's constraint test comes with the sizing (``pember_peak.sizing``,
-       being written), which will read ``cin_ff`` and the chain's figures behind the CTLE-like
-       network from the chain model at each corner and input level. Until then the stretch row
-       ``stage1_cin`` under ``signoff run`` and the listed miss
-       ``pember-peak-miss:stage1_input_capacitance`` are the only figures for the bound, and
-       ``bw_from_ctle`` stands in ``signoff/pending``.
+     - ``tests/test_sizing.py`` takes a case just inside and just past the bound (149.9 and
+       150.1 fF). The sizing reads ``cin_ff`` from the chain model at each corner and input level,
+       and the binding row ``stage1_cin`` holds the drawn stage under ``signoff run``.
+       ``bw_from_ctle`` stands in ``signoff/pending`` until its bench is built.
    * - R44
      - The ripple figure stops at the bandwidth, so a case-C chain that meets the ripple row can
        still resonate out of band. Planning chains rose 12 to 22 dB above their 10 MHz gain
@@ -513,14 +512,14 @@ Findings on the peaked stage and the plan's third changes
        and it must be at most 1.0 dB. Each stage holds it in a project row (``stage1_oob_peak`` to
        ``stage3_oob_peak``), and the chain will hold it in a row of its own at every corner and
        input level once its bench exists. The chain model computes it for every stage and for the
-       chain with the benches' figure functions, and the sizing will hold it as a hard
-       constraint.
+       chain with the benches' figure functions, and the sizing holds the gain's highest rise
+       over its 10 MHz value up to 100 GHz, in and out of band, to 1.0 dB as a hard constraint.
      - ``tests/test_figures.py`` on a stored response that resonates at 58.4 GHz above its first
        crossing, which expects the first crossing and an out-of-band peak over 0.5 dB. The rows
-       ``stage1_oob_peak`` to ``stage3_oob_peak`` at tt, slow and fast under ``signoff run``,
-       which no whole run has judged yet. The landed stages read -3.02 to -3.04 dB in the
-       stage-points study (``make stage-points`` at commit 5b958fe). Stage 1 at the CTLE's ends,
-       the chain's row and the sizing's constraint test are not built yet.
+       ``stage1_oob_peak`` to ``stage3_oob_peak`` at tt, slow and fast under ``signoff run``; the
+       sized stages read -3.00 to -3.04 dB in the whole run of commit e564cd4.
+       ``tests/test_sizing.py`` takes a case just inside and just past the sizing's bound
+       (0.995 and 1.005 dB). Stage 1 at the CTLE's ends and the chain's row are not built yet.
    * - R45
      - A transient bench of full-scale steps cannot see a stage whose small-signal input
        conductance has turned negative, because the chain limits.
