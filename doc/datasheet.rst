@@ -33,65 +33,73 @@ Until the sizing sets them, the three hold the same values, below.
      - ground
      - sources of the tail and the substrate ring
 
+The three stages are sized by the sizing (see the sizing document) and differ. Each device is drawn
+in two-finger units, with a dummy unit at each end of the pair and of the tail.
+
 .. list-table::
    :header-rows: 1
 
    * - Device
-     - Size
-     - Drawn as
+     - ``cml_stage1``
+     - ``cml_stage2``
+     - ``cml_stage3``
    * - pair, each side
-     - W 80 um, L 0.13 um, 20 fingers of 4 um
-     - ten two-finger units per side, inp's in the left half and inn's in the right, a dummy unit
-       at each end
+     - W 29.43 um, L 0.3 um, 6 fingers of 4.905 um
+     - W 26.72 um, L 0.3 um, 8 fingers of 3.34 um
+     - W 13.64 um, L 0.47 um, 4 fingers of 3.41 um
    * - tail
-     - W 320 um, L 0.2 um, 40 fingers of 8 um
-     - twenty two-finger units in two mirrored halves, a dummy unit at each end
-   * - loads
-     - rppd, w 4 um, l 3.465 um (242 ohm typical)
-     - one per side, above the substrate ring over the middle of its output bus
-   * - shunt spirals
-     - inductor2, w 2 um, s 2.1 um, d 56 um, four turns (1.664 nH and 11.9 ohm typical by the model)
-     - one beside each side of the stage, between vdd (LA) and the load's top head (LB)
+     - W 292.68 um, L 0.175 um, 36 fingers (2.16 mA)
+     - W 201.63 um, L 0.225 um, 26 fingers (1.56 mA)
+     - W 102.9 um, L 0.375 um, 14 fingers (0.84 mA)
+   * - loads (rppd, typical)
+     - w 3.58 um, l 3.935 um, 304 ohm
+     - w 2.655 um, l 3.375 um, 355 ohm
+     - w 3.77 um, l 5.9 um, 424 ohm
+   * - shunt spirals (inductor2, w 2 um, s 2.1 um)
+     - four turns, d 149.5 um, 5.36 nH, 18.7 ohm
+     - four turns, d 126.5 um, 4.38 nH, 17.0 ohm
+     - two turns, d 116.5 um, 1.11 nH, 6.7 ohm
+   * - rated current
+     - 2.5 mA
+     - 1.8 mA
+     - 1.0 mA
+   * - cell
+     - 439.72 um by 198.1 um
+     - 386.07 um by 175.1 um
+     - 324.39 um by 148.7 um
 
-The layout is described in the design notes. Each cell measures 257.5 um by 104.6 um, nearly
-all of it the coils' markers.
+The inductances and resistances are those of the spiral model at typical. The layout is described in
+the design notes, and nearly all of each cell's area is the coils' markers.
 
-Every conductor and cut array on the current path is rated for 3 mA, the whole tail current of a
-fully switched side with margin over the fast corner. The op decks draw at most 2.56 mA per stage at
-the fast corner (stage 3, ``bash .ci/run`` on a clean clone of commit 3274cf1), and at that current
-the branches nearest their ratings are these.
+Every conductor and cut array on the current path is rated for the stage's rated current, the whole
+tail current of a fully switched side with margin over the fast corner. The slow test
+``test_every_branch_carries_the_op_bench_current_within_its_rating`` (``tests/test_ratings.py``, run
+on the sized stages at a5c80f8) found the branches nearest their ratings at the op benches' largest
+current at fast.
 
 .. list-table::
    :header-rows: 1
 
-   * - Branch
-     - Drawn
+   * - Stage
+     - Largest current at fast
+     - Branch nearest its rating
      - Carries
      - Rating
-   * - vss bus, tail bar (Metal1)
-     - 3.0 um
-     - 2.56 mA
-     - 3.0 mA
-   * - output bus (Metal3), half of a side each way from its tap
-     - 0.75 um
-     - 1.28 mA
-     - 1.5 mA
-   * - load strap (Metal3)
-     - 1.5 um
-     - 2.56 mA
-     - 3.0 mA
-   * - rppd head contact bar
-     - 3.86 um, rated as 11 cuts
-     - 2.56 mA
-     - 3.3 mA
-   * - load head Via1 and Via2, the spiral drops' Via2 to Via4
-     - 9 cuts each
-     - 2.56 mA
-     - 3.6 mA
-   * - pair drain stripe (Metal1)
-     - 0.16 um
-     - 0.26 mA
-     - 0.36 mA
+   * - ``cml_stage1``
+     - 2.267 mA
+     - vss bus
+     - 2.267 mA
+     - 2.5 mA
+   * - ``cml_stage2``
+     - 1.669 mA
+     - output bus, half of a side
+     - 0.834 mA
+     - 0.9 mA
+   * - ``cml_stage3``
+     - 0.914 mA
+     - vss bus
+     - 0.914 mA
+     - 1.0 mA
 
 Figures
 ~~~~~~~
@@ -127,16 +135,14 @@ Stage 1's input capacitance per side (``stage1_cin``) is the load that the CTLE 
 must drive. Its bound is what the smallest first pair that meets the offset target needs. The figure
 is read from the input current of stage 1's ac deck at 1 GHz, with stage 2 as its load, so the
 Miller term is that of the stage's own gain. A CTLE's output pole stays above 12 GHz when its output
-resistance per side is at most 1/(2 pi 12 GHz C), which is 88 ohm at the bound. The 80/0.13 um pair
-misses the bound at every corner, and with its figures above that resistance is 55, 58 and 52 ohm at
-tt, slow and fast. The row is printed as a stretch row until the sizing holds the bound as a hard
-constraint, and the miss stands in ``signoff/pending`` (``pember-peak-miss:stage1_input_capacitance``).
+resistance per side is at most 1/(2 pi 12 GHz C), which is 88 ohm at the bound. The sized first pair
+meets the bound at every corner (125.4 to 141.9 fF), so that resistance is 100 ohm at tt, 106 ohm
+at slow and 93 ohm at fast.
 
-The shunt spiral of 1.664 nH barely peaks these stages. Shunt peaking wants an inductance of about
-0.4 R\ :sup:`2` C, several nH for the 242 ohm loads against the next stage's input, and the
-spiral's own capacitance on the load's top node takes back part of what it gives, so stages 1 and
-2 are about as fast as with their spirals shorted. The bandwidth rows miss in both loads, as
-without peaking, and the choice of the spirals and of the pair widths waits for the sizing.
+The stages meet their ripple and out-of-band rows, miss the gain rows at some corners (stage 3
+everywhere) and miss every bandwidth row. The gain and bandwidth rows are stretch rows of what a stage
+of an 18 dB, 12 GHz chain needs. The sizing's attempt 1, and what
+limits it, are described in the sizing document.
 
 The wiring of each stage's nets is given in the design notes and in the own extraction document.
 

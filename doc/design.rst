@@ -17,8 +17,9 @@ extracted vss bus is not subtracted from the margin. From its sheet resistance, 
 40 um at 110 mohm/sq drops about 2 mV at 2.2 mA with the current spread along it, and at most
 4 mV if it all ran the full length; no run has measured it.
 
-The binding case is the slow corner with the input at the low end of a CTLE's output range
-(vdd - 0.38 V = 0.76 V). There the tail node sits at the input level less the pair's Vgs, and a
+The hand sizings below came before the sizing (see the sizing document), which now sets every stage's
+sizes under the same headroom constraint at every corner, input level and crossing. The binding case
+is the slow corner with the input at the low end of a CTLE's output range (vdd - 0.38 V = 0.76 V). There the tail node sits at the input level less the pair's Vgs, and a
 wider tail lowers its vdss only slowly once it nears weak inversion. The first sizing (a 48/0.13 um
 pair and a 40/0.26 um tail) put the tail 0.15 V into triode there, and even a 320 um tail leaves it
 10 mV short with the 48 um pair. The pair is therefore widened to 80 um at the same current, which
@@ -225,11 +226,10 @@ come with the chain, and until then each case stands in ``signoff/pending``.
    * - input capacitance
      - Stage 1's input capacitance per side at 1 GHz, at the chain's own input level, must be at
        most 150 fF at every corner, so that a CTLE can drive it.
-     - ``stage1_ac.cin_ff``, row ``stage1_cin`` (stretch until the sizing holds it)
+     - ``stage1_ac.cin_ff``, row ``stage1_cin``
 
-The first pair is set today by offset and by the headroom at the CTLE's low level, and the 80/0.13
-um pair misses the input capacitance row (see the datasheet). The row is printed as a stretch row,
-and the miss stands in ``signoff/pending``, until the sizing holds that bound as a hard constraint.
+The sizing holds that bound as a hard constraint, and the sized first pair (29.43/0.3 um) meets the
+row at every corner (see the datasheet), where the earlier 80/0.13 um pair missed it.
 
 Any isolated p-well pair that a later sizing uses must carry its well junction in the netlist that
 the transient bench runs on, because that junction loads the tail node in common mode.
