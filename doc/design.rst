@@ -147,8 +147,8 @@ The coil centres are 152.9 um apart, so the coils' outlines are 68.3 um apart an
 48.3 um. The filament sum of the two coils as drawn gives a mutual inductance of 7.9 pH against
 1.643 nH each, a coupling of +0.0048, well under the 0.02 below which coupling is neglected. The
 figures are printed by ``python -m pytest -s tests/test_stage_layout_peaked.py -k coupling`` (run at
-commit 3274cf1). Each cell measures 257.5 um by 104.6 um (26,932 um2), almost all of it the two
-markers.
+commit 3274cf1, on the stage landed before the sizing). That cell measured 257.5 um by 104.6 um
+(26,932 um2), almost all of it the two markers; the sized cells are listed in the datasheet.
 
 The branches added by case B that come nearest their ratings at 3 mA are these. The vdd rail of
 case A, 1.5 um wide, is replaced by the 2.1 um rail above the heads, so the tightest branches of

@@ -81,8 +81,8 @@ its layer. The pieces are written as trapezoids, so the spirals' 45 degree edges
 statements and no polygon has a hole. Cut layers carry no OBS, because the metal on both sides of
 every cut is already covered. ``signoff``'s lef check judges each abstract against its layout
 (size, each pin on its own net's metal, and all metal under a PIN or OBS). In ``bash .ci/run`` on
-a clean clone of commit f3cc70e it passed all 12 items of the four cells, and the rebuilt check
-held the committed abstracts to the built ones.
+a clean clone of commit d41ef02, on the sized stages, it passed all 12 items of the four cells, and
+the rebuilt check held the committed abstracts to the built ones.
 
 .. list-table::
    :header-rows: 1
@@ -90,11 +90,17 @@ held the committed abstracts to the built ones.
    * - cell
      - SIZE (um)
      - pins
-   * - ``cml_stage1`` to ``cml_stage3``
-     - 257.48 by 104.60
+   * - ``cml_stage1``
+     - 439.72 by 198.10
+     - 7
+   * - ``cml_stage2``
+     - 386.07 by 175.10
+     - 7
+   * - ``cml_stage3``
+     - 324.39 by 148.70
      - 7
    * - ``spiral``
-     - 104.65 by 106.60
+     - 198.15 by 200.10
      - 3
 
 Merged views
