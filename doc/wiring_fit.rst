@@ -233,8 +233,8 @@ Every figure other than r_source, r_source_shorted, r_tail and r_vss is the mean
 The sides agree within 0.07 ohm at every point and style, except r_vdd of case A (below). At the
 landed stage the study solves every reduction of every style again in ngspice
 (``resistance.SpiceSolver``, an operating point of the net's resistor network alone) and stops if
-any differs by more than 1 %. The tests hold a hand-made stage (``tests/cases/resistance/hand.spice``)
-to figures worked by hand and to ngspice, and the landed stage's inp and vss nets, cut from its
+any differs by more than 1 %. The tests hold a stage written for them (``tests/cases/resistance/hand.spice``)
+to figures worked out in the test and to ngspice, and the landed stage's inp and vss nets, cut from its
 netlist, to ngspice.
 
 Extraction styles

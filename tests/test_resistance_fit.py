@@ -23,7 +23,7 @@ LANDED = spec.load(ROOT / "data/stage_points/landed.toml").stages[0]
 PRINTED_OHM = 1e-4
 SPICE_TOLERANCE = 0.01
 
-# by hand from the resistors of hand.spice, each side alike but for its top net
+# worked out from the resistors of hand.spice, each side alike but for its top net
 HAND_SIDE = {
     # 1 ohm, then 1 A split 0.5 A each way: the gates sit at 1 + 1 and 1 + 1 + 1 V, so 2.5 ohm on average
     "r_gate": 2.5,

@@ -185,7 +185,7 @@ def test_written_text_reads_back(tmp_path):
 # the run's logs and values
 
 def test_printed_reads_each_figure_once():
-    found = points.printed(CASES / "op.log", points.OP_FIGURES)
+    found = points.printed(CASES / "op.txt", points.OP_FIGURES)
     assert found["tail_vds"] == pytest.approx(0.33672508939)
     assert found["idd_ma"] == pytest.approx(2.31059)
 
@@ -198,7 +198,7 @@ def test_printed_reads_each_figure_once():
 ])
 def test_printed_refuses_a_repeated_missing_or_garbled_figure(name, says):
     with pytest.raises(InputError, match=re.escape(says)):
-        points.printed(CASES / f"{name}.log", points.OP_FIGURES)
+        points.printed(CASES / f"{name}.txt", points.OP_FIGURES)
 
 
 def test_judged_reads_the_values_of_one_netlist():

@@ -1,4 +1,4 @@
-* resistance case: a stage in the form that the own extraction writes, its wire resistors chosen to be reduced by hand
+* resistance case: a stage in the form that the own extraction writes, its wire resistors chosen so that the test works out each reduction from their values
 .subckt cml_stage inp inn outp outn vtail vdd vss
 * side A: inp gates two units, their drains on outn, their sources on the tail net
 X1 outn.t0 inp.t0 tail.t0 vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u

@@ -1,4 +1,4 @@
-* wiring fit case: every coupling of the two sides apart, so that each quantity of the split sums by hand
+* wiring fit case: every coupling of the two sides apart, so that each quantity of the split is a sum that the test works out
 .subckt cml_stage inp inn outp outn vtail vdd vss
 C0 outp vss 3e-15
 C1 outp__label1 topp 0.5e-15
