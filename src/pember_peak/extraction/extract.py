@@ -301,19 +301,25 @@ def resistance_script(cell: str, extraction: tech.Extraction) -> str:
     return "\n".join(lines)
 
 
+def read_inputs(schematic_path, gds, cell: str) -> tuple:
+    """The cell's ports and coils from its schematic, once both the schematic and the layout are found."""
+    try:
+        text = Path(schematic_path).read_text()
+    except FileNotFoundError:
+        raise InputError(f"{schematic_path}: no such schematic") from None
+    found = schematic(text, cell)
+    if not Path(gds).is_file():
+        raise InputError(f"{gds}: no such layout")
+    return found
+
+
 def resistance_styles(cell: str, gds: Path, schematic_path: Path, folder: Path) -> dict:
     """Magic's netlists with wire resistance of the cell at each extraction style, by style.
 
     The netlist that extract writes carries the typical style's resistance alone; these serve the studies that
     need the others. Each coil is cut out and its stubs labelled as extract does it.
     """
-    try:
-        text = Path(schematic_path).read_text()
-    except FileNotFoundError:
-        raise InputError(f"{schematic_path}: no such schematic") from None
-    _, coils = schematic(text, cell)
-    if not Path(gds).is_file():
-        raise InputError(f"{gds}: no such layout")
+    _, coils = read_inputs(schematic_path, gds, cell)
     root = kit.kit_root()
     technology = tech.load()
     folder = Path(folder)
@@ -625,13 +631,7 @@ def extract(cell: str, gds: Path, schematic_path: Path, out: Path, folder: Path 
     out = Path(out)
     if out.exists():
         out.unlink()
-    try:
-        text = Path(schematic_path).read_text()
-    except FileNotFoundError:
-        raise InputError(f"{schematic_path}: no such schematic") from None
-    ports, coils = schematic(text, cell)
-    if not Path(gds).is_file():
-        raise InputError(f"{gds}: no such layout")
+    ports, coils = read_inputs(schematic_path, gds, cell)
     root = kit.kit_root()
     technology = tech.load()
     values = spiral_model.coefficients(technology)

@@ -332,6 +332,14 @@ def stage_responses(half: Half, voltages: np.ndarray, frequency: np.ndarray) -> 
     return responses
 
 
+# the chain's own responses carry no input admittance, so the figures taken from it are left out
+INPUT_FIGURES = ("cin_ff", "gin_min_ms")
+
+
+def output_figures(found: dict) -> dict:
+    return {name: value for name, value in found.items() if name not in INPUT_FIGURES}
+
+
 def peak_db(response: Response) -> float:
     """The most that the gain rises over its 10 MHz value anywhere in the sweep, in dB."""
     level = figures.magnitude_db(response.gain)
@@ -357,12 +365,13 @@ def evaluate(stages, where: Conditions, vin: float | None = None, ctle_coil_h: f
     whole = Response(frequency, voltages[:, peaked.outputs[-1]], np.ones(frequency.size, dtype=complex), "model chain")
     flat = Response(frequency, plain_voltages[:, plain.outputs[-1]], np.ones(frequency.size, dtype=complex),
                     "model chain, spirals shorted")
-    chain = figures.peaked_figures(whole, flat) | {"peak_db": peak_db(whole)}
+    chain = output_figures(figures.peaked_figures(whole, flat)) | {"peak_db": peak_db(whole)}
 
     ctle = None
     if ctle_coil_h is not None:
         driven = half_circuit(stages, points, where, ctle_coil_h=ctle_coil_h)
         response = solve(driven.network, frequency, driven.network.names.index("source"))
-        ctle = figures.ac_figures(Response(frequency, response[:, driven.outputs[-1]],
-                                           np.ones(frequency.size, dtype=complex), "model chain behind a CTLE"))
+        ctle = output_figures(figures.ac_figures(Response(frequency, response[:, driven.outputs[-1]],
+                                                          np.ones(frequency.size, dtype=complex),
+                                                          "model chain behind a CTLE")))
     return Evaluation(where.name, points[0].vin, points, stage_figures, chain, ctle, time.perf_counter() - start)

@@ -7,6 +7,7 @@ from scipy.optimize import brentq
 from ..extraction import resistance_fit
 from ..inputs import kit, tech
 from ..inputs.kit import InputError
+from ..inputs import sizes
 from ..inputs.sizes import Stage
 from ..simulation import decks, ngspice
 from ..spirals import model as spiral_model
@@ -17,7 +18,7 @@ TABLES = Path("build/gmid")
 
 # signoff's resistor and capacitor corners name these styles of the kit's resistors, metals and extraction
 STYLES = {"typ": "typical", "wcs": "worst", "bcs": "best"}
-IUNIT_A = 0.12e-3
+IUNIT_A = sizes.parse_current(decks.IUNIT, "iunit") * 1e-3
 WIRE_STYLE = "typical"
 DEGENERATION_ROUNDS = 2
 LEVEL_ROUNDS = 40

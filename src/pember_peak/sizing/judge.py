@@ -1,12 +1,15 @@
 import math
 from dataclasses import dataclass, field
 from functools import lru_cache
+from pathlib import Path
 
 import numpy as np
 
+from ..inputs import spec
 from ..inputs.kit import InputError
 from ..model import chain, offset, op
 from ..model.op import Conditions
+from ..simulation import decks
 from ..tables import gmid
 
 # the objective's marks, each judged as a margin over its own size
@@ -22,8 +25,9 @@ OFFSET_V = 8e-3
 CIN_FF = 150.0
 PEAK_DB = 1.0
 
-# the benches' stand-in bias: eight tail units at iunit for each stage, counted in the supply current
-REFERENCE_MA = 3 * 8 * op.IUNIT_A * 1e3
+# the benches' stand-in bias: REFERENCE_UNITS tail units at iunit for each stage, counted in the supply current
+REFERENCE_MA = spec.STAGES * decks.REFERENCE_UNITS * op.IUNIT_A * 1e3
+SPEC = Path("specs/cml_la.toml")
 # each crossing of process, resistor corner, temperature and supply that the headroom must also hold
 CROSSINGS = (
     Conditions("ss_wcs_cold", "ss", -40.0, 1.14, "worst", "worst"),
@@ -64,6 +68,12 @@ class Judgement:
 @lru_cache(maxsize=None)
 def corners() -> dict:
     return op.locked_conditions()
+
+
+@lru_cache(maxsize=None)
+def half_scale() -> float:
+    """Each input's swing about its level at the specification's full-scale differential input."""
+    return spec.load(SPEC).interface.full_scale / 2
 
 
 def levels(where: Conditions) -> dict:
@@ -147,8 +157,7 @@ def judge(stages, frequency: np.ndarray = SEARCH_FREQUENCY, with_ctle: bool = Tr
                                                 cin_ff=[result.stages[0]["cin_ff"]], peaks_db=[max(peaks)]))
 
                 if level == "chain":
-                    half = 0.5 * 0.4
-                    switched = sum(op.switched_current(table, stage, where, point.vin, half)
+                    switched = sum(op.switched_current(table, stage, where, point.vin, half_scale())
                                    for stage, point in zip(stages, result.points)) * 1e3
                     figures[key]["idd_ma"] = switched + REFERENCE_MA
                     figures[key]["offset_mv"] = offset_3sigma(stages, result.points) * 1e3

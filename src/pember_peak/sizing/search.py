@@ -14,7 +14,7 @@ from scipy.optimize import differential_evolution
 from ..inputs import spec
 from ..inputs.kit import InputError
 from ..inputs.sizes_file import PeakingChoice, write_sizes
-from ..model import op
+from ..model import chain, op
 from . import judge, space, verify
 
 GENERATOR = "pember_peak.sizing.search"
@@ -116,18 +116,15 @@ def commit() -> str:
         or "unknown"
 
 
-def figures_record(judgement: judge.Judgement) -> dict:
-    """The judgement's figures as plain numbers, nan written as null."""
-    def plain(value):
-        if isinstance(value, dict):
-            return {key: plain(item) for key, item in value.items()}
-        if isinstance(value, (list, tuple)):
-            return [plain(item) for item in value]
-        if isinstance(value, float) and not math.isfinite(value):
-            return None
-        return value
-
-    return plain(judgement.figures)
+def plain(value):
+    """Figures as plain numbers for JSON, nan written as null."""
+    if isinstance(value, dict):
+        return {key: plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [plain(item) for item in value]
+    if isinstance(value, float) and not math.isfinite(value):
+        return None
+    return value
 
 
 def stage_record(stage) -> dict:
@@ -169,7 +166,7 @@ def main(argv=None) -> int:
                     "the stage current follows the tail node, and neither a drop nor a gain is held",
             "score": result.judgement.score, "violations": result.judgement.violations,
             "refusal": result.judgement.refusal, "stages": [stage_record(one) for one in result.candidate.stages],
-            "model": figures_record(result.judgement),
+            "model": plain(result.judgement.figures),
             "finalists": [[stage_record(one) for one in finalist.stages] for finalist in result.finalists],
         }
         if args.verify:
@@ -179,9 +176,8 @@ def main(argv=None) -> int:
                 folder = Path(args.verify) / f"finalist{index}"
                 found = verify.verify(finalist.stages, ("tt", "slow", "fast"), folder, jobs=min(args.jobs, 3),
                                       budget=budget)
-                evaluations = [chain_evaluation(finalist.stages, name) for name in ("tt", "slow", "fast")]
-                record["verification"].append(figures_record(judge.Judgement(0.0, {}, {
-                    "rows": verify.side_by_side(found, evaluations)})))
+                evaluations = [chain.evaluate(finalist.stages, judge.corners()[name]) for name in ("tt", "slow", "fast")]
+                record["verification"].append(plain({"rows": verify.side_by_side(found, evaluations)}))
             record["ngspice_runs"] = budget.spent
         Path(args.record).parent.mkdir(parents=True, exist_ok=True)
         Path(args.record).write_text(json.dumps(record, indent=1) + "\n")
@@ -193,11 +189,6 @@ def main(argv=None) -> int:
           f"violations {result.judgement.violations or 'none'}")
     print(f"wrote {args.sizes} and {args.record}")
     return 0
-
-
-def chain_evaluation(stages, corner: str):
-    from ..model import chain
-    return chain.evaluate(stages, judge.corners()[corner])
 
 
 if __name__ == "__main__":
