@@ -9,7 +9,6 @@ shunt peaking (case B), in signal order. An sg13_lv_nmos differential pair is bi
 sg13_lv_nmos tail whose gate is the port ``vtail``, and each drain reaches vdd through an rppd load
 and a shunt spiral on the vdd side of the load. Each takes its sizes and its coil from its own
 ``[[stage]]`` table of ``specs/cml_la.sizes.toml``, the sizes file that ``specs/cml_la.toml`` names.
-Until the sizing sets them, the three hold the same values, below.
 
 .. list-table::
    :header-rows: 1

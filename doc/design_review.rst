@@ -531,3 +531,9 @@ Findings on the peaked stage and the plan's third changes
        ``stage3_gin`` at three corners. ``tests/test_stage_bench.py`` adds 400 fF from each of
        stage 2's inputs to its output of the same name in a copy of the deck and finds the settle row
        failing and the input conductance negative, while the ring row still passes.
+   * - R46
+     - After the sizing, three documents described the earlier d 56 um coil and the datasheet
+       called the stages alike.
+     - low
+     - They name the sized coil (d 149.5 um) and the generated model values.
+     - No test. The values come from ``veriloga/spiral.va``.

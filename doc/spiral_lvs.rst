@@ -3,7 +3,7 @@ Spiral layout and LVS
 
 Each spiral of the chain is drawn by ``pember_peak.spirals.layout`` from a ``Spiral`` record (w, s,
 d and nr_r in um) and recognised by the kit's KLayout LVS deck as one inductor2 device. The cell
-``spiral`` holds stage 1's coil of the specification (w 2 um, s 2.1 um, d 56 um, four
+``spiral`` holds stage 1's coil of the specification (w 2 um, s 2.1 um, d 149.5 um, four
 turns) as the instance XL1 between the ports LA, LB and sub. ``pember-peak build`` writes its
 schematic to ``cells/spiral.spice`` and its layout to ``build/gds/spiral.gds``.
 
@@ -306,12 +306,12 @@ The spiral cell under signoff
 -----------------------------
 
 In ``signoff run signoff/cml_la.toml``, the cell ``spiral`` passes drc ("no violation") and lvs ("1
-devices and 3 ports match", port order as configured), its area figure is 11,156 um2, and the
-committed ``cells/spiral.spice`` equals the rebuilt one. Its pex stops with "Magic can't extract
-the inductor2 of spiral: name the project's own netlist as its 'extracted'", because ``signoff``
-extracts with Magic, which has no inductor2. The item ``cml_la:pex:spiral`` stands in the pending
-list until the project's own extraction names its netlist as the cell's ``extracted``. The whole
-run ends SIGNOFF OPEN (``bash .ci/run`` on a clean clone of commit efe053f).
+devices and 3 ports match", port order as configured). ``signoff`` extracts with Magic, which has no
+inductor2, so the configuration names the project's own netlist ``build/own/spiral.spice`` as the
+cell's ``extracted``, and pex passes on it with "140.2 fF and 2 resistors of wiring". The committed
+``cells/spiral.spice`` equals the rebuilt one, and the area figure is 39,650 um2. These results are
+from ``bash .ci/run`` on a clean clone of commit afe51d1, whose run ends SIGNOFF OPEN on the six
+spec items that ``signoff/pending`` lists.
 
 Planted fault
 -------------

@@ -394,7 +394,7 @@ at commit b881a47, in about 30 s.
      - 68.3
      - 0.66
      - 19.5
-   * - 4, 2, 2.1, 56 (specification)
+   * - 4, 2, 2.1, 56
      - 1.664
      - 1.643
      - 1.631
@@ -501,5 +501,4 @@ and with the volume sum, and print both.
 The inductance differs because the kit's figures count the metal as a sheet, and the resistance
 because the kit's figures are its drawn TopMetal2 alone, leads included (see Inductance and
 Resistance). The inductance comparison is ``pember-peak-miss:spiral_kit_inductance`` in
-``signoff/pending``. The specification's coil keeps its drawn geometry, since the model's
-inductance did not change, and l_s stays 1.664 nH.
+``signoff/pending``.

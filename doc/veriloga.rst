@@ -185,7 +185,8 @@ The spiral's model has the ports LA, LB and sub, and draws exactly the network o
 ``inductor2`` subcircuit that the Spiral model document describes. It holds l in series with r
 from LA to LB, cacross between LA and LB, and at each end csub/2 to a substrate node that reaches
 sub through rsub with csi beside it. Its values are ``elements(coil, values, "typical")`` of the
-spiral cell's coil (``w=2u s=2.1u d=56u nr_r=4``).
+spiral cell's coil (``w=2u s=2.1u d=149.5u nr_r=4``), stage 1's sized coil. The table gives the
+parameters of the generated ``veriloga/spiral.va`` to four digits.
 
 .. list-table::
    :header-rows: 1
@@ -193,17 +194,17 @@ spiral cell's coil (``w=2u s=2.1u d=56u nr_r=4``).
    * - Parameter
      - Value
    * - l
-     - 1.664 nH
+     - 5.358 nH
    * - r
-     - 11.88 ohm
+     - 18.70 ohm
    * - cacross
-     - 18.94 fF
+     - 42.37 fF
    * - csub
-     - 25.56 fF
+     - 59.56 fF
    * - rsub
-     - 5755 ohm
+     - 2734 ohm
    * - csi
-     - 9.001 fF
+     - 18.95 fF
 
 Comparisons
 -----------
