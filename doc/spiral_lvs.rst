@@ -313,6 +313,13 @@ cell's ``extracted``, and pex passes on it with "140.2 fF and 2 resistors of wir
 from ``bash .ci/run`` on a clean clone of commit afe51d1, whose run ends SIGNOFF OPEN on the six
 spec items that ``signoff/pending`` lists.
 
+Nearly all of the 140.2 fF is the coil's own network at typical, as the table of the Verilog-A
+models gives it: cacross 42.37 fF, csub 59.56 fF and csi twice 18.95 fF, 139.8 fF in all. The
+remaining 0.4 fF is Magic's capacitance of the metal that the cut of the coil's body leaves (0.11 fF
+from LA to LB and 0.14 fF from each port to sub in ``build/own/spiral.spice``, made by ``make
+build`` at 4257b70). The two resistors are the substrate resistances rsub, and the coil's r is
+inside its inductor2 instance.
+
 Planted fault
 -------------
 
